@@ -4,6 +4,7 @@
 .include circuits/vitsa_ota.sp
 .include circuits/vitsa_cmfb.sp
 .include circuits/vitsa_fbnet.sp
+.include circuits/vitsa.sp
 
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
@@ -21,6 +22,7 @@ xota vdd 0 xpo xno outp outn cmfb nbias pbias vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
 xfbnet inp inn xp xn outp outn 0 vitsa_fbnet
 xadc outp outn 0 adc_load
+xwires outp outn xp xn cmfb nbias pbias 0 vitsa_wires
 vprobep xpo xp dc 0 ac 0.5
 vproben xno xn dc 0 ac -0.5
 iprobep 0 xpo dc 0 ac 0

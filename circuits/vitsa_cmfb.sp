@@ -14,9 +14,4 @@ xmref ref vocm tail vss sg13_lv_nmos w=30u l=0.5u ng=6  ; matched to xmsense
 xmdiode cmfb cmfb vdd vdd sg13_lv_pmos w=36u l=0.5u ng=9 ; sense-side diode drives the OTA loads, short L keeps the cmfb pole high
 xmdref ref ref vdd vdd sg13_lv_pmos w=36u l=0.5u ng=9   ; reference-side diode, matched to xmdiode
 
-* WIRE LOAD ESTIMATES
-cwcm cm vss 5f
-cwtail tail vss 5f
-cwref ref vss 5f
-cwnbias nbias vss 5f
 .ends vitsa_cmfb

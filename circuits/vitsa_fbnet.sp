@@ -31,7 +31,4 @@ xrfn10 fn9 xn vss rppd w=4u l=30u                       ; same unit
 xrdummy1 vss vss vss rppd w=4u l=30u                    ; keeps the array edge away from active units
 xrdummy2 vss vss vss rppd w=4u l=30u                    ; same unit
 
-* WIRE LOAD ESTIMATES
-cwxp xp vss 10f
-cwxn xn vss 10f
 .ends vitsa_fbnet

@@ -40,21 +40,4 @@ xrzn d1n zn vss rppd w=2u l=3u                            ; matched to xrzp
 xccp zp outp cap_cmim w=51.6u l=51.6u                     ; 4 pF, GBW near 80 MHz with gm1, common-mode loop near 17 MHz
 xccn zn outn cap_cmim w=51.6u l=51.6u                       ; matched to xccp
 
-* WIRE LOAD ESTIMATES
-cwtail tail vss 10f
-cwfoldp foldp vss 10f
-cwfoldn foldn vss 10f
-cwd1p d1p vss 10f
-cwd1n d1n vss 10f
-cwzp zp vss 5f
-cwzn zn vss 5f
-cwpcas pcas vss 5f
-cwncas ncas vss 5f
-cwsinkp sinkp vss 5f
-cwsinkn sinkn vss 5f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwcmfb cmfb vss 10f
-cwnbias nbias vss 10f
-cwpbias pbias vss 10f
 .ends vitsa_ota
