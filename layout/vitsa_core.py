@@ -78,13 +78,14 @@ def write(layout, cell, path):
     layout.write(path, options)
 
 
-def main(folder="build/gds"):
+def main(folder="build/gds", *names):
     from ota_cell import draw_ota      # folded in before landing
     from cmfb_cell import draw_cmfb
-    for name, draw in (("vitsa_ota", draw_ota), ("vitsa_cmfb", draw_cmfb)):
+    cells = {"vitsa_ota": draw_ota, "vitsa_cmfb": draw_cmfb}
+    for name in names or cells:
         layout = new_layout()
         drawing = Drawing(layout, name)
-        draw(drawing)
+        cells[name](drawing)
         write(layout, drawing.cell, os.path.join(folder, name + ".gds"))
 
 
