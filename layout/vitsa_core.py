@@ -79,13 +79,13 @@ def write(layout, cell, path):
 
 
 def main(folder="build/gds", *names):
-    from ota_cell import draw_ota      # folded in before landing
-    from cmfb_cell import draw_cmfb
-    cells = {"vitsa_ota": draw_ota, "vitsa_cmfb": draw_cmfb}
+    import importlib  # the two cells' parts are folded in here before landing
+    cells = {"vitsa_ota": ("ota_cell", "draw_ota"), "vitsa_cmfb": ("cmfb_cell", "draw_cmfb")}
     for name in names or cells:
+        module, function = cells[name]
         layout = new_layout()
         drawing = Drawing(layout, name)
-        cells[name](drawing)
+        getattr(importlib.import_module(module), function)(drawing)
         write(layout, drawing.cell, os.path.join(folder, name + ".gds"))
 
 
