@@ -21,15 +21,12 @@ xadc outp outn 0 adc_load
 
 .control
 set num_threads=1
-set nmos = ( xbias.xm1 xbias.xm2 xbias.xm7 xbias.xm6 xota.xm1p xota.xm1n xota.xmtail xota.xm9p xota.xm9n xota.xm8p xota.xm8n xota.xmcasn xota.xmncas xota.xm7p xota.xm7n xcmfb.xmtail xcmfb.xmsense xcmfb.xmref )
-set pmos = ( xbias.xm3 xbias.xm4 xbias.xm5 xbias.xm8 xota.xm3p xota.xm3n xota.xm4p xota.xm4n xota.xm5p xota.xm5n xota.xmcas xota.xmncasp xota.xm6p xota.xm6n xcmfb.xmdiode xcmfb.xmdref )
-let worst = 1
-let margin = -1
-set worstat = none
+set altshow
+listing > netlist.txt
 
 * BOTH ENDS OF FULL SCALE AND ZERO RAIL CURRENT
-* The start-up devices xm9 to xm11 of vitsa_bias are left out, because the sense device runs
-* in triode and the others are off by design.
+* Every transistor's VDS, VDSsat and current go to one file per operating point, read after
+* the run by measure.devices, which finds the devices by name whether drawn or schematic.
 foreach current -50 0 500
   alter iload dc = $current
   op
@@ -40,46 +37,8 @@ foreach current -50 0 500
     echo "error: output common mode $&common V at $current A, the channel is not at its operating point"
     quit 1
   end
-* A device name that does not resolve leaves the margin at -1 V, so it fails the row.
-  foreach dev $nmos
-    let margin = -1
-    let drain = -1
-    let saturation = 0
-    set vds = "@n.xdut.{$dev}.nsg13_lv_nmos[vds]"
-    set vdss = "@n.xdut.{$dev}.nsg13_lv_nmos[vdss]"
-    let drain = $vds
-    let saturation = $vdss
-    let margin = drain - saturation
-    if margin < 0.05
-      echo "under 50 mV: $dev at $current A, VDS $&drain V, VDSsat $&saturation V"
-    end
-    if margin < worst
-      let worst = margin
-      set worstat = "$dev, rail current $current"
-    end
-  end
-  foreach dev $pmos
-    let margin = -1
-    let drain = -1
-    let saturation = 0
-    set vds = "@n.xdut.{$dev}.nsg13_lv_pmos[vds]"
-    set vdss = "@n.xdut.{$dev}.nsg13_lv_pmos[vdss]"
-    let drain = $vds
-    let saturation = $vdss
-    let margin = drain - saturation
-    if margin < 0.05
-      echo "under 50 mV: $dev at $current A, VDS $&drain V, VDSsat $&saturation V"
-    end
-    if margin < worst
-      let worst = margin
-      set worstat = "$dev, rail current $current"
-    end
-  end
+  show all : vds vdss ids > devices_{$current}.txt
   destroy all
 end
-
-let worst_mv = 1e3*worst
-echo "least margin: $worstat A"
-echo "worst_mv = $&worst_mv"
 .endc
 .end

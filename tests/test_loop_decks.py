@@ -14,11 +14,12 @@ from measure import wrdata
 
 CELLS = {cell: CASES / f"loop_{cell.removeprefix('vitsa_')}.sp"
          for cell in ("vitsa_bias", "vitsa_ota", "vitsa_cmfb", "vitsa_fbnet")}
+CELLS["vitsa"] = ROOT / "circuits" / "vitsa.sp"  # for the wire loads between blocks
 POST = {bench["name"]: bench.get("post", "")
         for bench in tomllib.loads((ROOT / "signoff" / "vitsa.toml").read_text())["bench"]}
 TWO_PI = 2 * math.pi
-OPERATING_POINT = re.compile(r"^operating point: output common mode (\S+) V, "
-                             r"input pair margin (\S+) V, tail (\S+) A$", re.M)
+OPERATING_POINT = re.compile(r"^operating point: output common mode (\S+) V$", re.M)
+PAIR = re.compile(r"^input pair: (\d+) devices, least margin (\S+) V \((\S+)\), current (\S+) A$", re.M)
 
 # FIXTURE SEEN BY THE LOOPS
 TRACE = 1.0  # Ohm, each Kelvin trace in series with an input resistor
@@ -116,12 +117,12 @@ def post(folder, bench):
         if result.returncode:
             return result.returncode, figures, result.stderr
         figures.update((name, float(value)) for name, value in
-                       (line.split(" = ") for line in result.stdout.splitlines()))
+                       (line.split(" = ") for line in result.stdout.splitlines() if " = " in line))
     return 0, figures, ""
 
 
 def operating_point(run):
-    return [float(value) for value in OPERATING_POINT.search(run.output).groups()]
+    return float(OPERATING_POINT.search(run.output).group(1))
 
 
 def check_loop(folder, bench, expected, **options):
@@ -200,28 +201,17 @@ def test_positive_feedback_rejected(tmp_path, bench, change):
 
 
 # OPERATING POINT CHECKS
-# Each reading is taken once just inside and once outside its limit.
+# Each reading is taken once just inside and once outside its limit. The deck checks the output
+# common mode itself, and its first post command the input pair, found by its nets.
 
 @pytest.mark.parametrize("bench", ["loop", "cmloop"])
-@pytest.mark.parametrize("change, failing", [
-    ({}, None),
-    ({"sense_offset": 0.04}, None),
-    ({"sense_offset": 0.06}, 0),
-    ({"sense_offset": -0.06}, 0),
-    ({"pair_drain": 0.8}, None),
-    ({"pair_drain": 0.6}, 1),
-    ({"tail_current": 90e-6}, None),
-    ({"tail_current": 60e-6}, 2),
-])
-def test_operating_point_check(tmp_path, bench, change, failing):
+@pytest.mark.parametrize("change", [{"sense_offset": 0.04}, {"sense_offset": 0.06}, {"sense_offset": -0.06}])
+def test_common_mode_check(tmp_path, bench, change):
     run = simulate(tmp_path, bench, **change)
-    common, margin, tail = operating_point(run)
-    offset = change.get("sense_offset", 0)
+    offset = change["sense_offset"]
+    common = operating_point(run)
     assert common == pytest.approx(0.6 + offset * CM_LOOP / (1 + CM_LOOP), abs=0.002)
-    in_range = [abs(common - 0.6) <= 0.05, margin >= 0.05, tail >= 100e-6]
-    assert [i for i, good in enumerate(in_range) if not good] == ([] if failing is None else [failing])
-
-    if failing is None:
+    if abs(common - 0.6) <= 0.05:
         assert run.returncode == 0, run.output
         assert (tmp_path / "loop.txt").exists()
     else:
@@ -229,6 +219,46 @@ def test_operating_point_check(tmp_path, bench, change, failing):
         assert "operating point out of range" in run.output
         assert not (tmp_path / "loop.txt").exists()
         assert not (tmp_path / "cmstep.txt").exists()
+
+
+@pytest.mark.parametrize("bench", ["loop", "cmloop"])
+@pytest.mark.parametrize("change, error", [
+    ({}, None),
+    ({"pair_drain": 0.8}, None),
+    ({"pair_drain": 0.6}, "saturation margin"),
+    ({"tail_current": 130e-6}, None),
+    ({"tail_current": 70e-6}, "the pair carries"),
+])
+def test_input_pair_check(tmp_path, bench, change, error):
+    run = simulate(tmp_path, bench, **change)
+    assert run.returncode == 0, run.output
+    status, figures, message = post(tmp_path, bench)
+    found = PAIR.search(subprocess.run(
+        [sys.executable, "-m", "measure.devices", "pair", "netlist.txt", "devices.txt",
+         "xota.tail", "xota.foldp", "xota.foldn", "--current", "0"],
+        cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True).stdout)
+    count, margin, device, current = int(found[1]), float(found[2]), found[3], float(found[4])
+    assert (count, device) == (1, "xota.xm1p")
+    assert current == pytest.approx(change.get("tail_current", 200e-6), rel=0.25)  # the mirror runs 8 to 20% high
+    if error is None:
+        assert status == 0, message
+        assert margin >= 0.05 and "pm_deg" in figures
+    else:
+        assert status != 0 and not figures
+        assert error in message
+
+
+@pytest.mark.parametrize("bench", ["loop", "cmloop"])
+def test_input_pair_not_found(tmp_path, bench):
+    """An OTA whose pair sits on other nets, as a renamed extraction would, gives no figure."""
+    moved = tmp_path / "loop_ota.sp"
+    moved.write_text(CELLS["vitsa_ota"].read_text().replace("xm1p foldp pairgate tail", "xm1p foldp pairgate source"))
+    run = run_deck(tmp_path, bench, {**CELLS, "vitsa_ota": moved}, stand_in(), kit=True)
+    (tmp_path / "run.log").write_text(run.output)
+    assert run.returncode == 0, run.output
+    status, figures, message = post(tmp_path, bench)
+    assert status != 0 and not figures
+    assert "no transistor between xota.tail and xota.foldp, xota.foldn" in message
 
 
 # COMMON-MODE LOOP OF KNOWN GAIN

@@ -43,11 +43,12 @@ eoutp outp cm d3p d3n 0.5
 eoutn cm outn d3p d3n 0.5
 
 * INPUT PAIR AND TAIL READ BY THE BENCHES
-* They sit off the signal path, so the loop gain stays that of the ideal stages.
+* They sit off the signal path, so the loop gain stays that of the ideal stages. The benches
+* find the pair by its nets, a device between tail and foldp or foldn.
 itail vdd tailgate {tail_current}
 xmref tailgate tailgate vss vss sg13_lv_nmos w=80u l=1u ng=20
 xmtail tail tailgate vss vss sg13_lv_nmos w=80u l=1u ng=20
 vpairgate pairgate vss 0.9
-vpairdrain pairdrain vss {pair_drain}
-xm1p pairdrain pairgate tail vss sg13_lv_nmos w=72u l=0.5u ng=12
+vpairdrain foldp vss {pair_drain}
+xm1p foldp pairgate tail vss sg13_lv_nmos w=72u l=0.5u ng=12
 .ends vitsa_ota

@@ -1,0 +1,211 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+
+from measure import MeasureError, cli
+
+# The kit's transistor subcircuits, whose inner PSP device carries the operating point.
+KIT_TRANSISTORS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s?(.*)$")
+SHOW_VALUE = re.compile(r"^\s*(vds|vdss|ids)\s+(\S+)\s*$")
+
+
+@dataclass
+class Transistor:
+    name: str          # as ngspice names it, n.xota.x12.nsg13_lv_nmos
+    kind: str          # nmos or pmos
+    drain: str
+    gate: str
+    source: str
+    vds: float = None
+    vdss: float = None
+    ids: float = None
+
+    def margin(self):
+        """VDS - VDSsat in V, taking the drain as whichever end the device sees as drain."""
+        return abs(self.vds) - self.vdss
+
+    def label(self):
+        return self.name.split(".", 1)[1].rsplit(".", 1)[0]
+
+
+# NETLIST
+# ngspice's logical listing: every subcircuit as written and every instance at the top level.
+
+def read_listing(path):
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read the listing ({error.strerror})") from None
+    subcircuits, top, current = {}, [], None
+    for raw in text.splitlines():
+        match = LISTING_LINE.match(raw)
+        if not match:
+            continue
+        words = match.group(1).split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = []
+            for word in words[2:]:
+                if word.lower() == "params:" or "=" in word:
+                    break
+                ports.append(word.lower())
+            current = subcircuits[words[1].lower()] = {"ports": ports, "lines": []}
+        elif keyword == ".ends":
+            current = None
+        elif not keyword.startswith((".", "*")):
+            (current["lines"] if current else top).append([word.lower() for word in words])
+    if not top:
+        raise MeasureError(f"{path}: no instance at the top level, not an ngspice listing")
+    return subcircuits, top
+
+
+def inner_device(subcircuits, cell):
+    for words in subcircuits[cell]["lines"]:
+        if words[0].startswith("n"):
+            return words[0]
+    raise MeasureError(f"the kit's {cell} holds no device")
+
+
+def transistors(subcircuits, top):
+    """Every kit transistor of the netlist, with its terminals named as ngspice names the nets."""
+    found = []
+
+    def walk(lines, path, nets):
+        def net(name):
+            if name in nets:
+                return nets[name]
+            return ".".join(path + [name]) if path and name != "0" else name
+
+        for words in lines:
+            if not words[0].startswith("x"):
+                continue
+            # A net may share a subcircuit's name, so the cell is the first that fits its port count.
+            cells = [(place, word) for place, word in enumerate(words[1:], 1) if word in subcircuits]
+            fitting = [word for place, word in cells if len(subcircuits[word]["ports"]) == place - 1]
+            if not fitting:
+                if cells:
+                    raise MeasureError(f"{'.'.join(path + [words[0]])}: no subcircuit fits its nodes")
+                continue
+            cell = fitting[0]
+            ports = subcircuits[cell]["ports"]
+            connected = [net(word) for word in words[1:1 + len(ports)]]
+            if cell in KIT_TRANSISTORS:
+                drain, gate, source = connected[:3]
+                name = "n." + ".".join(path + [words[0], inner_device(subcircuits, cell)])
+                found.append(Transistor(name, KIT_TRANSISTORS[cell], drain, gate, source))
+            else:
+                walk(subcircuits[cell]["lines"], path + [words[0]], dict(zip(ports, connected)))
+
+    walk(top, [], {})
+    return found
+
+
+# OPERATING POINT
+# 'set altshow' then 'show all : vds vdss ids' writes one block a device, under its full name.
+
+def read_show(path):
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read the device values ({error.strerror})") from None
+    values, name = {}, None
+    for line in text.splitlines():
+        if line and not line[0].isspace() and line.rstrip().endswith(":"):
+            name = line.strip()[:-1].lower()
+            values[name] = {}
+            continue
+        match = SHOW_VALUE.match(line)
+        if match and name:
+            try:
+                values[name][match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue  # other devices print question marks for a parameter they lack
+    if not values:
+        raise MeasureError(f"{path}: no device values, not the output of 'show'")
+    return values
+
+
+def operating_point(listing, show):
+    devices = transistors(*read_listing(listing))
+    values = read_show(show)
+    for device in devices:
+        found = values.get(device.name)
+        if not found or set(found) != {"vds", "vdss", "ids"}:
+            raise MeasureError(f"{show}: no vds, vdss and ids for {device.name}")
+        device.vds, device.vdss, device.ids = found["vds"], found["vdss"], found["ids"]
+    return devices
+
+
+# CHECKS
+
+def pair(devices, common, others):
+    """Devices with one diffusion end on the common net and the other on one of the others."""
+    return [device for device in devices
+            if {device.drain, device.source} & {common}
+            and ({device.drain, device.source} - {common}) & set(others)]
+
+
+def worst(devices, skip=()):
+    """Least margin over the devices, leaving out those under a skipped name and shorted dummies."""
+    counted = [device for device in devices
+               if device.drain != device.source
+               and not any(device.label() == name or device.label().startswith(name + ".")
+                           for name in skip)]
+    if not counted:
+        raise MeasureError("no transistor to check")
+    return min(counted, key=Transistor.margin), len(counted)
+
+
+def measure_pair(args):
+    devices = pair(operating_point(cli.data_path(args.listing), cli.data_path(args.show)),
+                   args.common, args.others)
+    if not devices:
+        raise MeasureError(f"no transistor between {args.common} and {', '.join(args.others)}")
+    least = min(devices, key=Transistor.margin)
+    current = sum(abs(device.ids) for device in devices)
+    print(f"input pair: {len(devices)} devices, least margin {least.margin():.4f} V "
+          f"({least.label()}), current {current:.4g} A")
+    if least.margin() < args.margin:
+        raise MeasureError(f"{least.label()} has {1e3 * least.margin():.1f} mV of saturation "
+                           f"margin, under {1e3 * args.margin:.0f} mV")
+    if current < args.current:
+        raise MeasureError(f"the pair carries {current:.4g} A, under {args.current:g} A")
+    return []
+
+
+def measure_margins(args):
+    least, count, at = None, 0, None
+    for show in args.runs:
+        devices = operating_point(cli.data_path(args.listing), cli.data_path(show))
+        device, count = worst(devices, args.skip)
+        if least is None or device.margin() < least.margin():
+            least, at = device, show
+    print(f"checked {count} transistors in each of {len(args.runs)} operating points")
+    print(f"least margin: {least.label()} at {at}, VDS {least.vds:.4f} V, VDSsat {least.vdss:.4f} V")
+    return [("worst_mv", 1e3 * least.margin(), 2)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.devices",
+                                     description="Saturation margins of the kit transistors after an .op")
+    cli.add_log_option(parser)
+    commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("pair", help="fail unless a pair keeps its margin and current")
+    check.add_argument("listing")
+    check.add_argument("show")
+    check.add_argument("common", help="the net both devices share, such as xota.tail")
+    check.add_argument("others", nargs="+", help="the nets at their other ends")
+    check.add_argument("--margin", type=float, default=0.05, help="least VDS - VDSsat, V")
+    check.add_argument("--current", type=float, required=True, help="least total current, A")
+    sweep = commands.add_parser("margins", help="least margin over every transistor")
+    sweep.add_argument("listing")
+    sweep.add_argument("runs", nargs="+", help="one show output for each operating point")
+    sweep.add_argument("--skip", nargs="*", default=[], help="devices or blocks left out, such as xdut.xbias.xm9")
+    return cli.run(parser, lambda args: (measure_pair if args.command == "pair" else measure_margins)(args), argv)
+
+if __name__ == "__main__":
+    sys.exit(main())
