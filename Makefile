@@ -1,20 +1,35 @@
 # TOOLS
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := vitsa_ota vitsa_cmfb
+GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all sim test pytest signoff pending clean
+# CROSSINGS, run once outside CI
+CROSSING_CORNERS := ff_low sf_cold fs_cold ss_bcs ff_wcs
+CROSSING_BENCHES := startup loop cmloop transfer margins
+
+.PHONY: all gds sim test pytest rules signoff pending crossings pictures clean
 
 # BUILD
-all:
-	@for c in $(CONFIGS) signoff/vitsa.limits.toml; do $(SIGNOFF) validate $$c || exit 1; done
-	$(PYTHON) -m compileall -q measure
+all: gds
+	@for c in $(CONFIGS) signoff/vitsa.limits.toml signoff/vitsa_core.limits.toml; do $(SIGNOFF) validate $$c || exit 1; done
+	$(PYTHON) -m compileall -q measure layout
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/vitsa_core.py
+	$(KLAYOUT_PYTHON) layout/vitsa_core.py build/gds $*
 
 sim: all
 	$(SIGNOFF) sim signoff/vitsa.toml channel --corner tt
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
+
+rules: gds
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
 
 # SIGN-OFF
 signoff: all
@@ -24,8 +39,20 @@ pending:
 	@echo "signoff/pending, figures not met yet and parts not built yet:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest rules signoff pending
+
+# RECORDS OUTSIDE CI
+crossings: all
+	@mkdir -p build/crossings
+	@for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
+	  echo "signoff sim crossings/vitsa_crossings.toml $$b --corner $$c --samples 0"; \
+	  $(SIGNOFF) sim crossings/vitsa_crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
+	  grep -E "^$$b |^row " build/crossings/$$b.$$c.log; \
+	done; done | tee build/crossings/summary.log
+
+pictures: gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS)
 
 clean:
 	rm -rf build
-	find measure tests -name __pycache__ -type d -prune -exec rm -rf {} +
+	find measure tests layout -name __pycache__ -type d -prune -exec rm -rf {} +

@@ -37,7 +37,7 @@ foreach current -50 0 500
     echo "error: output common mode $&common V at $current A, the channel is not at its operating point"
     quit 1
   end
-  show all : vds vdss ids > devices_{$current}.txt
+  show all : vds vdss ids gm gmb gds > devices_{$current}.txt
   destroy all
 end
 .endc

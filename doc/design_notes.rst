@@ -36,10 +36,15 @@ The worst sample now sits 17.95 mV from vocm (full run, own row common_mode_mism
 vocm step that follows by 0.95 only
 -----------------------------------
 
-The output common mode follows a 10 mV vocm step by 9.52 to 9.61 mV at the five corners (cmloop bench, full run).
-The cause is the error amplifier's tail conductance, which acts against its pair's gm at the cmfb output and leaves a finite loop gain for the step.
-The cmloop bench therefore holds the step to 10 mV within 6% and its settling to 1% of the step.
-A longer or cascoded tail would raise the tracking and has not been tried.
+The output common mode follows a 10 mV vocm step by 9.52 to 9.61 mV at the five corners (cmloop bench, full run), although the common-mode loop gain is 77 dB at tt.
+The loop holds the sense-side current of the error amplifier constant, so a step on vocm moves the tail node and the reference-side current instead.
+The tail's output conductance then takes part of that current, and the tracking is (gm + gmb)/(gm + gmb + gds_tail) of the reference device.
+At tt with the rail at 0.9 V the margins bench reads gm = 577 uS, gmb = 63 uS and gds_tail = 32.7 uS (``signoff sim signoff/vitsa.toml margins --corner tt``, devices_0.txt), which predicts 0.951 against 0.957 in the cmloop bench at the same corner.
+The tail is not near the triode edge.
+Its VDS - VDSsat is at least 103 mV at ss_cold and 133 mV at ff_hot over the three rail currents (margins bench at those corners).
+The tracking is set by the tail's intrinsic gain at L = 1 um, about 23, and no row depends on it, so we left the tail as it is.
+A cascoded or longer tail would raise the tracking to about 0.99.
+The cmloop bench holds the step to 10 mV within 6% and its settling to 1% of the step.
 
 Run-log check that failed good operating points
 -----------------------------------------------
