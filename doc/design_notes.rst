@@ -43,7 +43,7 @@ At tt with the rail at 0.9 V the margins bench reads gm = 577 uS, gmb = 63 uS an
 The tail is not near the triode edge.
 Its VDS - VDSsat is at least 103 mV at ss_cold and 133 mV at ff_hot over the three rail currents (margins bench at those corners).
 The tracking is set by the tail's intrinsic gain at L = 1 um, about 23, and no row depends on it, so we left the tail as it is.
-A cascoded or longer tail would raise the tracking to about 0.99.
+A cascoded or longer tail would raise the tracking, which we have not simulated.
 The cmloop bench holds the step to 10 mV within 6% and its settling to 1% of the step.
 
 Run-log check that failed good operating points
