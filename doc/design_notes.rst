@@ -97,3 +97,39 @@ Options not yet tried are a lower second-stage current, a cascode bias that foll
 
 The start-up devices of vitsa_bias are left out of the check.
 Its sense device runs in triode by design, and the pull-up and the start-up switch carry no current once the reference runs.
+
+Drawing the core
+----------------
+
+The two drawn cells met the following DRC rules and LVS mismatches on the way to a clean run of ``signoff run signoff/vitsa_core.toml --only drc,lvs,pex``.
+
+- M2.d, M3.d and M4.d (minimum metal area) at single via stacks from the kit's via_stack PCell.
+  A stack of one via leaves a 0.29 by 0.2 um pad on each middle level, under the 0.144 um² minimum.
+  In vitsa_ota every middle level now gets a 0.4 by 0.4 um pad, and in vitsa_cmfb the sense resistors' ends use 2 by 2 stacks and the pair's gate bar a 0.7 by 0.3 um Metal2 patch.
+- M1.b (Metal1 notch) at the diode loads of vitsa_cmfb.
+  Each PMOS gate bar stopped at its outermost finger, so the drain strip nearest the centre line ended 0.11 um short of it.
+  The gate bar now spans every drain strip that it collects.
+- LVS of vitsa_cmfb found four PMOS against two, with floating nets.
+  The same drain strip floated, so its finger came out as a device of its own, and the gate-bar fix cleared it.
+- LVS of vitsa_ota found 12 NMOS against 11 and the tail net unmatched.
+  The left fold trunk started at the height of the right-hand drain bus, which left the xm1p drains of the lower pair row unconnected.
+  Both fold trunks now start below the xm1p drain bus.
+
+The sense resistors of vitsa_cmfb were one 385 um rppd each.
+We split each into 14 straight segments of 27.5 um in series, drawn interleaved with the other's in an ABBA order with an end dummy at each side, and the schematic now holds the same 14 segments.
+The kit's model gives 199.8 kOhm against 198.0 kOhm for the single resistor at tt.
+
+Extraction and the rppd body
+----------------------------
+
+Magic reports the capacitance from each rppd body to the substrate as wiring capacitance (87.7 fF of the 164.5 fF in vitsa_cmfb sits on the 26 inner nodes of the sense resistors), and the kit's rppd subcircuit keeps its own body capacitance unless postsim is set.
+The extracted netlist therefore counts that capacitance twice.
+It lies on slow, low-impedance nodes, and the extracted runs of cm_pm and the settling bench moved by under a degree and a few ns against the schematic, so we have left it as the extraction gives it.
+
+Offset on the extracted core
+----------------------------
+
+With the core drawn, the offset row is judged on the extracted netlist, in which every finger of the input pair is a device of its own with its own mismatch draw.
+The full run of signoff/vitsa.toml gives a 3-sigma band of -3.63 to +3.86 mV on the extracted core over 50 fixed-seed samples at tt.
+The same samples on the schematic (``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``) give -3.78 to +3.37 mV, with the worst sample gain at 9.9656 and the worst common-mode error at 16.47 mV.
+Both meet the limit of 6 mV on either side.

@@ -27,12 +27,12 @@ First review
      - With the error amplifier inside the OTA cell, no net of an extracted netlist is left at which to break the common-mode loop.
      - serious
      - vitsa_cmfb is a leaf cell of its own and the cmfb net is joined at the channel level. The cmloop bench breaks the loop at both OTA outputs in common mode, because a break at cmfb alone leaves the inner path through Rf and the input pair's tail closed (see the design notes). The loop bench injects with opposite signs at the OTA inputs.
-     - The loop and cmloop benches. On the extracted core they are still to run, because the core is not drawn (drawn_core in signoff/pending).
+     - The loop and cmloop benches on the extracted core at every corner (loop_pm 84.9 and cm_pm 60.1 degrees worst in the full run of signoff/vitsa.toml).
    * - R3
      - The loads' VSD equals VSG6, which falls to 0.23 V at ff_hot, so strong-inversion loads leave saturation and the gain collapses.
      - serious
      - The fold sources and cascodes run in moderate and weak inversion, and the cascode bias legs use density-ratio diodes with a small rppd so that the extra VSD follows VDSsat. The margins bench reads VDS - VDSsat of every device at -50, 0 and 500 A.
-     - The own row saturation_margin and the gain row at ff_hot. saturation_margin is open at -1.2 mV (fs_hot) after three recorded attempts, and stands in signoff/pending.
+     - The own row saturation_margin and the gain row at ff_hot. saturation_margin is open at -1.2 mV (fs_hot, also with the extracted core) after three recorded attempts, and stands in signoff/pending.
    * - R4
      - At fs, 105 C, 1.08 V and a 0.9 V rail the input pair's drain has no headroom left, and no CI corner was fs.
      - serious
@@ -67,7 +67,7 @@ First review
      - About 220 runs at 60 s each would take most of the CPU time that the drawn core's checks need.
      - minor
      - Each class of run has a budget, and the gain and offset rows share the transfer bench.
-     - The run time that CI prints. In the full sign-off run of signoff/vitsa.toml no single ngspice run took more than 1.8 s (cmloop at ss_cold), read from the file times of the run folders. No gate enforces the class budgets run by run.
+     - The run time that CI prints. On the schematic no single ngspice run took more than 1.8 s. With the extracted core, which has a device per finger, the full run of signoff/vitsa.toml on 8 cores took up to 22.7 s for an .ac run (loop at fs_hot), 21 s for a mismatch sample (psrr) and 36 s for a transient (cmloop with its vocm step at ss_cold), read from the file times of the run folders, so the .ac and mismatch budgets are exceeded while the whole run stays within minutes. No gate enforces the class budgets run by run.
    * - R11
      - The nominal netlists have no mismatch, so the model's fitted offset is zero.
      - minor
@@ -121,3 +121,38 @@ Two changes made while sizing went through the same kind of review, by working t
      - serious
      - The cmloop bench breaks both OTA outputs in common mode and combines voltage and current injections.
      - cm_pm at every corner, and the vocm step in the cmloop bench, which runs with both loops closed.
+
+Layout plan
+-----------
+
+The layout plan was reviewed before the core was drawn, against the first-cut netlists of vitsa_ota and vitsa_cmfb, the kit's PCells and rule decks and the sign-off tool's deck list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A substrate tie at one end of a long device row passes the kit deck's LU.b, which accepts any N+ region that touches the zone around a tie, while the far end of a 26-finger xm7 lies about 36 um away. The 34-finger fold source xm3 had NWell ties at its ends only, about 24 um from its middle, which the maximal deck reports as LU.a.
+     - serious
+     - Tie strips run along the long side of every device row in both cells: two ptap strips under and between the NMOS rows and an ntap strip along each PMOS row of vitsa_ota, one ptap and one ntap strip in vitsa_cmfb.
+     - DRC of both cells with the maximal deck (zero errors), and the own rule script, which measures per point: the farthest N+ lies 12.10 um from a ptap in vitsa_ota and 6.10 um in vitsa_cmfb (``make rules``).
+   * - L2
+     - The loop benches' guards read the input pair by its schematic name, which an extracted netlist renumbers and splits into fingers, so loop_pm would fail at every corner. Reading a node voltage instead would let a pair in triode pass.
+     - serious
+     - The benches write ngspice's listing and every transistor's VDS, VDSsat and current after the operating point, and the own measurement measure.devices finds the pair as every transistor between the tail and the fold nodes. The margins bench reads every transistor the same way. A guard that finds no transistor fails.
+     - loop_pm and cm_pm on the extracted core at every corner, tests/test_devices.py, and the deck tests in which the guard meets a pair moved to other nets.
+   * - L3
+     - Once the cells are extracted one at a time and their wire estimates dropped, the nets between blocks (cmfb, outp and outn, xp and xn, nbias and pbias) carry no wiring capacitance at all.
+     - minor
+     - These nets keep estimated loads in the subcircuit vitsa_wires of circuits/vitsa.sp, which the channel and both loop benches place.
+     - circuits/vitsa.sp, and cm_pm on the extracted core.
+   * - L4
+     - The offset row is judged on the extracted units once the core is drawn, no longer on the schematic that the specification names.
+     - minor
+     - The offset figure is labelled with its source, and a schematic mismatch run is recorded beside it in the design notes.
+     - The recorded run of ``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``.

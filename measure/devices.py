@@ -185,7 +185,8 @@ def measure_margins(args):
         if least is None or device.margin() < least.margin():
             least, at = device, show
     print(f"checked {count} transistors in each of {len(args.runs)} operating points")
-    print(f"least margin: {least.label()} at {at}, VDS {least.vds:.4f} V, VDSsat {least.vdss:.4f} V")
+    print(f"least margin: {least.label()} at {at}, VDS {least.vds:.4f} V, VDSsat {least.vdss:.4f} V, "
+          f"drain {least.drain}, gate {least.gate}, source {least.source}")
     return [("worst_mv", 1e3 * least.margin(), 2)]
 
 

@@ -9,7 +9,7 @@ The first stage is a folded cascode with an NMOS input pair, because the kit's l
 A separate five-transistor error amplifier holds the output common mode at vocm by steering part of the first-stage loads.
 
 ```
-                         vitsa_bias ---- nbias, pbias to the OTA and the error amplifier
+                         vitsa_bias ---- nbias, pbias to the OTA and the error amplifier   (schematic)
 
  inp --- Rin ---+-- xp --[+ vitsa_ota +]-- outp --+-------------- 2 pF
                 |        [           ]            |
@@ -19,17 +19,34 @@ A separate five-transistor error amplifier holds the output common mode at vocm 
                 | |                               | |
                 | +-------------- Rf -------------+ |   Rf from outp to xn
                 +---------------- Rf ---------------+   Rf from outn to xp
+
+ drawn and extracted: vitsa_ota, vitsa_cmfb        schematic: vitsa_bias, vitsa_fbnet (Rin, Rf)
 ```
 
 ## Blocks
 
-| Cell | File | Contents |
-|---|---|---|
-| vitsa_bias | circuits/vitsa_bias.sp | beta multiplier on an rppd resistor, 9.6 uA at tt, start-up that turns off by a current ratio |
-| vitsa_ota | circuits/vitsa_ota.sp | NMOS pair and folded cascode, PMOS common-source second stage, rppd nulling resistors and 4 pF cap_cmim Miller capacitors |
-| vitsa_cmfb | circuits/vitsa_cmfb.sp | 200 kOhm rppd sense resistors bypassed by cap_cmim, five-transistor error amplifier with both PMOS loads diode-connected |
-| vitsa_fbnet | circuits/vitsa_fbnet.sp | Rin of one rppd unit (4 um by 30 um), Rf of ten units in series, end dummies |
-| vitsa | circuits/vitsa.sp | the channel, with the cmfb net between vitsa_cmfb and vitsa_ota |
+| Cell | Netlist | View | Contents |
+|---|---|---|---|
+| vitsa_bias | circuits/vitsa_bias.sp | schematic | beta multiplier on an rppd resistor, 9.6 uA at tt, start-up that turns off by a current ratio |
+| vitsa_ota | circuits/vitsa_ota.sp | drawn | NMOS pair and folded cascode, PMOS common-source second stage, rppd nulling resistors and 4 pF cap_cmim Miller capacitors |
+| vitsa_cmfb | circuits/vitsa_cmfb.sp | drawn | 200 kOhm rppd sense resistors of 14 segments each, bypassed by cap_cmim, five-transistor error amplifier with both PMOS loads diode-connected |
+| vitsa_fbnet | circuits/vitsa_fbnet.sp | schematic | Rin of one rppd unit (4 um by 30 um), Rf of ten units in series, end dummies |
+| vitsa | circuits/vitsa.sp | schematic | the channel, with the cmfb net between vitsa_cmfb and vitsa_ota and the estimated wire loads of the nets between blocks |
+
+The two drawn cells come from one KLayout script, layout/vitsa_core.py, which places the kit's PCells and draws their wiring into build/gds.
+In vitsa_ota the input pair is a common-centroid array (four units a side in an ABBA row over a BAAB row, dummies at the row ends), the two halves are mirrored about the centre line, and the Miller capacitors and nulling resistors sit mirrored above them.
+In vitsa_cmfb the two sense resistors are interleaved segment by segment with end dummies, and the bypass capacitors, the error amplifier's pair and its loads are mirrored.
+Tie strips run along every device row.
+
+| Cell | Area | Extracted wiring | DRC | LVS |
+|---|---|---|---|---|
+| vitsa_ota | 12698 um² (107 by 118 um) | 582.8 fF | no violation | match |
+| vitsa_cmfb | 1889 um² (41 by 46 um) | 164.5 fF | no violation | match |
+
+These figures come from the full sign-off run of signoff/vitsa_core.toml.
+The own rule script (``make rules``) measures the farthest N+ from a substrate tie at 12.10 um in vitsa_ota and 6.10 um in vitsa_cmfb (LU.b, 20 um), and finds no space beside a wide line under its limit on any metal.
+
+![vitsa_ota](doc/vitsa_ota.png) ![vitsa_cmfb](doc/vitsa_cmfb.png)
 
 ## Ports
 
@@ -42,46 +59,58 @@ A separate five-transistor error amplifier holds the output common mode at vocm 
 
 ## Results
 
-Every figure below comes from the full sign-off run of signoff/vitsa.toml (signoff 1.6c) on the schematic netlists with estimated wire loads.
-The worst figure covers the five locked corners (tt, ss_cold, ss_hot, ff_hot, fs_hot) at both rail ends, or the 50 fixed-seed mismatch samples at tt where the row says so.
-The layout is not drawn yet, so the rows that the specification judges on the extracted OTA are judged here on the schematic.
+Every figure below comes from the full sign-off run of signoff/vitsa.toml (signoff 1.6c), in which vitsa_ota and vitsa_cmfb are the netlists extracted from their layout and vitsa_bias, vitsa_fbnet and the wire loads between blocks are schematic.
+The worst figure covers the five locked corners (tt, ss_cold, ss_hot, ff_hot, fs_hot) at both rail ends, or the fixed-seed mismatch samples at tt where the row says so.
+signoff labels these rows "met on the schematic", because the reference and the feedback network are not drawn.
 
-| Row | Limit | tt, 0.9 V rail | Worst | Where | Status |
-|---|---|---|---|---|---|
-| gain | 9.9 to 10.1 V/V | 9.987 | 9.980 | fs_hot | met |
-| gain_mismatch | 9.9 to 10.1 V/V | | 9.967 | tt, sample 20 | met |
-| offset, 3 sigma | at most 6 mV | | 3.40 | tt, 50 samples | met |
-| noise_density at 1 MHz | at most 20 nV/rtHz | 12.02 | 14.61 | ss_hot, 0.75 V | met |
-| noise_density_stretch | at most 12 nV/rtHz | 12.02 | 14.61 | ss_hot, 0.75 V | missed, gates nothing |
-| noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 20.66 | 25.33 | ss_hot | met |
-| loop_pm | at least 55 deg | 85.5 (5.6 MHz, T0 63 dB) | 85.0 | ff_hot | met |
-| cm_pm | at least 45 deg | 62.2 (16 MHz) | 60.4 | ff_hot, 0.75 V | met |
-| settling, 200 mV to 0.5% | at most 500 ns | 148 | 198 | ss_cold, 0.75 V | met |
-| supply_current | at most 1.1 mA | 0.931 | 0.931 | tt | met |
-| function_typical | at most 1.5 % | 0.127 | 0.127 | tt | met |
-| function | at most 1.5 % | 0.127 | 0.204 | fs_hot | met |
-| startup | at most 20 us | 9.18 | 9.31 | fs_hot | met |
-| startup_off | at most 1 % | 0.0018 | 0.080 | ff_hot | met |
-| psrr_stretch at 100 kHz | at least 40 dB | | 70.8 | tt, sample 12 | met |
-| model_bandwidth | within 15 % | | | | open, no model yet |
-| common_mode_mismatch (own row) | at most 30 mV | | 17.95 | tt, sample 18 | met |
-| saturation_margin (own row) | at least 50 mV | 27.4 | -1.2 | fs_hot | open |
+| Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| gain | 9.9 to 10.1 V/V | 9.987 | 9.980 | fs_hot | extracted core | met |
+| gain_mismatch | 9.9 to 10.1 V/V | | 9.965 | tt, sample 10 | extracted core | met |
+| offset, 3 sigma | -6 to 6 mV | | -3.63 to +3.86 | tt, 50 samples | extracted core | met |
+| offset, 3 sigma | -6 to 6 mV | | -3.78 to +3.37 | tt, 50 samples | schematic | met |
+| noise_density at 1 MHz | at most 20 nV/rtHz | 12.02 | 14.61 | ss_hot, 0.75 V | extracted core | met |
+| noise_density_stretch | at most 12 nV/rtHz | 12.02 | 14.61 | ss_hot, 0.75 V | extracted core | missed, gates nothing |
+| noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 20.66 | 25.33 | ss_hot | extracted core | met |
+| loop_pm | at least 55 deg | 85.3 (5.7 MHz, T0 63 dB) | 84.9 | ff_hot | extracted core | met |
+| cm_pm | at least 45 deg | 61.6 (16 MHz) | 60.1 | ff_hot, 0.75 V | extracted core | met |
+| settling, 200 mV to 0.5% | at most 500 ns | 148 | 198 | ss_cold, 0.75 V | extracted core | met |
+| supply_current | at most 1.1 mA | 0.931 | 0.931 | tt | extracted core | met |
+| function_typical | at most 1.5 % | 0.127 | 0.127 | tt | extracted core | met |
+| function | at most 1.5 % | 0.127 | 0.204 | fs_hot | extracted core | met |
+| startup | at most 20 us | 9.17 | 9.33 | fs_hot | schematic bias | met |
+| startup_off | at most 1 % | 0.0018 | 0.080 | ff_hot | schematic bias | met |
+| psrr_stretch at 100 kHz | at least 40 dB | | 77.7 | tt, 0.75 V, sample 13 | extracted core | met |
+| model_bandwidth | within 15 % | | | | | open, no model yet |
+| common_mode_mismatch (own row) | at most 30 mV | | 15.09 | tt, sample 20 | extracted core | met |
+| saturation_margin (own row) | at least 50 mV | 27.4 | -1.2 | fs_hot | extracted core | open |
 
-The current verdict is SIGNOFF OPEN.
+The second offset line is the schematic mismatch run ``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``, which the specification names as the offset's source.
+The drawn core has its own configuration, signoff/vitsa_core.toml, with the locked row core_loop_pm: the differential loop phase margin of the extracted core closed by the feedback network with 2 pF of cap_cmim on each output is 84.9 degrees at worst (ff_hot, 0.9 V rail) and at least 55 at every corner.
+The same run passes DRC and LVS of both cells and checks the planted layout fault.
+The crossings of the corners are recorded in doc/crossings.rst.
+
+The current verdict of both configurations is SIGNOFF OPEN.
 Every open item, and every part of the specification that is not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 ## Use
 
 ```
-make sim     # the channel bench at tt: power-up, then the rail-current staircase with ripple
-make test    # the measurement tests, the whole sign-off and the pending list, as CI runs it
+make gds        # build/gds/vitsa_ota.gds and vitsa_cmfb.gds from layout/vitsa_core.py
+make sim        # the channel bench at tt: power-up, then the rail-current staircase with ripple
+make rules      # the own measurement of LU.b and the wide-line spacing rules on the drawn core
+make test       # the tests, the rule figures, the whole sign-off and the pending list, as CI runs it
+make crossings  # the crossing corners, outside CI, recorded in doc/crossings.rst
+make pictures   # doc/vitsa_ota.png and doc/vitsa_cmfb.png from the built GDS
 ```
 
-The project needs these tools on the machine: ngspice, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool.
+The project needs these tools on the machine: ngspice, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off tool.
+The layout script runs under PYTHON_EXE where it is set, else under the Python given to make.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 .ci/run installs the Python packages in a virtual environment and then runs `make test`.
 
 ## Documents
 
-- doc/design_review.rst, the findings of the design review and what covers each
+- doc/design_review.rst, the findings of the design reviews and what covers each
 - doc/design_notes.rst, the design failures met so far, with cause and fix
+- doc/crossings.rst, the crossing corners, run once outside CI
