@@ -72,7 +72,8 @@ Margins deck that carried a value over
 The margins bench is meant to read -1 V for a device name that does not resolve.
 Its own tests showed this only for the first device of a list, because a failed ``let`` keeps the vector of the device before, so a missing device read -1 V minus another device's VDSsat.
 The row failed either way, but the figure and its log line named a wrong VDSsat.
-The deck now clears the saturation vector before each device.
+The deck then cleared the saturation vector before each device.
+Since the core is drawn, the deck writes every transistor's operating point to a file instead, and measure.devices reads the margins from it after the run, so no vector is carried over.
 
 Saturation margin at full scale
 -------------------------------
@@ -124,7 +125,7 @@ Extraction and the rppd body
 
 Magic reports the capacitance from each rppd body to the substrate as wiring capacitance (87.7 fF of the 164.5 fF in vitsa_cmfb sits on the 26 inner nodes of the sense resistors), and the kit's rppd subcircuit keeps its own body capacitance unless postsim is set.
 The extracted netlist therefore counts that capacitance twice.
-It lies on slow, low-impedance nodes, and the extracted runs of cm_pm and the settling bench moved by under a degree and a few ns against the schematic, so we have left it as the extraction gives it.
+At tt the extracted core moves cm_pm from 62.2 to 61.6 degrees, the output step's settling by under 1 ns and the vocm step's settling in the cmloop bench from 183 to 203 ns against the schematic (full runs before and after the layout key), all far from their limits, so we have left the capacitance as the extraction gives it.
 
 Offset on the extracted core
 ----------------------------
