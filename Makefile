@@ -10,14 +10,25 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CROSSING_CORNERS := ff_low sf_cold fs_cold ss_bcs ff_wcs
 CROSSING_BENCHES := startup loop cmloop transfer margins
 
-.PHONY: all gds sim test pytest rules signoff pending crossings pictures clean
+# RECORDS WITH THE FITTED MODEL, run outside CI
+RECORD_RUNS := "staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
+  "spectrum --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
+  "calibration --corner tt --at vrail=0.75,0.9 --samples 5"
+
+.PHONY: all gds model sim test pytest rules signoff pending crossings records pictures datasheet clean
 
 # BUILD
-all: gds
+all: gds model
 	@for c in $(CONFIGS) signoff/vitsa.limits.toml signoff/vitsa_core.limits.toml; do $(SIGNOFF) validate $$c || exit 1; done
 	$(PYTHON) -m compileall -q measure layout
 
 gds: $(GDS)
+
+model: build/model/vitsa_ota.osdi
+
+build/model/vitsa_ota.osdi: model/vitsa_ota.va
+	@mkdir -p build/model
+	openvaf model/vitsa_ota.va -o build/model/vitsa_ota.osdi
 
 build/gds/%.gds: layout/vitsa_core.py
 	$(KLAYOUT_PYTHON) layout/vitsa_core.py build/gds $*
@@ -50,8 +61,21 @@ crossings: all
 	  grep -E "^$$b |^row " build/crossings/$$b.$$c.log; \
 	done; done | tee build/crossings/summary.log
 
+# Each command is kept in build/records/commands.txt, from which the report quotes it.
+records: all
+	@mkdir -p build/records
+	@rm -f build/records/commands.txt
+	@for r in $(RECORD_RUNS); do \
+	  echo "signoff sim records/vitsa_records.toml $$r -j 2" | tee -a build/records/commands.txt; \
+	  $(SIGNOFF) sim records/vitsa_records.toml $$r -j 2 || exit 1; \
+	done
+	$(PYTHON) -m measure.records report
+
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS)
+
+datasheet:
+	$(PYTHON) doc/plot_datasheet.py build
 
 clean:
 	rm -rf build

@@ -31,11 +31,16 @@ def check_logs(args):
         runlog.check(data_path(args.log))
 
 
-def run(parser, measure, argv=None):
-    """Parse, check the log, measure, and print figures only when every check passed."""
+def run(parser, measure, argv=None, logs=True):
+    """Parse, check the log, measure, and print figures only when every check passed.
+
+    measure returns (name, value, digits) with digits a count of decimals or a format spec.
+    A command bench has no deck of its own, so it passes logs=False and checks its own runs.
+    """
     args = parser.parse_args(argv)
     try:
-        check_logs(args)
+        if logs:
+            check_logs(args)
         figures = measure(args)
         for name, value, _ in figures:
             if not np.isfinite(value):
@@ -45,5 +50,6 @@ def run(parser, measure, argv=None):
         return 1
 
     for name, value, digits in figures:
-        print(f"{name} = {value:.{digits}f}")
+        text = f"{value:.{digits}f}" if isinstance(digits, int) else f"{value:{digits}}"
+        print(f"{name} = {text}")
     return 0

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -69,3 +70,14 @@ def run_deck(folder, bench, cells, params=None, kit=False, timeout=120):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=timeout)
     return DeckRun(folder, result.returncode, result.stdout + result.stderr)
+
+
+def compile_model(folder):
+    """model/vitsa_ota.va compiled by OpenVAF into FOLDER; a missing tool or a failed build fails."""
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    osdi = Path(folder) / "vitsa_ota.osdi"
+    compiled = subprocess.run(["openvaf", str(ROOT / "model" / "vitsa_ota.va"), "-o", str(osdi)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0 and osdi.exists(), compiled.stdout + compiled.stderr
+    return osdi
