@@ -1,0 +1,62 @@
+* VITSA record, input-referred noise at the shunt of the transistor channel and of the model channel
+.include benches/fixture.sp
+.include circuits/vitsa.sp
+.include model_parameters.spice
+
+* SUPPLY
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* TRANSISTOR CHANNEL, REFERRED AT A SOURCE IN THE RAIL-SIDE KELVIN LEAD
+vrail railsource 0 {vrail}
+rrail railsource rail 50u
+xshunt rail load inp inn kelvin_shunt
+iload load 0 0
+vvocm vocmsource 0 0.6
+rvocm vocmsource vocm 1k
+vsense inp inpdut dc 0 ac 1
+xdut vdd 0 inpdut inn vocm outp outn vitsa
+xadc outp outn 0 adc_load
+
+* MODEL CHANNEL, REFERRED THE SAME WAY
+vmrail mrailsource 0 {vrail}
+rmrail mrailsource mrail 50u
+xmshunt mrail mload minp minn kelvin_shunt
+imload mload 0 0
+vmvocm mvocmsource 0 0.6
+rmvocm mvocmsource mvocm 1k
+vmsense minp minpdut dc 0 ac 1
+xmfbnet minpdut minn mxp mxn moutp moutn 0 vitsa_fbnet
+nmota mxp mxn moutp moutn mvocm 0 vitsa_ota_fit
+* The bias and common-mode nets of the wire estimate are not in the model, so they are grounded.
+xmwires moutp moutn mxp mxn 0 0 0 0 vitsa_wires
+xmadc moutp moutn 0 adc_load
+
+* OPERATING POINT GUESS
+.include benches/channel_nodeset.sp
+
+.control
+set num_threads=1
+
+* SIGNAL GAIN CHECK
+* A dead channel has no output noise and would read as quiet, so both gains from the shunt
+* to the output at 1 MHz must be near 10 first.
+ac lin 1 1meg 1meg
+let transistor_gain = abs(v(outp) - v(outn))
+let model_gain = abs(v(moutp) - v(moutn))
+echo "gain at 1 MHz: transistors $&transistor_gain, model $&model_gain"
+if (transistor_gain < 5) | (transistor_gain > 20) | (model_gain < 5) | (model_gain > 20)
+  echo "error: gain at 1 MHz out of range, no noise written"
+  quit 1
+end
+
+* SPECTRA
+* Both sweeps run 50 points a decade from 100 Hz, so every decade from 1 kHz is a sample.
+noise v(outp, outn) vsense dec 50 100 10meg
+setplot noise1
+wrdata transistor_spectrum.txt inoise_spectrum
+noise v(moutp, moutn) vmsense dec 50 100 10meg
+setplot noise3
+wrdata model_spectrum.txt inoise_spectrum
+.endc
+.end
