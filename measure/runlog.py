@@ -1,4 +1,7 @@
+import argparse
+import os
 import re
+import sys
 from pathlib import Path
 
 from measure import MeasureError
@@ -45,3 +48,22 @@ def check(path):
         number, line = found[0]
         more = f" (and {len(found) - 1} more)" if len(found) > 1 else ""
         raise MeasureError(f"{path}:{number}: simulation not trusted: {line!r}{more}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="measure.runlog",
+        description="Fail when an ngspice log shows a failed operating point or an aborted run.")
+    parser.add_argument("log", help="run log, relative to SIGNOFF_DIR if set")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        check(Path(folder) / args.log if folder else Path(args.log))
+    except MeasureError as error:
+        print(f"{parser.prog}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

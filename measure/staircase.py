@@ -37,6 +37,35 @@ def error_pct(time, vod, vshunt, edges, settle, gain=10.0, full_scale=0.5):
     return 100 * worst / full_scale
 
 
+def plateau_line(time, vod, vshunt, edges, settle, full_scale=0.5):
+    """Settled shunt voltage and output of each plateau, and its deviation from their
+    least-squares line in % of full scale.
+
+    Each plateau is the time-weighted mean from its edge plus settle to the next edge, or to the
+    end of the record, so a plateau of whole ripple periods averages the ripple out.
+    """
+    if settle < 0 or full_scale <= 0:
+        raise MeasureError("settle must not be negative and full scale must be positive")
+    edges = np.asarray(edges, float)
+    plateaus(time, edges, settle)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} plateaus, a line needs at least 3")
+    stops = list(edges[1:]) + [time[-1]]
+    output = np.array([wrdata.mean(*wrdata.window(time, vod, edge + settle, stop))
+                       for edge, stop in zip(edges, stops)])
+    shunt = np.array([wrdata.mean(*wrdata.window(time, vshunt, edge + settle, stop))
+                      for edge, stop in zip(edges, stops)])
+    if np.ptp(shunt) <= 0:
+        raise MeasureError("every plateau has the same shunt voltage")
+    slope, intercept = np.polyfit(shunt, output, 1)
+    return shunt, output, 100 * (output - (slope * shunt + intercept)) / full_scale
+
+
+def linearity_pct(time, vod, vshunt, edges, settle, full_scale=0.5):
+    """Worst deviation of the settled plateaus from their least-squares line, in % of full scale."""
+    return np.max(np.abs(plateau_line(time, vod, vshunt, edges, settle, full_scale)[2]))
+
+
 def idd_ma(time, idd, start, stop):
     """Mean supply current in mA, drawn from the supply as a positive number."""
     current = wrdata.mean(*wrdata.window(time, idd, start, stop))
@@ -86,6 +115,8 @@ def measure(args):
     idd_time, (idd,) = wrdata.read(cli.data_path(args.idd_file), 1, "real")
     return [("error_pct", error_pct(time, vod, vshunt, args.edges, args.settle,
                                     args.gain, args.full_scale), 4),
+            ("linearity_pct", linearity_pct(time, vod, vshunt, args.edges, args.settle,
+                                            args.full_scale), 5),
             ("idd_ma", idd_ma(idd_time, idd, start, stop), 4)]
 
 

@@ -71,3 +71,21 @@ def test_empty_log(tmp_path):
     (tmp_path / "run.log").write_text("\n")
     with pytest.raises(MeasureError, match="empty run log"):
         runlog.check(tmp_path / "run.log")
+
+
+# COMMAND LINE
+
+def test_command_passes_a_clean_log(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert runlog.main([str(CASES / "clean_op.log")]) == 0
+
+
+def test_command_fails_the_transient_fallback(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    assert runlog.main(["transient_op.log"]) == 1
+    assert "Transient op started" in capsys.readouterr().err
+
+
+def test_command_fails_a_missing_log(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert runlog.main(["run.log"]) == 1

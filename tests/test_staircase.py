@@ -117,10 +117,13 @@ def test_idd_window_without_samples():
 # COMMAND LINE
 
 def test_cli(tmp_path):
-    write_case(tmp_path, *channel([2e-3] * 4))
+    vod, vshunt = channel([2e-3] * 4)
+    write_case(tmp_path, vod, vshunt)
     result = run_cli(tmp_path, *cli_arguments())
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["error_pct = 0.4000", "idd_ma = 0.8200"]
+    linearity = staircase.linearity_pct(TIME, vod, vshunt, EDGES, SETTLE)
+    assert result.stdout.splitlines() == ["error_pct = 0.4000", f"linearity_pct = {linearity:.5f}",
+                                          "idd_ma = 0.8200"]
 
 
 @pytest.mark.parametrize("window, message", [
@@ -187,3 +190,45 @@ def test_transient_op_in_log(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert staircase.main(cli_arguments()) == 1
     assert capsys.readouterr().out == ""
+
+
+# LINEARITY
+
+def bowed(bow):
+    """A channel whose plateaus lie off their line by a known bow, with ripple of whole periods."""
+    level = np.searchsorted(EDGES, TIME, side="right")
+    vshunt = np.array(SHUNT)[level]
+    ripple = 0.02 * np.sin(2 * np.pi * 2e6 * TIME)  # three periods on each judged plateau
+    return 10 * vshunt + bow * (vshunt / 0.04) ** 2 + ripple, vshunt
+
+
+def expected_bow(bow):
+    x = np.array(SHUNT[1:]) / 0.04
+    y = bow * x ** 2
+    slope, intercept = np.polyfit(x, y, 1)
+    return 100 * np.max(np.abs(y - (slope * x + intercept))) / 0.5
+
+
+def test_linearity_of_a_known_bow():
+    vod, vshunt = bowed(1e-3)
+    found = staircase.linearity_pct(TIME, vod, vshunt, EDGES, SETTLE)
+    assert found == pytest.approx(expected_bow(1e-3), rel=0.02)
+    assert found == pytest.approx(0.026, rel=0.05)  # 0.13 mV below the line at 250 A
+
+
+def test_linearity_ignores_gain_and_offset():
+    vod, vshunt = bowed(0.0)
+    assert staircase.linearity_pct(TIME, 9.9 * vod + 3e-3, vshunt, EDGES, SETTLE) < 1e-4
+
+
+@pytest.mark.parametrize("bow", [1e-3, -1e-3])
+def test_linearity_of_either_sign(bow):
+    vod, vshunt = bowed(bow)
+    assert staircase.linearity_pct(TIME, vod, vshunt, EDGES, SETTLE) == pytest.approx(
+        expected_bow(1e-3), rel=0.02)
+
+
+def test_linearity_needs_three_plateaus():
+    vod, vshunt = bowed(1e-3)
+    with pytest.raises(MeasureError, match="at least 3"):
+        staircase.linearity_pct(TIME, vod, vshunt, [6e-6, 8e-6], SETTLE)
