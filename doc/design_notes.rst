@@ -134,3 +134,34 @@ With the core drawn, the offset row is judged on the extracted netlist, in which
 The full run of signoff/vitsa.toml gives a 3-sigma band of -3.63 to +3.86 mV on the extracted core over 50 fixed-seed samples at tt.
 The same samples on the schematic (``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``) give -3.78 to +3.37 mV, with the worst sample gain at 9.9656 and the worst common-mode error at 16.47 mV.
 Both meet the limit of 6 mV on either side.
+
+Model bench
+-----------
+
+The OTA's input noise is fitted to an open-loop run of the OTA with its common-mode loop and bias (benches/model_noise.sp), in which inductors close a loop at DC only.
+The first version fed each output back to the opposite input with a level shift, which also closed a unity common-mode loop through the OTA.
+At tt the operating point was the running one, but at ss_cold, ss_hot, ff_hot and fs_hot it settled in a dead state with both outputs near 0 V, the inputs at 0.14 V and the pair off (``signoff sim signoff/vitsa.toml model --corner ss_cold``), and neither nodesets, source stepping alone nor a supply ramp moved it.
+The DC loop is now differential only, through two VCVS of gain 0.5 around a source at the channel's input common mode, so the inputs sit at (10 vrail + 0.6)/11 whatever the outputs do.
+The model bench now runs at every corner.
+
+The closed-loop bandwidth is taken against the first point of the sweep.
+The check meant to refuse a sweep that starts already 3 dB down compared that point with itself, so it could never trip, and a single pole at 10 Hz swept from 100 Hz read 142 Hz (found by tests/test_modelbench.py).
+The measurement now fails unless the gain changes by less than 0.1 dB between the first two points.
+
+The fitted model comes out 1.4 to 2.6 % narrower than the transistors (full run).
+The model has no input capacitance, so the feedback factor that it sees at high frequency is slightly larger than the transistors'.
+This is far inside the 15 % of the model_bandwidth row, and we left the model without it.
+The second pole and the zero are fitted up to four times the closed-loop bandwidth, where the worst misfit is 0.01 degrees, so they are effective values.
+The fitted zero lies in the right half plane at 270 to 400 MHz, above the second pole at 140 to 300 MHz.
+
+Planted faults
+--------------
+
+Without its start-up device (the planted fault startup_drain_open), the reference still came up from the held zero state at tt in 18.5 us, within the startup row's 20 us, by leakage alone (``signoff sim signoff/vitsa.toml startup --corner tt`` on a patched copy).
+At ss_cold it stayed at zero current, so the fault is caught there when the fault check reruns the row at every corner.
+A fault aimed at tt alone would have gone unseen.
+
+With the Miller capacitor's plate floating (the layout fault miller_via_missing), the extracted channel has no DC solution.
+The loop bench stopped at its operating-point check, but the transfer bench printed a gain of 4.39 V/V from ngspice's transient fallback at tt with the rail at 0.9 V, a figure of a wrong circuit.
+The transfer, noise and psrr benches now have their run logs checked after each run (measure.runlog), as the other benches already had, and the same runs now fail as not trusted.
+The layout fault stays in signoff/vitsa_core.toml, where LVS catches it, because signoff/vitsa.toml runs no LVS and a run that fails is no catch.

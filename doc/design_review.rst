@@ -72,7 +72,7 @@ First review
      - The nominal netlists have no mismatch, so the model's fitted offset is zero.
      - minor
      - The calibration record takes the offset of a named mismatch sample.
-     - The model's calibration record, not built yet (model in signoff/pending).
+     - The model's calibration record (Model records, section "Calibration", from ``make records``): five named samples at tt, whose stored outputs of 1.2 to 21.5 mV leave a worst error of 0.011 to 0.234 % over the staircase.
    * - R12
      - Smaller slips in the rail-to-virtual-ground offset, the input pair's beta mismatch, the settling estimate and the noise of a constant-gm bias at ss_hot.
      - minor
@@ -156,3 +156,33 @@ The layout plan was reviewed before the core was drawn, against the first-cut ne
      - minor
      - The offset figure is labelled with its source, and a schematic mismatch run is recorded beside it in the design notes.
      - The recorded run of ``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``.
+
+Model and planted faults
+------------------------
+
+These findings were met while building the model bench and the planted faults, each in the run or test named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The OTA's open-loop noise run saturates on any offset, and a DC loop that also feeds back the common mode held a dead state with both outputs low at four of the five corners.
+     - serious
+     - A differential DC loop through inductors around a source at the channel's input common mode (see the design notes).
+     - The model bench at every corner (model_bandwidth -2.62 % worst, ff_hot, full run), and the calibration record on mismatch samples.
+   * - M2
+     - The reference starts by leakage at tt within the startup row's 20 us without its start-up device, so a fault judged at tt alone is not caught.
+     - minor
+     - The fault check reruns the startup row at every corner, and the reference stays at zero at ss_cold.
+     - The planted fault startup_drain_open (faults check of signoff/vitsa.toml).
+   * - M3
+     - signoff/vitsa.toml runs no LVS, and the transfer bench printed a gain from ngspice's transient fallback when the drawn core had no DC solution.
+     - serious
+     - The transfer, noise and psrr benches check their run logs. The layout fault stays in signoff/vitsa_core.toml, where LVS catches it.
+     - The planted fault miller_via_missing (faults check of signoff/vitsa_core.toml), and tests/test_runlog.py.

@@ -1,0 +1,210 @@
+VITSA current-sense front end
+=============================
+
+VITSA senses the current of an AI accelerator's core rail across a 0.1 mOhm package shunt.
+It amplifies the shunt voltage tenfold into a differential output around a 0.6 V common mode and drives the 2 pF sampling capacitors of the chip's telemetry ADC.
+A rail current of -50 to +500 A gives -50 to +500 mV at the output.
+The channel is built on IHP SG13G2 with the 1.2 V sg13_lv devices and needs no trim.
+
+Description
+-----------
+
+The channel is a fully differential inverting stage around a two-stage Miller OTA.
+The shunt is reached through its Kelvin traces, and the feedback network's input resistors Rin and feedback resistors Rf set the gain Rf/Rin = 10.
+The OTA inputs therefore sit at (10 Vs + vocm)/11, between about 0.70 and 0.89 V over the rail range, the full scale and the ripple.
+
+The OTA has an NMOS input pair in a common-centroid array, a folded-cascode first stage and a PMOS common-source second stage, compensated by 4 pF cap_cmim Miller capacitors with rppd nulling resistors.
+A separate common-mode loop senses the outputs through rppd resistors and steers part of the first-stage loads through a five-transistor error amplifier, so the output common mode follows vocm.
+A beta-multiplier reference with its own start-up biases both amplifiers.
+
+Block diagram
+-------------
+
+::
+
+                         vitsa_bias ---- nbias, pbias to the OTA and the error amplifier
+
+   inp --- Rin ---+-- xp --[+ vitsa_ota +]-- outp --+-------------- 2 pF
+                  |        [           ]            |
+   inn --- Rin ---|-+ xn --[-    cmfb  -]-- outn ---|-+------------ 2 pF
+                  | |            ^                  | |
+                  | |            +-- vitsa_cmfb ----+-+  (senses outp, outn against vocm)
+                  | |                               | |
+                  | +-------------- Rf -------------+ |   Rf from outp to xn
+                  +---------------- Rf ---------------+   Rf from outn to xp
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Block
+     - View
+     - Function
+   * - vitsa_bias
+     - schematic
+     - Beta-multiplier current reference on an rppd resistor, with a start-up that turns off once the reference runs
+   * - vitsa_ota
+     - drawn
+     - Two-stage Miller OTA, NMOS pair, folded cascode, PMOS second stage
+   * - vitsa_cmfb
+     - drawn
+     - Output common-mode loop, rppd sense resistors and five-transistor error amplifier
+   * - vitsa_fbnet
+     - schematic
+     - Rin and Rf of rppd units, Rf = 10 Rin
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 1.2 V supply
+   * - vss
+     - supply
+     - Ground
+   * - inp
+     - input
+     - Kelvin tap on the rail side of the shunt
+   * - inn
+     - input
+     - Kelvin tap on the load side of the shunt
+   * - vocm
+     - input
+     - Output common-mode reference, 0.6 V
+   * - outp, outn
+     - output
+     - Differential output to the ADC, 10 times the shunt voltage
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - 0
+     - 27
+     - 105
+     - C
+   * - Rail voltage at the shunt
+     - 0.75
+     -
+     - 0.9
+     - V
+   * - Rail current
+     - -50
+     -
+     - 500
+     - A
+   * - Rail ripple at 1 MHz
+     -
+     - 20
+     -
+     - mVpp
+   * - Load on each output (cap_cmim)
+     -
+     - 2
+     -
+     - pF
+   * - vocm
+     -
+     - 0.6
+     -
+     - V
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the full sign-off run of signoff/vitsa.toml (``signoff run signoff/vitsa.toml``, signoff 1.6c) over the five locked corners tt, ss_cold, ss_hot, ff_hot and fs_hot, each at rail voltages of 0.75 and 0.9 V.
+The typical value is tt with the rail at 0.9 V.
+Rows marked as mismatch come from 50 (PSRR 30) fixed-seed mismatch samples at tt, and give the extremes over the samples, or the 3-sigma band for the offset.
+"Extracted core" means that vitsa_ota and vitsa_cmfb are the netlists extracted from their layout, with vitsa_bias, vitsa_fbnet and the wires between blocks schematic.
+The start-up rows depend on vitsa_bias alone, which is schematic.
+The model row compares the fitted model with the extracted core at the same corner.
+The tables are written by ``python3 doc/datasheet_tables.py > doc/datasheet_tables.rst`` from that run's folder.
+
+.. include:: datasheet_tables.rst
+
+Closed-loop response
+--------------------
+
+The closed-loop gain of the transistor channel and of the fitted model, at tt with the rail at 0.9 V, from the model bench of the full sign-off run.
+
+.. image:: datasheet_gain.png
+
+Noise
+-----
+
+The input-referred noise density at the shunt, with the model and with the extracted core, at tt, ss_cold and ff_hot with the rail at 0.9 V, from ``make records`` (Model records, section "Noise spectrum").
+The flicker noise of the first stage dominates below a few hundred kilohertz.
+
+.. image:: datasheet_noise.png
+
+Settling
+--------
+
+The 200 mV differential output step of the settle bench at tt with the rail at 0.9 V, from the full sign-off run, with the 0.5 % band.
+
+.. image:: datasheet_step.png
+
+Transfer and linearity
+----------------------
+
+The settled output of the model channel over a rail current stepping from -50 to +500 A in 10 A steps with the rail's ripple, and its deviation from the best-fit line in % of the 500 mV full scale, at tt with the rail at 0.9 V, from ``make records`` (Model records, section "Staircase").
+The six plateaus of the transistor channel's staircase in the channel bench of the full sign-off run are drawn over it.
+The model is linear, so its deviation stays near zero, while the transistors bow by a few thousandths of a percent (the linearity row of the table above).
+
+.. image:: datasheet_staircase.png
+
+Behavioural model
+-----------------
+
+model/vitsa_ota.va models the OTA together with its common-mode loop for runs that are too long for the transistors.
+The differential gain is
+
+.. math::
+
+   A(s) = a_0 \, \frac{1 - s/(2\pi f_z)}{(1 + s/(2\pi f_{p1}))\,(1 + s/(2\pi f_{p2}))}
+
+applied to the input voltage plus the offset vos, with the output common mode held at vocm through 10 Ohm per output.
+The input noise density is en times the square root of (1 + fcorner/f).
+The model bench (``signoff sim signoff/vitsa.toml model``) fits a0, the poles and the zero to the OTA's gain measured inside the closed channel, fits en and fcorner to an open-loop noise run of the OTA with its common-mode loop and bias, and takes vos from the channel's operating point, all at the corner under test.
+It then closes the model in the channel with the kit's feedback network and the 2 pF loads and compares the closed-loop -3 dB bandwidth with the transistors'.
+The model is linear, with no slew or swing limit.
+The second pole and the zero are effective values, fitted up to four times the closed-loop bandwidth.
+The model leaves out the OTA's input capacitance, which is why its bandwidth comes out 1.4 to 2.6 % below the transistors' (model row of the table above).
+
+Layout
+------
+
+vitsa_ota (left) and vitsa_cmfb (right), drawn by layout/vitsa_core.py.
+The input pair is a common-centroid array of four units a side with dummies, the two halves are mirrored about the centre line, and the sense resistors of vitsa_cmfb are interleaved segment by segment.
+Both cells pass DRC and LVS in the full sign-off run of signoff/vitsa_core.toml.
+
+.. image:: vitsa_ota.png
+.. image:: vitsa_cmfb.png
+
+Status
+------
+
+The project's own row saturation_margin is not met at fs_hot, where the second stage's PMOS keeps -1.2 mV of margin at 500 A with the rail at 0.9 V in the full sign-off run, after three recorded attempts.
+The stretch row of 12 nV/rtHz is missed, with 14.61 nV/rtHz at ss_hot in the same run.
+Every open item is listed in signoff/pending.

@@ -1,0 +1,133 @@
+"""Writes doc/datasheet_tables.rst from the folder of a full sign-off run of signoff/vitsa.toml.
+
+Run from the project root after ``signoff run signoff/vitsa.toml``:
+    python3 doc/datasheet_tables.py [build/signoff/vitsa] > doc/datasheet_tables.rst
+"""
+import csv
+import re
+import sys
+from pathlib import Path
+
+TYPICAL = ("tt vrail=0.9", "tt")  # the rail at 0.9 V, or a row with no rail
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# ELECTRICAL CHARACTERISTICS
+# row or model figure, parameter, conditions, unit, digits, netlist
+CHARACTERISTICS = [
+    ("gain", "Closed-loop gain", "0 to 50 mV of shunt voltage", "V/V", 4, "extracted core"),
+    ("gain_mismatch", "Closed-loop gain, mismatch", "50 samples at tt", "V/V", 4, "extracted core"),
+    ("offset", "Input offset, 3 sigma", "50 samples at tt, before calibration", "mV", 2, "extracted core"),
+    ("bw_transistor_mhz", "Closed-loop -3 dB bandwidth", "2 pF on each output", "MHz", 2, "extracted core"),
+    ("noise_density", "Input noise density", "at 1 MHz", "nV/rtHz", 2, "extracted core"),
+    ("noise_total", "Input noise", "1 kHz to 2 MHz", "uVrms", 2, "extracted core"),
+    ("loop_pm", "Differential loop phase margin", "", "deg", 1, "extracted core"),
+    ("cm_pm", "Common-mode loop phase margin", "", "deg", 1, "extracted core"),
+    ("settling", "Settling time", "200 mV output step to 0.5 %", "ns", 0, "extracted core"),
+    ("linearity_pct", "Linearity", "staircase -50 to 500 A, six steps, % of 500 mV", "%", 4, "extracted core"),
+    ("function", "Output error", "staircase -50 to 500 A with ripple, % of 500 mV", "%", 3, "extracted core"),
+    ("common_mode_mismatch", "Output common-mode error", "50 samples at tt, 0 and 500 A", "mV", 2, "extracted core"),
+    ("psrr_stretch", "Differential PSRR", "at 100 kHz, 30 samples at tt", "dB", 1, "extracted core"),
+    ("supply_current", "Supply current", "at tt", "mA", 3, "extracted core"),
+    ("startup", "Start-up time", "after a 10 us supply ramp", "us", 2, "schematic bias"),
+    ("startup_off", "Start-up device current", "% of the reference branch", "%", 4, "schematic bias"),
+    ("model_bandwidth", "Model bandwidth error", "model against transistors", "%", 2, "model"),
+]
+
+# FITTED MODEL PARAMETERS
+PARAMETERS = [
+    ("a0", "DC gain a0", "V/V", 0),
+    ("fp1_khz", "First pole fp1", "kHz", 2),
+    ("fp2_mhz", "Second pole fp2", "MHz", 1),
+    ("fz_mhz", "Nulling zero fz (positive in the right half plane)", "MHz", 1),
+    ("en_nv", "White input noise en", "nV/rtHz", 2),
+    ("fcorner_khz", "Flicker corner fcorner", "kHz", 0),
+]
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(folder):
+    """{row: [(where, value)]} from the run's values.csv."""
+    path = folder / "spec" / "values.csv"
+    try:
+        rows = list(csv.DictReader(path.open()))
+    except OSError as error:
+        raise TableError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    for number, row in enumerate(rows, 2):
+        try:
+            values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{path}:{number}: not a row, where and value") from None
+    return values
+
+
+def read_printed(folder, bench, log_name):
+    """{figure: [(where, value)]} from what a bench printed in each of its run folders."""
+    runs = sorted((folder / "spec" / bench).glob(f"*/{log_name}"))
+    if not runs:
+        raise TableError(f"{folder}/spec/{bench}: no {log_name}")
+    figures = {}
+    for log in runs:
+        where = log.parent.name.replace("_vrail_", " vrail=")
+        found = [FIGURE.match(line.strip()) for line in log.read_text().splitlines()]
+        found = [match for match in found if match]
+        if not found:
+            raise TableError(f"{log}: no figure printed")
+        for match in found:
+            figures.setdefault(match.group(1), []).append((where, float(match.group(2))))
+    return figures
+
+
+def span(entries, digits):
+    """Least, typical and greatest value as text, the typical one at tt with the rail at 0.9 V."""
+    values = [value for _, value in entries]
+    typical = [value for where, value in entries if where in TYPICAL]
+    text = [f"{min(values):.{digits}f}", f"{typical[0]:.{digits}f}" if typical else "",
+            f"{max(values):.{digits}f}"]
+    return text
+
+
+def table(title, header, rows, widths):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "build/signoff/vitsa")
+    try:
+        values = read_values(folder)
+        values.update(read_printed(folder, "model", "command.log"))
+        values.update(read_printed(folder, "channel", "post.log"))
+        rows = []
+        for key, parameter, conditions, unit, digits, netlist in CHARACTERISTICS:
+            if key not in values:
+                raise TableError(f"{folder}: no figure {key}")
+            least, typical, greatest = span(values[key], digits)
+            rows.append([parameter, conditions, least, typical, greatest, unit, netlist])
+        parameters = []
+        for key, name, unit, digits in PARAMETERS:
+            if key not in values:
+                raise TableError(f"{folder}: no model figure {key}")
+            parameters.append([name, *span(values[key], digits), unit])
+    except TableError as error:
+        print(f"datasheet_tables: error: {error}", file=sys.stderr)
+        return 1
+
+    print(".. Generated by doc/datasheet_tables.py from the folder of the full sign-off run of")
+    print("   signoff/vitsa.toml. Do not edit by hand.\n")
+    print(table("Electrical characteristics",
+                ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Netlist"], rows,
+                "24 30 8 8 8 9 13"))
+    print(table("Fitted model parameters",
+                ["Parameter", "Min", "Typ", "Max", "Unit"], parameters, "46 12 12 12 18"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -81,17 +81,25 @@ signoff labels these rows "met on the schematic", because the reference and the 
 | startup | at most 20 us | 9.17 | 9.33 | fs_hot | schematic bias | met |
 | startup_off | at most 1 % | 0.0018 | 0.080 | ff_hot | schematic bias | met |
 | psrr_stretch at 100 kHz | at least 40 dB | | 77.7 | tt, 0.75 V, sample 13 | extracted core | met |
-| model_bandwidth | within 15 % | | | | | open, no model yet |
+| model_bandwidth | within 15 % | -1.96 (6.10 against 6.22 MHz) | -2.62 | ff_hot, 0.9 V | model against extracted core | met |
 | common_mode_mismatch (own row) | at most 30 mV | | 15.09 | tt, sample 20 | extracted core | met |
 | saturation_margin (own row) | at least 50 mV | 27.4 | -1.2 | fs_hot | extracted core | open |
 
 The second offset line is the schematic mismatch run ``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``, which the specification names as the offset's source.
 The drawn core has its own configuration, signoff/vitsa_core.toml, with the locked row core_loop_pm: the differential loop phase margin of the extracted core closed by the feedback network with 2 pF of cap_cmim on each output is 84.9 degrees at worst (ff_hot, 0.9 V rail) and at least 55 at every corner.
-The same run passes DRC and LVS of both cells and checks the planted layout fault.
+The same run passes DRC and LVS of both cells and catches the planted layout fault miller_via_missing (the Miller capacitor's via stack left out) by LVS.
+The full run of signoff/vitsa.toml catches the two planted circuit faults, model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup at ss_cold).
 The crossings of the corners are recorded in doc/crossings.rst.
 
 The current verdict of both configurations is SIGNOFF OPEN.
 Every open item, and every part of the specification that is not built yet, is listed with its reason in signoff/pending, which CI prints.
+
+## Model
+
+model/vitsa_ota.va is a Verilog-A model of the OTA with its common-mode loop: a DC gain and two poles with the nulling zero, the output common mode held at vocm, an input offset, and white and flicker input noise.
+OpenVAF compiles it into build/model, and signoff loads it through [spice] osdi.
+The model bench (measure/modelbench.py) fits it at each corner to block runs of the extracted core, closes it in the channel with the kit's feedback network and the 2 pF loads, and compares the closed-loop -3 dB bandwidth with the transistors'.
+The records that are too long for CI (the staircase in 10 A steps, the noise spectrum from 100 Hz to 10 MHz and the zero-current calibration of five mismatch samples) run the model through ``make records``.
 
 ## Use
 
@@ -101,16 +109,22 @@ make sim        # the channel bench at tt: power-up, then the rail-current stair
 make rules      # the own measurement of LU.b and the wide-line spacing rules on the drawn core
 make test       # the tests, the rule figures, the whole sign-off and the pending list, as CI runs it
 make crossings  # the crossing corners, outside CI, recorded in doc/crossings.rst
+make model      # build/model/vitsa_ota.osdi from model/vitsa_ota.va
+make records    # the model records at tt, ss_cold and ff_hot, outside CI, written to doc/records.rst
+make datasheet  # the datasheet's curves in doc/ from the full sign-off run and the records
 make pictures   # doc/vitsa_ota.png and doc/vitsa_cmfb.png from the built GDS
 ```
 
-The project needs these tools on the machine: ngspice, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off tool.
+The project needs these tools on the machine: ngspice, OpenVAF, the IHP SG13G2 kit under PDK_ROOT, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off tool.
+``make datasheet`` also needs matplotlib, which CI does not install because it draws no curves.
 The layout script runs under PYTHON_EXE where it is set, else under the Python given to make.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 .ci/run installs the Python packages in a virtual environment and then runs `make test`.
 
 ## Documents
 
+- doc/datasheet.rst, the datasheet of the channel, with its curves
+- doc/records.rst, the model records that are too long for CI
 - doc/design_review.rst, the findings of the design reviews and what covers each
 - doc/design_notes.rst, the design failures met so far, with cause and fix
 - doc/crossings.rst, the crossing corners, run once outside CI
