@@ -135,7 +135,7 @@ Electrical characteristics
 
 The figures below come from the full sign-off run of signoff/vitsa.toml (``signoff run signoff/vitsa.toml``, signoff 1.6c) over the five locked corners tt, ss_cold, ss_hot, ff_hot and fs_hot, each at rail voltages of 0.75 and 0.9 V.
 The typical value is tt with the rail at 0.9 V.
-Rows marked as mismatch come from 50 (PSRR 30) fixed-seed mismatch samples at tt, and give the extremes over the samples, or the 3-sigma band for the offset.
+Rows whose conditions name samples come from fixed-seed mismatch samples at tt and give the extremes over the samples, or the 3-sigma band for the offset.
 "Extracted core" means that vitsa_ota and vitsa_cmfb are the netlists extracted from their layout, with vitsa_bias, vitsa_fbnet and the wires between blocks schematic.
 The start-up rows depend on vitsa_bias alone, which is schematic.
 The model row compares the fitted model with the extracted core at the same corner.
