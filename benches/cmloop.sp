@@ -32,10 +32,7 @@ iprobep 0 outp dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
 * OPERATING POINT GUESS
-* The reference also has a zero-current solution, so the operating point starts near the running one.
-* The levels of benches/channel_nodeset.sp, on the blocks that this bench holds at its top level.
-.nodeset v(xbias.ngate)=0.53 v(xbias.pgate)=0.75 v(nbias)=0.35 v(pbias)=0.75
-+ v(cmfb)=0.76 v(xota.d1p)=0.71 v(xota.d1n)=0.71 v(outp)=0.6 v(outn)=0.6
+.include benches/block_nodeset.sp
 
 .control
 set num_threads=1

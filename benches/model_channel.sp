@@ -1,6 +1,7 @@
 * VITSA model bench, the fitted OTA model closed in the channel
 .include benches/fixture.sp
 .include circuits/vitsa.sp
+.include model/vitsa_model.sp
 .include model_parameters.spice
 
 * SUPPLY, RAIL AND REFERENCE
@@ -11,12 +12,9 @@ iload load 0 0
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
 
-* CHANNEL WITH THE MODEL IN PLACE OF THE OTA, ITS COMMON-MODE LOOP AND BIAS
+* MODEL CHANNEL, DRIVEN AT A SOURCE IN THE RAIL-SIDE KELVIN LEAD
 vsense inp inpdut dc 0 ac 1
-xfbnet inpdut inn xp xn outp outn 0 vitsa_fbnet
-nota xp xn outp outn vocm 0 vitsa_ota_fit
-* The bias and common-mode nets of the wire estimate are not in the model, so they are grounded.
-xwires outp outn xp xn 0 0 0 0 vitsa_wires
+xdut 0 inpdut inn vocm outp outn vitsa_model
 xadc outp outn 0 adc_load
 
 .control

@@ -30,8 +30,7 @@ cacn xn 0 1
 vin drive 0 dc 0 ac 1
 
 * OPERATING POINT GUESS
-.nodeset v(xbias.ngate)=0.53 v(xbias.pgate)=0.75 v(nbias)=0.35 v(pbias)=0.75
-+ v(cmfb)=0.76 v(xota.d1p)=0.71 v(xota.d1n)=0.71 v(outp)=0.6 v(outn)=0.6
+.include benches/block_nodeset.sp
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * VITSA record, input-referred noise at the shunt of the transistor channel and of the model channel
 .include benches/fixture.sp
 .include circuits/vitsa.sp
+.include model/vitsa_model.sp
 .include model_parameters.spice
 
 * SUPPLY
@@ -26,10 +27,7 @@ imload mload 0 0
 vmvocm mvocmsource 0 0.6
 rmvocm mvocmsource mvocm 1k
 vmsense minp minpdut dc 0 ac 1
-xmfbnet minpdut minn mxp mxn moutp moutn 0 vitsa_fbnet
-nmota mxp mxn moutp moutn mvocm 0 vitsa_ota_fit
-* The bias and common-mode nets of the wire estimate are not in the model, so they are grounded.
-xmwires moutp moutn mxp mxn 0 0 0 0 vitsa_wires
+xmdut 0 minpdut minn mvocm moutp moutn vitsa_model
 xmadc moutp moutn 0 adc_load
 
 * OPERATING POINT GUESS

@@ -1,6 +1,7 @@
 * VITSA record, the fitted OTA model in the channel under a rail-current staircase
 .include benches/fixture.sp
 .include circuits/vitsa.sp
+.include model/vitsa_model.sp
 .include model_parameters.spice
 
 * RAIL WITH 20 MVPP RIPPLE AT 1 MHZ
@@ -28,10 +29,7 @@ iload meter 0 pwl(0 -50
 + 104u 460 104.02u 470 106u 470 106.02u 480 108u 480 108.02u 490 110u 490 110.02u 500)
 
 * CHANNEL WITH THE MODEL IN PLACE OF THE OTA
-xfbnet inp inn xp xn outp outn 0 vitsa_fbnet
-nota xp xn outp outn vocm 0 vitsa_ota_fit
-* The bias and common-mode nets of the wire estimate are not in the model, so they are grounded.
-xwires outp outn xp xn 0 0 0 0 vitsa_wires
+xdut 0 inp inn vocm outp outn vitsa_model
 xadc outp outn 0 adc_load
 
 .control

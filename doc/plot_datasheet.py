@@ -19,7 +19,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import MeasureError, settle, staircase, wrdata  # noqa: E402
+from measure import MeasureError, records, settle, staircase, wrdata  # noqa: E402
 from measure.modelbench import bandwidth  # noqa: E402
 
 SIZE = (6.4, 4.0)  # in, at 100 dpi
@@ -34,26 +34,13 @@ DENSITY = r"nV/$\sqrt{\mathrm{Hz}}$"
 # INPUTS
 
 def read_csv(path, columns):
-    """Columns of a CSV file with one header line, as a dict of arrays, the first one rising."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    if not lines or lines[0].strip() != ",".join(columns):
-        raise MeasureError(f"{path}: header is not {','.join(columns)}")
-    if len(lines) < 3:
+    """A CSV file of the records' layout, with at least two rows and its first column rising."""
+    data = records.read_csv(path, columns)
+    if data[columns[0]].size < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    try:
-        data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
-    except ValueError:
-        raise MeasureError(f"{path}: not rows of {len(columns)} numbers") from None
-    if data.shape[1] != len(columns):
-        raise MeasureError(f"{path}: not rows of {len(columns)} numbers")
-    if not np.isfinite(data).all():
-        raise MeasureError(f"{path}: NaN or infinite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if np.any(np.diff(data[columns[0]]) <= 0):
         raise MeasureError(f"{path}: {columns[0]} does not rise")
-    return dict(zip(columns, data.T))
+    return data
 
 
 def spec_limit(name):
@@ -77,11 +64,11 @@ def bench_settings(name, module):
 
 def load(build):
     signoff = build / "signoff/vitsa/spec"
-    records = build / "records"
+    record_folder = build / "records"
     spectrum = ["frequency_hz", "model_nv", "transistor_nv"]
-    inputs = {"noise": {run: read_csv(records / run / "spectrum.csv", spectrum) for run in [RUN, *EXTREMES]},
+    inputs = {"noise": {run: read_csv(record_folder / run / "spectrum.csv", spectrum) for run in [RUN, *EXTREMES]},
               "noise_limit": spec_limit("noise_density"),
-              "staircase": read_csv(records / RUN / "staircase.csv",
+              "staircase": read_csv(record_folder / RUN / "staircase.csv",
                                     ["current_a", "vod_mv", "line_mv", "deviation_pct"])}
 
     # TRANSISTOR STAIRCASE OF THE CHANNEL BENCH

@@ -98,6 +98,7 @@ Every open item, and every part of the specification that is not built yet, is l
 
 model/vitsa_ota.va is a Verilog-A model of the OTA with its common-mode loop: a DC gain and two poles with the nulling zero, the output common mode held at vocm, an input offset, and white and flicker input noise.
 OpenVAF compiles it into build/model, and signoff loads it through [spice] osdi.
+model/vitsa_model.sp is the channel with the model in place of the OTA, its common-mode loop and bias, beside the kit's feedback network and the wire estimates.
 The model bench (measure/modelbench.py) fits it at each corner to block runs of the extracted core, closes it in the channel with the kit's feedback network and the 2 pF loads, and compares the closed-loop -3 dB bandwidth with the transistors'.
 The records that are too long for CI (the staircase in 10 A steps, the noise spectrum from 100 Hz to 10 MHz and the zero-current calibration of five mismatch samples) run the model through ``make records``.
 
