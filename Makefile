@@ -30,8 +30,9 @@ build/model/vitsa_ota.osdi: model/vitsa_ota.va
 	@mkdir -p build/model
 	openvaf model/vitsa_ota.va -o build/model/vitsa_ota.osdi
 
-build/gds/%.gds: layout/vitsa_core.py
-	$(KLAYOUT_PYTHON) layout/vitsa_core.py build/gds $*
+build/gds/%.gds: layout/%.py layout/drawing.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 sim: all
 	$(SIGNOFF) sim signoff/vitsa.toml channel --corner tt
