@@ -31,8 +31,8 @@ xrsn11 sn10 sn11 vss rppd w=0.5u l=27.5u                ; same segment
 xrsn12 sn11 sn12 vss rppd w=0.5u l=27.5u                ; same segment
 xrsn13 sn12 sn13 vss rppd w=0.5u l=27.5u                ; same segment
 xrsn14 sn13 cm vss rppd w=0.5u l=27.5u                  ; same segment
-xcsp outp cm cap_cmim w=16.5u l=16.5u                   ; 0.41 pF, over five times the sense node
-xcsn outn cm cap_cmim w=16.5u l=16.5u                       ; matched to xcsp
+xcsp cm outp cap_cmim w=16.5u l=16.5u                   ; 0.41 pF, over five times the sense node, Metal5 plate on outp keeps its substrate load off cm
+xcsn cm outn cap_cmim w=16.5u l=16.5u                   ; matched to xcsp
 
 * ERROR AMPLIFIER
 xmtail tail nbias vss vss sg13_lv_nmos w=24u l=1u ng=6  ; 6 nbias units, 60 uA, diode gm keeps the cmfb pole high

@@ -208,6 +208,13 @@ def tie(drawing, kind, x0, x1, y):
     drawing.place(kind, x0, y, w=um(x1 - x0), l="1u")
 
 
+def rail(drawing, name, level, x0, x1, y0, y1, length=1.0):
+    """A supply line across the cell with a pin at each end."""
+    drawing.rect(METAL[level], x0, y0, x1, y1)
+    drawing.pin(name, level, x0, y0, x0 + length, y1)
+    drawing.pin(name, level, x1 - length, y0, x1, y1)
+
+
 # PLACEMENT BY THE ACTIVE AREA
 def microns(box):
     return [box.left / UM, box.bottom / UM, box.right / UM, box.top / UM]

@@ -1,15 +1,25 @@
 import sys
 
 from drawing import (EXTBLOCK, METAL, NWELL, PSD, SALBLOCK, active_size, build, extend, gate_bar,
-                     microns, middle, place_mos)
+                     microns, middle, place_mos, rail)
 
 # SENSE DIVIDER
 SEGMENT_LENGTH = 27.5
 PITCH = 1.2
 PATTERN = "ABBA" * 7  # xrsp on A, xrsn on B, a dummy at each end
+
+# BYPASS CAPACITORS
+# They sit beside the error amplifier, so that no plate covers a stripe of either sense resistor.
 CAP_SIDE = 16.5
-CAP_GAP = 2.0
-OUTPUT_COLUMN = 19.8
+CAP_INNER = 12.5  # inner MIM edge, with the bottom plate 1.2 um clear of the NMOS row
+CAP_TOP = -5.0  # bottom plates below the vss rail and the pair gates
+PLATE_MARGIN = 0.6  # Metal5 bottom plate beyond the MIM, as the kit's cmim draws it
+CM_TAP = 13.5  # cm drops to the top plates here, clear of both bottom plates and inside the top ones
+
+# PORTS
+# The bottom edge faces vitsa_ota at the level above, and outp and outn leave it under the OTA's output trunks.
+OUTPUT_COLUMN = 19.0
+PIN_LENGTH = 1.0
 
 # ERROR AMPLIFIER
 NMOS_TOP = -4.5
@@ -62,14 +72,16 @@ def draw_cmfb(drawing):
     cm_y = -1.1
     out_y = -2.0
     rail_top = -2.4
-    edge = OUTPUT_COLUMN + 0.8
+    plate_top = CAP_TOP + PLATE_MARGIN
+    bottom = CAP_TOP - CAP_SIDE - PLATE_MARGIN
+    edge = CAP_INNER + CAP_SIDE + PLATE_MARGIN
 
     # SERIES CHAINS
     # xrsp runs left to right and xrsn right to left, so each output enters at its own end.
     a_positions = [k + 1 for k, name in enumerate(PATTERN) if name == "A"]
     b_positions = [k + 1 for k, name in enumerate(PATTERN) if name == "B"][::-1]
-    outp_head, cm_left = chain(drawing, heads, a_positions)
-    outn_head, cm_right = chain(drawing, heads, b_positions)
+    outp_head, cm_p = chain(drawing, heads, a_positions)
+    outn_head, cm_n = chain(drawing, heads, b_positions)
 
     # DUMMIES TO VSS
     for k, side in ((0, -1), (len(heads) - 1, 1)):
@@ -81,18 +93,20 @@ def draw_cmfb(drawing):
             drawing.rect(METAL[1], min(x, outer), head[1] - 0.15, max(x, outer), head[1] + 0.15)
 
     # SENSE NODE
-    for x, y in (cm_left, cm_right):
+    for x, y in (cm_p, cm_n):
         drawing.rect(METAL[1], x - 0.15, cm_y, x + 0.15, y)
         drawing.via(x, cm_y, 1, 3)
-    drawing.rect(METAL[3], cm_left[0] - 0.35, cm_y - 0.15, cm_right[0] + 0.35, cm_y + 0.15)
-    drawing.via(0, cm_y, 3, 5)
+    left, right = sorted((cm_p[0], cm_n[0]))
+    drawing.rect(METAL[3], left, cm_y - 0.15, right, cm_y + 0.15)
 
     # BYPASS CAPACITORS
-    cap_y = 1.0
     cap = dict(w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
-    drawing.place("cmim", -CAP_SIDE - CAP_GAP / 2, cap_y, **cap)
-    drawing.place("cmim", CAP_SIDE + CAP_GAP / 2, cap_y, rotation=2, mirror=True, **cap)
-    drawing.rect(METAL[5], -0.5, cm_y - 0.3, 0.5, cap_y + CAP_SIDE)
+    drawing.place("cmim", -CAP_INNER - CAP_SIDE, CAP_TOP - CAP_SIDE, **cap)
+    drawing.place("cmim", CAP_INNER + CAP_SIDE, CAP_TOP - CAP_SIDE, rotation=2, mirror=True, **cap)
+    for x in (-CM_TAP, CM_TAP):
+        drawing.rect(METAL[3], x - 0.15, out_y, x + 0.15, cm_y)
+        drawing.via(x, out_y, 3, 6)
+        drawing.rect(METAL[6], x - 0.82, CAP_TOP - 1.0, x + 0.82, out_y)
 
     # OUTPUTS
     for (x, y), side, name in ((outp_head, -1, "outp"), (outn_head, 1, "outn")):
@@ -100,17 +114,14 @@ def draw_cmfb(drawing):
         drawing.rect(METAL[1], x - 0.15, out_y, x + 0.15, y)
         drawing.via(x, out_y, 1, 2, columns=1, rows=1)
         drawing.rect(METAL[2], min(x, column), out_y - 0.15, max(x, column), out_y + 0.15)
-        drawing.label(name, 2, (x + column) / 2, out_y)
-
-        drawing.via(column, out_y, 2, 6)
-        plate = (CAP_GAP / 2 + CAP_SIDE - 1.5) * side
-        drawing.rect(METAL[6], min(column + 0.82 * side, plate), out_y - 0.82,
-                     max(column + 0.82 * side, plate), cap_y + 2.5)
+        drawing.via(column, out_y, 2, 5)
+        drawing.rect(METAL[5], column - 0.5, plate_top - 0.5, column + 0.5, out_y)
+        drawing.pin(name, 5, column - 0.5, bottom, column + 0.5, bottom + PIN_LENGTH)
 
     # SUBSTRATE RAIL
     rail_width = 37.6
     drawing.place("ptap1", -rail_width / 2, rail_top - 1.0, w=f"{rail_width}u", l="1u")
-    drawing.label("vss", 1, -12.0, rail_top - 0.5)
+    rail(drawing, "vss", 1, -edge, edge, rail_top - 0.97, rail_top - 0.03)
 
     # NMOS ROW
     tail_width = active_size(drawing, "nmos", **TAIL)[0]
@@ -139,16 +150,16 @@ def draw_cmfb(drawing):
     drawing.rect(METAL[3], x - 0.15, y, x + 0.15, cm_y)
 
     x, y = middle(gate_bar(drawing, ref_fingers, 1))
-    drawing.via(x, y, 1, 2, columns=2, rows=1)
-    drawing.rect(METAL[2], -edge, y - 0.15, x, y + 0.15)
-    drawing.label("vocm", 2, -edge + 0.3, y)
+    drawing.via(x, y, 1, 3, columns=2, rows=1)
+    drawing.rect(METAL[2], x - 0.35, y - 0.15, x + 0.35, y + 0.15)
+    drawing.rect(METAL[3], x - 0.15, bottom, x + 0.15, y)
+    drawing.pin("vocm", 3, x - 0.15, bottom, x + 0.15, bottom + PIN_LENGTH)
 
     # TAIL GATE
     x, y = middle(gate_bar(drawing, tail_fingers, -1))
-    bottom = PMOS_TOP - 7.0
     drawing.via(x, y, 1, 2, columns=1, rows=1)
     drawing.rect(METAL[2], x - 0.15, bottom, x + 0.15, y)
-    drawing.label("nbias", 2, x, bottom + 0.3)
+    drawing.pin("nbias", 2, x - 0.15, bottom, x + 0.15, bottom + PIN_LENGTH)
 
     # DIODE LOADS
     # The drains sit next to the centre line on both sides, so the mirrored load takes the even strips.
@@ -159,11 +170,10 @@ def draw_cmfb(drawing):
     y = (diode_bar[1] + diode_bar[3]) / 2
     extend(drawing, diode_drains + dref_drains, y)
 
-    exit_x = pair_left + pair_width + 0.7
-    drawing.rect(METAL[1], diode_bar[2] - 0.2, y - 0.2, exit_x + 0.2, y + 0.2)
-    drawing.via(exit_x, y, 1, 2, columns=1, rows=1)
-    drawing.rect(METAL[2], exit_x, y - 0.15, edge, y + 0.15)
-    drawing.label("cmfb", 2, edge - 0.3, y)
+    x = (diode_bar[0] + diode_bar[2]) / 2
+    drawing.via(x, y, 1, 2, columns=1, rows=1)
+    drawing.rect(METAL[2], x - 0.15, bottom, x + 0.15, y)
+    drawing.pin("cmfb", 2, x - 0.15, bottom, x + 0.15, bottom + PIN_LENGTH)
 
     # WELL AND WELL TIE
     tie_top = PMOS_TOP - 5.0
@@ -171,7 +181,7 @@ def draw_cmfb(drawing):
     drawing.place("ntap1", -tie_width / 2, tie_top - 1.0, w=f"{tie_width}u", l="1u")
     drawing.rect(NWELL, -tie_width / 2 - 0.24, tie_top - 1.24, tie_width / 2 + 0.24, PMOS_TOP + 0.31)
     extend(drawing, diode_strips[1::2] + dref_strips[0::2], tie_top - 0.5)
-    drawing.label("vdd", 1, -6.0, tie_top - 0.5)
+    rail(drawing, "vdd", 1, -edge, edge, tie_top - 0.97, tie_top - 0.03)
 
 
 if __name__ == "__main__":
