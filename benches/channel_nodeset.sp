@@ -2,4 +2,4 @@
 * The reference also has a zero-current solution, so the operating point starts near the running one.
 * The levels are those of the running channel at tt with the rail at 0.9 V and no rail current.
 .nodeset v(xdut.xbias.ngate)=0.53 v(xdut.xbias.pgate)=0.75 v(xdut.nbias)=0.35 v(xdut.pbias)=0.75
-+ v(xdut.cmfb)=0.76 v(xdut.xota.d1p)=0.71 v(xdut.xota.d1n)=0.71 v(outp)=0.6 v(outn)=0.6
++ v(xdut.cmfb)=0.76 v(xdut.xota.d1p)=0.5 v(xdut.xota.d1n)=0.5 v(xdut.obias)=0.8 v(outp)=0.6 v(outn)=0.6

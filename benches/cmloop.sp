@@ -20,12 +20,12 @@ rvocm vocmsource vocm 1k
 * Both common-mode paths start at the outputs: the sense divider into vitsa_cmfb, and the feedback
 * network into the input pair, whose tail current follows its source. A break on the cmfb net alone
 * would leave the second path closed inside the measured forward gain.
-xbias vdd 0 nbias pbias vitsa_bias
-xota vdd 0 xp xn otap otan cmfb nbias pbias vitsa_ota
+xbias vdd 0 nbias pbias obias vitsa_bias
+xota vdd 0 xp xn otap otan cmfb nbias pbias obias vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
 xfbnet inp inn xp xn outp outn 0 vitsa_fbnet
 xadc outp outn 0 adc_load
-xwires outp outn xp xn cmfb nbias pbias 0 vitsa_wires
+xwires outp outn xp xn cmfb nbias pbias obias 0 vitsa_wires
 vprobep outp otap dc 0 ac 1
 vproben outn otan dc 0 ac 1
 iprobep 0 outp dc 0 ac 0

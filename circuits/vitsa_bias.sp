@@ -1,4 +1,4 @@
-.subckt vitsa_bias vdd vss nbias pbias
+.subckt vitsa_bias vdd vss nbias pbias obias
 
 * BETA MULTIPLIER CORE
 xm1 ngate ngate vss vss sg13_lv_nmos w=4u l=8u ng=1       ; long against drain-induced shift, width sets the branch with xr1
@@ -12,6 +12,8 @@ xm5 nbias pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4      ; copy of xm4
 xm7 nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1       ; the channel's NMOS unit, so its mirrors scale by width
 xm6 pbias ngate vss vss sg13_lv_nmos w=4u l=8u ng=1       ; copy of xm1
 xm8 pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4      ; four PMOS units, so one unit carries a quarter of the branch
+xm12 obias ngate vss vss sg13_lv_nmos w=4u l=8u ng=1      ; copy of xm1
+xm13 obias obias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8   ; a quarter of the pbias density, so the output sources sit near moderate inversion
 
 * START-UP
 xm9 sense ngate vss vss sg13_lv_nmos w=2u l=8u ng=1       ; half of xm1, at least six times the pull-up at every corner
@@ -21,6 +23,7 @@ xm11 pgate sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1    ; narrow and long for 
 * WIRE LOADS (ESTIMATES)
 cw1 ngate vss 5f
 cw2 pgate vss 5f
+cw5 obias vss 3f
 cw3 rsrc vss 3f
 cw4 sense vss 3f
 

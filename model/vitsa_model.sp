@@ -6,6 +6,6 @@ xfbnet inp inn xp xn outp outn vss vitsa_fbnet
 nota xp xn outp outn vocm vss vitsa_ota_fit
 
 * The bias and common-mode nets of the wire estimate are not in the model, so they are grounded.
-xwires outp outn xp xn vss vss vss vss vitsa_wires
+xwires outp outn xp xn vss vss vss vss vss vitsa_wires
 
 .ends vitsa_model
