@@ -15,11 +15,11 @@ RECORD_RUNS := "staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
   "spectrum --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
   "calibration --corner tt --at vrail=0.75,0.9 --samples 5"
 
-.PHONY: all gds model sim test pytest rules signoff pending crossings records pictures datasheet clean
+.PHONY: all gds model sim test pytest rules signoff pending crossings records rc-record pictures datasheet clean
 
 # BUILD
 all: gds model
-	@for c in $(CONFIGS) signoff/vitsa.limits.toml signoff/vitsa_core.limits.toml; do $(SIGNOFF) validate $$c || exit 1; done
+	@for c in $(wildcard signoff/*.toml) records/vitsa_rc.toml; do $(SIGNOFF) validate $$c || exit 1; done
 	$(PYTHON) -m compileall -q measure layout
 
 gds: $(GDS)
@@ -71,6 +71,13 @@ records: all
 	  $(SIGNOFF) sim records/vitsa_records.toml $$r -j 2 || exit 1; \
 	done
 	$(PYTHON) -m measure.records report
+
+# The drawn OTA with its wire resistance in the channel, recorded in the design notes
+RC_RUN := transfer supply --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --samples 0 -j 3
+rc-record: all
+	@mkdir -p build/records
+	@echo "signoff sim records/vitsa_rc.toml $(RC_RUN)" | tee build/records/rc.log
+	$(SIGNOFF) sim records/vitsa_rc.toml $(RC_RUN) | tee -a build/records/rc.log
 
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS)
