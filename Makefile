@@ -10,12 +10,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CROSSING_CORNERS := ff_low sf_cold fs_cold ss_bcs ff_wcs
 CROSSING_BENCHES := startup loop cmloop transfer margins
 
+# SCHEMATIC OFFSET, run once outside CI
+OFFSET_RUN := signoff/vitsa.toml transfer --schematic --samples 50 -j 2
+
 # RECORDS WITH THE FITTED MODEL, run outside CI
 RECORD_RUNS := "staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
   "spectrum --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
   "calibration --corner tt --at vrail=0.75,0.9 --samples 5"
 
-.PHONY: all gds model sim test pytest rules signoff pending crossings records pictures datasheet clean
+.PHONY: all gds model sim test pytest rules signoff pending crossings offset records pictures datasheet clean
 
 # BUILD
 all: gds model
@@ -61,6 +64,16 @@ crossings: all
 	  $(SIGNOFF) sim crossings/vitsa_crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
 	  grep -E "^$$b |^row " build/crossings/$$b.$$c.log; \
 	done; done | tee build/crossings/summary.log
+
+# signoff sim keeps its runs in build/signoff/vitsa.sim.transfer, which the next sim of that bench
+# empties, so the table and values are copied beside the log.
+offset: all
+	@mkdir -p build/records
+	@echo "signoff sim $(OFFSET_RUN)" | tee build/records/offset.log
+	@$(SIGNOFF) sim $(OFFSET_RUN) >> build/records/offset.log 2>&1 || { tail -n 20 build/records/offset.log; exit 1; }
+	@cp build/signoff/vitsa.sim.transfer/spec/table.md build/records/offset.table.md
+	@cp build/signoff/vitsa.sim.transfer/spec/values.csv build/records/offset.values.csv
+	@grep -E "^(row |Not a sign-off)" build/records/offset.log
 
 # Each command is kept in build/records/commands.txt, from which the report quotes it.
 records: all

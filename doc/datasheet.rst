@@ -133,20 +133,22 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the full sign-off run of signoff/vitsa.toml (``signoff run signoff/vitsa.toml``, signoff 1.6c) over the five locked corners tt, ss_cold, ss_hot, ff_hot and fs_hot, each at rail voltages of 0.75 and 0.9 V.
+The figures below come from the full run, ``signoff run signoff/vitsa.toml`` (signoff 1.6c), over the five locked corners tt, ss_cold, ss_hot, ff_hot and fs_hot, each at rail voltages of 0.75 and 0.9 V.
+In the full run vitsa_ota and vitsa_cmfb are the netlists extracted from their layout ("extracted core"), while vitsa_bias, vitsa_fbnet and the wires between blocks are schematic.
 The typical value is tt with the rail at 0.9 V.
 Rows whose conditions name samples come from fixed-seed mismatch samples at tt and give the extremes over the samples, or the 3-sigma band for the offset.
-"Extracted core" means that vitsa_ota and vitsa_cmfb are the netlists extracted from their layout, with vitsa_bias, vitsa_fbnet and the wires between blocks schematic.
+The specification sets the offset from a schematic run, which gives -3.78 to +3.37 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
+The supply current is given over every locked corner, while its limit of 1.1 mA applies at tt.
 The start-up rows depend on vitsa_bias alone, which is schematic.
 The model row compares the fitted model with the extracted core at the same corner.
-The tables are written by ``python3 doc/datasheet_tables.py > doc/datasheet_tables.rst`` from that run's folder.
+The tables are generated from the run's folder by ``python3 doc/datasheet_tables.py build/signoff/vitsa > doc/datasheet_tables.rst``.
 
 .. include:: datasheet_tables.rst
 
 Closed-loop response
 --------------------
 
-The closed-loop gain of the transistor channel and of the fitted model, at tt with the rail at 0.9 V, from the model bench of the full sign-off run.
+The closed-loop gain of the transistor channel and of the fitted model, at tt with the rail at 0.9 V, from the model bench of the full run.
 
 .. image:: datasheet_gain.png
 
@@ -161,7 +163,7 @@ The flicker noise of the first stage dominates below a few hundred kilohertz.
 Settling
 --------
 
-The 200 mV differential output step of the settle bench at tt with the rail at 0.9 V, from the full sign-off run, with the 0.5 % band.
+The 200 mV differential output step of the settle bench at tt with the rail at 0.9 V, from the full run, with the 0.5 % band.
 
 .. image:: datasheet_step.png
 
@@ -169,7 +171,7 @@ Transfer and linearity
 ----------------------
 
 The settled output of the model channel over a rail current stepping from -50 to +500 A in 10 A steps with the rail's ripple, and its deviation from the best-fit line in % of the 500 mV full scale, at tt with the rail at 0.9 V, from ``make records`` (Model records, section "Staircase").
-The six plateaus of the transistor channel's staircase in the channel bench of the full sign-off run are drawn over it.
+The six plateaus of the transistor channel's staircase in the channel bench of the full run are drawn over it.
 The model is linear, so its deviation stays near zero, while the transistors bow by a few thousandths of a percent (the linearity row of the table above).
 
 .. image:: datasheet_staircase.png
@@ -190,14 +192,16 @@ The model bench (``signoff sim signoff/vitsa.toml model``) fits a0, the poles an
 It then closes the model in the channel with the kit's feedback network and the 2 pF loads and compares the closed-loop -3 dB bandwidth with the transistors'.
 The model is linear, with no slew or swing limit.
 The second pole and the zero are effective values, fitted up to four times the closed-loop bandwidth.
-The model leaves out the OTA's input capacitance, which is why its bandwidth comes out 1.4 to 2.6 % below the transistors' (model row of the table above).
+Its bandwidth comes out 1.4 to 2.6 % below the transistors' (model row of the table above), probably because the model leaves out the OTA's input capacitance.
+That cause has not been measured.
 
 Layout
 ------
 
-vitsa_ota (left) and vitsa_cmfb (right), drawn by layout/vitsa_core.py.
+vitsa_ota (left) and vitsa_cmfb (right), drawn by layout/vitsa_ota.py and layout/vitsa_cmfb.py with the shared helpers in layout/drawing.py.
 The input pair is a common-centroid array of four units a side with dummies, the two halves are mirrored about the centre line, and the sense resistors of vitsa_cmfb are interleaved segment by segment.
-Both cells pass DRC and LVS in the full sign-off run of signoff/vitsa_core.toml.
+Both cells pass DRC and LVS in the sign-off run of the core's configuration (``signoff run signoff/vitsa_core.toml``).
+That run checks no antenna rules, and it judges density only on a finished tile (a cell marked density = true), which neither cell is.
 
 .. image:: vitsa_ota.png
 .. image:: vitsa_cmfb.png
@@ -205,6 +209,6 @@ Both cells pass DRC and LVS in the full sign-off run of signoff/vitsa_core.toml.
 Status
 ------
 
-The project's own row saturation_margin is not met at fs_hot, where the second stage's PMOS keeps -1.2 mV of margin at 500 A with the rail at 0.9 V in the full sign-off run, after three recorded attempts.
+The project's own row saturation_margin is not met at fs_hot, where one finger of the second stage's PMOS keeps -1.22 mV of margin at 500 A with the rail at 0.9 V in the full run, after three recorded attempts.
 The stretch row of 12 nV/rtHz is missed, with 14.61 nV/rtHz at ss_hot in the same run.
 Every open item is listed in signoff/pending.

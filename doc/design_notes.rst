@@ -2,7 +2,11 @@ Design notes
 ============
 
 These notes keep each design failure that we met while sizing the channel, with its cause and its fix.
-Figures name the run that made them. "Full run" means ``signoff run signoff/vitsa.toml`` on the schematic netlists, and "margins sweep" means ``signoff sim signoff/vitsa.toml margins --at vrail=0.75,0.9`` at all five corners.
+Every figure names the run and the netlist that made it, in these terms:
+
+- A full run is ``signoff run signoff/vitsa.toml`` with the extracted core, that is vitsa_ota and vitsa_cmfb extracted from their layout and vitsa_bias and vitsa_fbnet schematic.
+- A full run on the schematic is the same command before the core had its layout key, when every block was simulated from its schematic.
+- The margins sweep is ``signoff sim signoff/vitsa.toml margins --at vrail=0.75,0.9`` at all five corners, on the schematic before the layout key.
 
 Low loop gain of the plain two-stage OTA
 ----------------------------------------
@@ -10,7 +14,7 @@ Low loop gain of the plain two-stage OTA
 The planned two-stage OTA with PMOS loads gave only about 28 dB of loop gain at tt in the loop bench.
 The cause is the intrinsic gain of the kit's lv NMOS, a gm/gds of only 20 to 45 at the lengths we can afford, far from the 69 dB of open-loop gain that the gain row needs.
 We changed the first stage to a folded cascode, with PMOS fold sources split into a pbias part and a cmfb-controlled part, PMOS cascodes and cascoded NMOS sinks.
-The loop gain is now 63 dB at tt (full run).
+The loop gain is now 63 dB at tt (full run on the schematic, before the layout key) and 62.8 dB in the full run.
 
 Cascode bias that did not follow the bias current
 -------------------------------------------------
@@ -31,17 +35,17 @@ Output common-mode error from a weak error amplifier
 
 With a small controlled share of the fold current the error amplifier had too little gain over the loads, and the mismatch samples moved the output common mode far from vocm.
 We raised the controlled share to 67 uA per side, gave the error amplifier a 60 uA tail, and kept the Miller capacitors at 4 pF so that the common-mode loop still has its margin.
-The worst sample now sits 17.95 mV from vocm (full run, own row common_mode_mismatch).
+The worst sample now sits 17.95 mV from vocm (own row common_mode_mismatch, full run on the schematic, before the layout key), and 15.09 mV in the full run.
 
 vocm step that follows by 0.95 only
 -----------------------------------
 
-The output common mode follows a 10 mV vocm step by 9.52 to 9.61 mV at the five corners (cmloop bench, full run), although the common-mode loop gain is 77 dB at tt.
+The output common mode follows a 10 mV vocm step by 9.52 to 9.61 mV at the five corners (cmloop bench, full run on the schematic, and the same in the full run), although the common-mode loop gain is 77 dB at tt.
 The loop holds the sense-side current of the error amplifier constant, so a step on vocm moves the tail node and the reference-side current instead.
 The tail's output conductance then takes part of that current, and the tracking is (gm + gmb)/(gm + gmb + gds_tail) of the reference device.
-At tt with the rail at 0.9 V the margins bench reads gm = 577 uS, gmb = 63 uS and gds_tail = 32.7 uS (``signoff sim signoff/vitsa.toml margins --corner tt``, devices_0.txt), which predicts 0.951 against 0.957 in the cmloop bench at the same corner.
+At tt with the rail at 0.9 V the margins bench reads gm = 577 uS, gmb = 63 uS and gds_tail = 32.7 uS (``signoff sim signoff/vitsa.toml margins --corner tt`` on the schematic, before the layout key, devices_0.txt), which predicts 0.951 against 0.957 in the cmloop bench at the same corner.
 The tail is not near the triode edge.
-Its VDS - VDSsat is at least 103 mV at ss_cold and 133 mV at ff_hot over the three rail currents (margins bench at those corners).
+Its VDS - VDSsat is at least 103 mV at ss_cold and 133 mV at ff_hot over the three rail currents (margins sweep).
 The tracking is set by the tail's intrinsic gain at L = 1 um, about 23, and no row depends on it, so we left the tail as it is.
 A cascoded or longer tail would raise the tracking, which we have not simulated.
 The cmloop bench holds the step to 10 mV within 6% and its settling to 1% of the step.
@@ -91,10 +95,13 @@ We made three attempts.
    Worst -1.2 mV at fs_hot (xm6p at 500 A), 13 mV at ss_cold (fold sources) and 27 mV at tt.
 
 We kept the third attempt.
-It also raised the worst gain from 9.950 to 9.980, cut the worst staircase error from 0.504 to 0.204% and raised the worst common-mode margin from 56.5 to 60.4 degrees (full runs before and after).
+It also raised the worst gain from 9.950 to 9.980, cut the worst staircase error from 0.504 to 0.204% and raised the worst common-mode margin from 56.5 to 60.4 degrees (full runs on the schematic before and after).
 The window is shut between ff_hot, where the fast PMOS gives the lowest VSG6, and the 1.08 V corners, where xm6 needs a low VDSsat.
+The full run gives the same on the extracted core: -1.22 mV at fs_hot with the rail at 0.9 V and 500 A, 12.97 mV at ss_cold (fold source) and 27.40 mV at tt.
+The extracted netlist renumbers the devices, so the margins check names the worst device xdut.xota.x21 with its nets (drain outp, gate xdut.xota.d1p, source vdd), one finger of xm6p with 0.2257 V across it against a VDSsat of 0.2269 V.
 The row saturation_margin stays open in signoff/pending.
 Options not yet tried are a lower second-stage current, a cascode bias that follows VSG6 rather than the reference, and fold sources with a lower VDSsat on a bias unit of their own.
+The output stage is changed for this row as Design review, P1, describes.
 
 The start-up devices of vitsa_bias are left out of the check.
 Its sense device runs in triode by design, and the pull-up and the start-up switch carry no current once the reference runs.
@@ -123,24 +130,54 @@ The kit's model gives 199.8 kOhm against 198.0 kOhm for the single resistor at t
 Extraction and the rppd body
 ----------------------------
 
-Magic reports the capacitance from each rppd body to the substrate as wiring capacitance (87.7 fF of the 164.5 fF in vitsa_cmfb sits on the 26 inner nodes of the sense resistors), and the kit's rppd subcircuit keeps its own body capacitance unless postsim is set.
-The extracted netlist therefore counts that capacitance twice.
-At tt the extracted core moves cm_pm from 62.2 to 61.6 degrees, the output step's settling by under 1 ns and the vocm step's settling in the cmloop bench from 183 to 203 ns against the schematic (full runs before and after the layout key), all far from their limits, so we have left the capacitance as the extraction gives it.
+We first read the extraction of vitsa_cmfb as counting the rppd body capacitance twice, once as wiring and once in the kit's rppd subcircuit, which keeps its own body capacitance unless postsim is set.
+That reading was wrong.
+Magic gives each of the 30 rppd bodies a net of its own, tied to nothing but a 1e15 Ohm resistor to ground.
+In the extracted netlist of the full run, 98.4 fF of the 164.5 fF of wiring has an end on these floating nets, 79.6 fF of it from the bodies to vss, and only 10.8 fF sits on the 26 inner nodes of the sense resistors.
+The body capacitance that loads the resistors is therefore the kit model's, counted once, and the bodies pass on only a few femtofarads of coupling (3.0 fF to cm) in series with their capacitance to vss.
+At tt the extracted core moves cm_pm from 62.2 to 61.6 degrees, the output step's settling by under 1 ns and the vocm step's settling in the cmloop bench from 183 to 203 ns, against the full run on the schematic before the layout key, all far from their limits.
 
 Offset on the extracted core
 ----------------------------
 
 With the core drawn, the offset row is judged on the extracted netlist, in which every finger of the input pair is a device of its own with its own mismatch draw.
-The full run of signoff/vitsa.toml gives a 3-sigma band of -3.63 to +3.86 mV on the extracted core over 50 fixed-seed samples at tt.
-The same samples on the schematic (``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``) give -3.78 to +3.37 mV, with the worst sample gain at 9.9656 and the worst common-mode error at 16.47 mV.
+The specification names a schematic mismatch run as the offset's source, so that run is recorded beside the row by ``make offset``, which runs
+
+::
+
+   signoff sim signoff/vitsa.toml transfer --schematic --samples 50 -j 2
+
+and keeps its log, table and values in build/records/ (offset.log, offset.table.md, offset.values.csv).
+The two runs give these figures, each over 50 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Full run, extracted core
+     - ``make offset``, schematic
+   * - Offset, 3 sigma, rail at 0.9 V
+     - -3.63 to +3.86 mV
+     - -3.78 to +3.37 mV
+   * - Offset, 3 sigma, rail at 0.75 V
+     - -3.62 to +3.85 mV
+     - -3.78 to +3.36 mV
+   * - Least sample gain
+     - 9.9648 (0.9 V, sample 10)
+     - 9.9656 (0.9 V, sample 29)
+   * - Worst common-mode error
+     - 15.09 mV (0.9 V, sample 20)
+     - 16.47 mV (0.9 V, sample 25)
+
 Both meet the limit of 6 mV on either side.
+The schematic run takes under a minute on 2 cores.
 
 Model bench
 -----------
 
 The OTA's input noise is fitted to an open-loop run of the OTA with its common-mode loop and bias (benches/model_noise.sp), in which inductors close a loop at DC only.
 The first version fed each output back to the opposite input with a level shift, which also closed a unity common-mode loop through the OTA.
-At tt the operating point was the running one, but at ss_cold, ss_hot, ff_hot and fs_hot it settled in a dead state with both outputs near 0 V, the inputs at 0.14 V and the pair off (``signoff sim signoff/vitsa.toml model --corner ss_cold``), and neither nodesets, source stepping alone nor a supply ramp moved it.
+At tt the operating point was the running one, but at ss_cold, ss_hot, ff_hot and fs_hot it settled in a dead state with both outputs near 0 V, the inputs at 0.14 V and the pair off (``signoff sim signoff/vitsa.toml model --corner ss_cold``, extracted core), and neither nodesets, source stepping alone nor a supply ramp moved it.
 The DC loop is now differential only, through two VCVS of gain 0.5 around a source at the channel's input common mode, so the inputs sit at (10 vrail + 0.6)/11 whatever the outputs do.
 The model bench now runs at every corner.
 
@@ -148,17 +185,18 @@ The closed-loop bandwidth is taken against the first point of the sweep.
 The check meant to refuse a sweep that starts already 3 dB down compared that point with itself, so it could never trip, and a single pole at 10 Hz swept from 100 Hz read 142 Hz (found by tests/test_modelbench.py).
 The measurement now fails unless the gain changes by less than 0.1 dB between the first two points.
 
-The fitted model comes out 1.4 to 2.6 % narrower than the transistors (full run).
-The model has no input capacitance, so the feedback factor that it sees at high frequency is slightly larger than the transistors'.
-This is far inside the 15 % of the model_bandwidth row, and we left the model without it.
+The fitted model comes out 1.43 to 2.62 % narrower than the transistors (model_bandwidth in the full run).
+The cause is probably that the model has no input capacitance, so the feedback factor that it sees at high frequency is slightly larger than the transistors'.
+That cause has not been measured.
+The difference is far inside the 15 % of the model_bandwidth row, and we left the model without it.
 The second pole and the zero are fitted up to four times the closed-loop bandwidth, where the worst misfit is 0.01 degrees, so they are effective values.
 The fitted zero lies in the right half plane at 270 to 400 MHz, above the second pole at 140 to 300 MHz.
 
 Planted faults
 --------------
 
-Without its start-up device (the planted fault startup_drain_open), the reference still came up from the held zero state at tt in 18.5 us, within the startup row's 20 us, by leakage alone (``signoff sim signoff/vitsa.toml startup --corner tt`` on a patched copy).
-At ss_cold it stayed at zero current, so the fault is caught there when the fault check reruns the row at every corner.
+Without its start-up device (the planted fault startup_drain_open), the reference still came up from the held zero state at tt in 18.5 us, within the startup row's 20 us, by leakage alone (``signoff sim signoff/vitsa.toml startup --corner tt`` on a patched copy, with the schematic reference).
+At ss_cold it stayed at zero current, so the fault is caught there when the fault check reruns the row at every corner (startup reads 1000 us at ss_cold in the faults check of the full run).
 A fault aimed at tt alone would have gone unseen.
 
 With the Miller capacitor's plate floating (the layout fault miller_via_missing), the extracted channel has no DC solution.

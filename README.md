@@ -33,7 +33,8 @@ A separate five-transistor error amplifier holds the output common mode at vocm 
 | vitsa_fbnet | circuits/vitsa_fbnet.sp | schematic | Rin of one rppd unit (4 um by 30 um), Rf of ten units in series, end dummies |
 | vitsa | circuits/vitsa.sp | schematic | the channel, with the cmfb net between vitsa_cmfb and vitsa_ota and the estimated wire loads of the nets between blocks |
 
-The two drawn cells come from one KLayout script, layout/vitsa_core.py, which places the kit's PCells and draws their wiring into build/gds.
+Each drawn cell has a short KLayout script of its own, layout/vitsa_ota.py and layout/vitsa_cmfb.py, beside the shared helpers in layout/drawing.py.
+The scripts place the kit's PCells and draw their wiring into build/gds.
 In vitsa_ota the input pair is a common-centroid array (four units a side in an ABBA row over a BAAB row, dummies at the row ends), the two halves are mirrored about the centre line, and the Miller capacitors and nulling resistors sit mirrored above them.
 In vitsa_cmfb the two sense resistors are interleaved segment by segment with end dummies, and the bypass capacitors, the error amplifier's pair and its loads are mirrored.
 Tie strips run along every device row.
@@ -43,7 +44,8 @@ Tie strips run along every device row.
 | vitsa_ota | 12698 um² (107 by 118 um) | 582.8 fF | no violation | match |
 | vitsa_cmfb | 1889 um² (41 by 46 um) | 164.5 fF | no violation | match |
 
-These figures come from the full sign-off run of signoff/vitsa_core.toml.
+These figures come from the sign-off run of the core's configuration (`signoff run signoff/vitsa_core.toml`, signoff 1.6c).
+The sign-off runs no antenna rules, and it judges density only on a finished tile (a cell marked density = true), which neither of the core's cells is.
 The own rule script (``make rules``) measures the farthest N+ from a substrate tie at 12.10 um in vitsa_ota and 6.10 um in vitsa_cmfb (LU.b, 20 um), and finds no space beside a wide line under its limit on any metal.
 
 ![vitsa_ota](doc/vitsa_ota.png) ![vitsa_cmfb](doc/vitsa_cmfb.png)
@@ -59,36 +61,40 @@ The own rule script (``make rules``) measures the farthest N+ from a substrate t
 
 ## Results
 
-Every figure below comes from the full sign-off run of signoff/vitsa.toml (signoff 1.6c), in which vitsa_ota and vitsa_cmfb are the netlists extracted from their layout and vitsa_bias, vitsa_fbnet and the wire loads between blocks are schematic.
+Every figure below except the schematic offset line comes from the full run, `signoff run signoff/vitsa.toml` (signoff 1.6c), in which vitsa_ota and vitsa_cmfb are the netlists extracted from their layout and vitsa_bias, vitsa_fbnet and the wire loads between blocks are schematic.
+The schematic offset line is recorded by `make offset`, which runs `signoff sim signoff/vitsa.toml transfer --schematic --samples 50 -j 2`.
 The worst figure covers the five locked corners (tt, ss_cold, ss_hot, ff_hot, fs_hot) at both rail ends, or the fixed-seed mismatch samples at tt where the row says so.
 signoff labels these rows "met on the schematic", because the reference and the feedback network are not drawn.
 
 | Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| gain | 9.9 to 10.1 V/V | 9.987 | 9.980 | fs_hot | extracted core | met |
-| gain_mismatch | 9.9 to 10.1 V/V | | 9.965 | tt, sample 10 | extracted core | met |
+| gain | 9.9 to 10.1 V/V | 9.987 | 9.980 | fs_hot, 0.9 V | extracted core | met |
+| gain_mismatch | 9.9 to 10.1 V/V | | 9.965 | tt, 0.9 V, sample 10 | extracted core | met |
 | offset, 3 sigma | -6 to 6 mV | | -3.63 to +3.86 | tt, 50 samples | extracted core | met |
-| offset, 3 sigma | -6 to 6 mV | | -3.78 to +3.37 | tt, 50 samples | schematic | met |
+| offset, 3 sigma | -6 to 6 mV | | -3.78 to +3.37 | tt, 50 samples | schematic, make offset | met |
 | noise_density at 1 MHz | at most 20 nV/rtHz | 12.02 | 14.61 | ss_hot, 0.75 V | extracted core | met |
 | noise_density_stretch | at most 12 nV/rtHz | 12.02 | 14.61 | ss_hot, 0.75 V | extracted core | missed, gates nothing |
-| noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 20.66 | 25.33 | ss_hot | extracted core | met |
-| loop_pm | at least 55 deg | 85.3 (5.7 MHz, T0 63 dB) | 84.9 | ff_hot | extracted core | met |
+| noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 20.66 | 25.33 | ss_hot, 0.9 V | extracted core | met |
+| loop_pm | at least 55 deg | 85.3 (5.7 MHz, T0 63 dB) | 84.9 | ff_hot, 0.9 V | extracted core | met |
 | cm_pm | at least 45 deg | 61.6 (16 MHz) | 60.1 | ff_hot, 0.75 V | extracted core | met |
 | settling, 200 mV to 0.5% | at most 500 ns | 148 | 198 | ss_cold, 0.75 V | extracted core | met |
 | supply_current | at most 1.1 mA | 0.931 | 0.931 | tt | extracted core | met |
 | function_typical | at most 1.5 % | 0.127 | 0.127 | tt | extracted core | met |
-| function | at most 1.5 % | 0.127 | 0.204 | fs_hot | extracted core | met |
+| function | at most 1.5 % | 0.127 | 0.204 | fs_hot, 0.9 V | extracted core | met |
 | startup | at most 20 us | 9.17 | 9.33 | fs_hot | schematic bias | met |
 | startup_off | at most 1 % | 0.0018 | 0.080 | ff_hot | schematic bias | met |
 | psrr_stretch at 100 kHz | at least 40 dB | | 77.7 | tt, 0.75 V, sample 13 | extracted core | met |
 | model_bandwidth | within 15 % | -1.96 (6.10 against 6.22 MHz) | -2.62 | ff_hot, 0.9 V | model against extracted core | met |
-| common_mode_mismatch (own row) | at most 30 mV | | 15.09 | tt, sample 20 | extracted core | met |
-| saturation_margin (own row) | at least 50 mV | 27.4 | -1.2 | fs_hot | extracted core | open |
+| common_mode_mismatch (own row) | at most 30 mV | | 15.09 | tt, 0.9 V, sample 20 | extracted core | met |
+| saturation_margin (own row) | at least 50 mV | 27.4 | -1.22 | fs_hot, 0.9 V, 500 A | extracted core | open |
 
-The second offset line is the schematic mismatch run ``signoff sim signoff/vitsa.toml transfer --schematic --samples 50``, which the specification names as the offset's source.
-The drawn core has its own configuration, signoff/vitsa_core.toml, with the locked row core_loop_pm: the differential loop phase margin of the extracted core closed by the feedback network with 2 pF of cap_cmim on each output is 84.9 degrees at worst (ff_hot, 0.9 V rail) and at least 55 at every corner.
+The second offset line is the schematic mismatch run, which the specification names as the offset's source (Design notes, section "Offset on the extracted core").
+The worst saturation margin belongs to one finger of the second-stage PMOS xm6p, which the margins check lists as xdut.xota.x21 (drain outp, gate xdut.xota.d1p, source vdd), because the extracted netlist renumbers the devices.
+The supply current row holds at tt only, and the channel bench gives 0.667 mA at ss_cold to 1.608 mA at ff_hot over the locked corners.
+The drawn core has its own configuration, signoff/vitsa_core.toml, with the locked row core_loop_pm.
+In `signoff run signoff/vitsa_core.toml` the differential loop phase margin of the extracted core, closed by the feedback network with 2 pF of cap_cmim on each output, is 84.89 degrees at worst (ff_hot, 0.9 V rail) and at least 55 at every corner.
 The same run passes DRC and LVS of both cells and catches the planted layout fault miller_via_missing (the Miller capacitor's via stack left out) by LVS.
-The full run of signoff/vitsa.toml catches the two planted circuit faults, model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup at ss_cold).
+The full run catches the two planted circuit faults, model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup at ss_cold).
 The crossings of the corners are recorded in doc/crossings.rst.
 
 The current verdict of both configurations is SIGNOFF OPEN.
@@ -105,14 +111,15 @@ The records that are too long for CI (the staircase in 10 A steps, the noise spe
 ## Use
 
 ```
-make gds        # build/gds/vitsa_ota.gds and vitsa_cmfb.gds from layout/vitsa_core.py
+make gds        # build/gds/vitsa_ota.gds and vitsa_cmfb.gds from layout/vitsa_ota.py and vitsa_cmfb.py
 make sim        # the channel bench at tt: power-up, then the rail-current staircase with ripple
 make rules      # the own measurement of LU.b and the wide-line spacing rules on the drawn core
 make test       # the tests, the rule figures, the whole sign-off and the pending list, as CI runs it
 make crossings  # the crossing corners, outside CI, recorded in doc/crossings.rst
+make offset     # the schematic offset run, outside CI, kept in build/records
 make model      # build/model/vitsa_ota.osdi from model/vitsa_ota.va
 make records    # the model records at tt, ss_cold and ff_hot, outside CI, written to doc/records.rst
-make datasheet  # the datasheet's curves in doc/ from the full sign-off run and the records
+make datasheet  # the datasheet's curves in doc/ from the full run and the records
 make pictures   # doc/vitsa_ota.png and doc/vitsa_cmfb.png from the built GDS
 ```
 
