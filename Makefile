@@ -10,12 +10,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CROSSING_CORNERS := ff_low sf_cold fs_cold ss_bcs ff_wcs
 CROSSING_BENCHES := startup loop cmloop transfer margins
 
+# SCHEMATIC OFFSET, run once outside CI
+OFFSET_RUN := signoff/vitsa.toml transfer --schematic --samples 50 -j 2
+
 # RECORDS WITH THE FITTED MODEL, run outside CI
 RECORD_RUNS := "staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
   "spectrum --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
   "calibration --corner tt --at vrail=0.75,0.9 --samples 5"
 
-.PHONY: all gds model sim test pytest rules signoff pending crossings records rc-record pictures datasheet clean
+.PHONY: all gds model sim test pytest rules signoff pending crossings offset records rc-record pictures datasheet clean
 
 # BUILD
 all: gds model
@@ -62,6 +65,16 @@ crossings: all
 	  grep -E "^$$b |^row " build/crossings/$$b.$$c.log; \
 	done; done | tee build/crossings/summary.log
 
+# signoff sim keeps its runs in build/signoff/vitsa.sim.transfer, which the next sim of that bench
+# empties, so the table and values are copied beside the log.
+offset: all
+	@mkdir -p build/records
+	@echo "signoff sim $(OFFSET_RUN)" | tee build/records/offset.log
+	@$(SIGNOFF) sim $(OFFSET_RUN) >> build/records/offset.log 2>&1 || { tail -n 20 build/records/offset.log; exit 1; }
+	@cp build/signoff/vitsa.sim.transfer/spec/table.md build/records/offset.table.md
+	@cp build/signoff/vitsa.sim.transfer/spec/values.csv build/records/offset.values.csv
+	@grep -E "^(row |Not a sign-off)" build/records/offset.log
+
 # Each command is kept in build/records/commands.txt, from which the report quotes it.
 records: all
 	@mkdir -p build/records
@@ -73,11 +86,12 @@ records: all
 	$(PYTHON) -m measure.records report
 
 # The drawn OTA with its wire resistance in the channel, recorded in the design notes
-RC_RUN := transfer supply --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --samples 0 -j 3
+RC_RUN := records/vitsa_rc.toml transfer supply --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --samples 0 -j 3
 rc-record: all
 	@mkdir -p build/records
-	@echo "signoff sim records/vitsa_rc.toml $(RC_RUN)" | tee build/records/rc.log
-	$(SIGNOFF) sim records/vitsa_rc.toml $(RC_RUN) | tee -a build/records/rc.log
+	@echo "signoff sim $(RC_RUN)" | tee build/records/rc.log
+	@$(SIGNOFF) sim $(RC_RUN) --out build/records/rc >> build/records/rc.log 2>&1 || { tail -n 20 build/records/rc.log; exit 1; }
+	@grep -E "^(transfer|supply) " build/records/rc.log
 
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(GDS)
