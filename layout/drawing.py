@@ -136,6 +136,10 @@ class Side:
     def label(self, name, level, x, y):
         self.drawing.label(name, level, self.sign * x, y)
 
+    def pin(self, name, level, x1, y1, x2, y2):
+        left, right = sorted((self.sign * x1, self.sign * x2))
+        self.drawing.pin(name, level, left, y1, right, y2)
+
 
 class Transistor:
     """A kit MOS PCell with its gates joined by a poly bar above or below the diffusion."""

@@ -1,104 +1,218 @@
 import sys
+from collections import namedtuple
 
-from drawing import (BAR_OFFSET, METAL, NWELL, Side, Transistor, build, bus, resistor, tie,
-                     wire)
+from drawing import (GATE_OFFSET, GATE_SPACE, METAL, NWELL, Side, Transistor, build, bus, resistor, tie,
+                     um, wire)
 
-# FLOORPLAN (um, centre line at x = 0)
-RAIL_T0, ROW_A, ROW_B, ROW_C, RAIL_T2 = 0.0, 2.0, 9.6, 16.6, 25.2
-RAIL_N0, ROW_D, ROW_E, RAIL_N1, ROW_F, RAIL_N2 = 27.5, 29.5, 40.5, 49.5, 52.0, 57.0
-RESISTOR_Z, CAPACITOR = 60.0, 66.0
-FOLD, INPUT, FIRST_STAGE, OUTPUT, CASCODE_BIAS = 9.2, 10.0, 12.5, 19.0, 22.9  # trunks of the right half
-CASCODE_GATE, CMFB, PBIAS = 11.6, 30.0, 33.0  # gate bar taps of the right half
-PAIR_UNITS, DUMMY = (0.25, 3.69), 7.13
-BIAS_RESISTOR = 51.5
+Mos = namedtuple("Mos", "w l fingers")
 
-
-# HALF CIRCUIT
-def draw_half(drawing, sign):
-    side = Side(drawing, sign)
-    suffix = "p" if sign < 0 else "n"
-
-    # Second stage sink
-    sink_out = Transistor(side, "nmos", 15.0, ROW_A, 104, 1, 26)
-    sink_out.strap(sink_out.sources, RAIL_T0 + 0.97)
-    sink_out.bar_metal(0, sink_out.gates[-1])
-    bus(side, sink_out.drains, ROW_A + 0.4, ROW_A + 3.6)
-    side.via(OUTPUT, ROW_A + 2.0, 2, 5, columns=2, rows=2)
-
-    # First stage sink and cascode
-    sink_cascode = Transistor(side, "nmos", 10.5, ROW_B, 32, 0.5, 4, bar="bottom")
-    sink = Transistor(side, "nmos", 15.0, ROW_B, 16, 1, 4, bar="bottom")
-    sink.strap(sink.sources, RAIL_T2 + 0.03)
-    wire(side, sink.gates[1], sink_out.bar, sink.bar, width=0.26, level=1)
-    bus(side, sink_cascode.sources + sink.drains, ROW_B + 0.4, ROW_B + 3.6)
-    first = bus(side, sink_cascode.drains, ROW_B + 5.4, ROW_B + 7.6, reach=[FIRST_STAGE])
-    side.via(FIRST_STAGE, first, 2, 3, rows=2)
-    side.via(CASCODE_GATE, sink_cascode.bar, 1, 4)
-
-    # Second stage source
-    source_out = Transistor(side, "pmos", 8.0, ROW_D, 176, 0.5, 22)
-    source_out.strap(source_out.sources, RAIL_N0 + 0.97)
-    bus(side, source_out.drains, ROW_D + 4.0, ROW_D + 7.6)
-    side.via(OUTPUT, ROW_D + 5.8, 2, 5, columns=2, rows=2)
-    side.via(FIRST_STAGE, source_out.bar, 1, 3)
-
-    # Cascode and controlled fold source
-    load_cascode = Transistor(side, "pmos", 0.75, ROW_E, 192, 0.5, 24, bar="bottom")
-    controlled = Transistor(side, "pmos", 23.5, ROW_E, 80, 0.5, 20, bar="bottom")
-    controlled.strap(controlled.sources, RAIL_N1 + 0.03)
-    load_cascode.bar_metal(0, load_cascode.gates[-1])
-    fold = bus(side, load_cascode.sources + controlled.drains, ROW_E + 0.5, ROW_E + 3.3)
-    side.via(FOLD, fold, 2, 3, rows=2)
-    first = bus(side, load_cascode.drains, ROW_E + 4.7, ROW_E + 7.5)
-    side.via(FIRST_STAGE, first, 2, 3, rows=2)
-    side.via(CMFB, controlled.bar, 1, 4)
-
-    # Fixed fold source
-    fixed = Transistor(side, "pmos", 0.75, ROW_F, 136, 1, 34, bar="bottom")
-    fixed.strap(fixed.sources, RAIL_N2 + 0.03)
-    fixed.bar_metal(0, fixed.gates[-1])
-    fold = bus(side, fixed.drains, ROW_F + 0.4, ROW_F + 3.6)
-    side.via(FOLD, fold, 2, 3, rows=2)
-
-    wire(side, FOLD, ROW_B + 2.9, ROW_F + 2.0)
-    wire(side, FIRST_STAGE, ROW_B + 6.5, RESISTOR_Z - 0.28)
-
-    # Miller compensation
-    lower, upper = resistor(side, FIRST_STAGE - 1.0, RESISTOR_Z, 2, 3)
-    side.via(FIRST_STAGE, lower, 1, 3)
-    side.via(FIRST_STAGE, upper, 1, 6)
-    side.rect(METAL[6], FIRST_STAGE - 0.82, upper - 0.82, FIRST_STAGE + 0.82, CAPACITOR + 0.1)
-    side.place("cmim", 1.5, CAPACITOR, w="51.6u", l="51.6u")
-    side.rect(METAL[5], OUTPUT - 1.5, ROW_A + 1.4, OUTPUT + 1.5, CAPACITOR)
-    side.label("out" + suffix, 5, OUTPUT, ROW_E)
-    return load_cascode
+# DEVICES (um), as in circuits/vitsa_ota.sp
+PAIR = Mos(72, 0.5, 12)  # xm1p, xm1n, four units each
+TAIL = Mos(80, 1, 20)  # xmtail
+FIXED = Mos(136, 1, 34)  # xm3p, xm3n
+CONTROLLED = Mos(80, 0.5, 20)  # xm4p, xm4n
+LOAD_CASCODE = Mos(192, 0.5, 24)  # xm5p, xm5n
+SINK_CASCODE = Mos(128, 2, 16)  # xm9p, xm9n
+SINK = Mos(48, 1, 12)  # xm8p, xm8n
+SOURCE = Mos(432, 0.5, 54)  # xm6p, xm6n
+DRIVER = Mos(12, 0.5, 3)  # xm7p, xm7n
+PCAS_DIODE = Mos(6, 0.5, 1)  # xmcas
+PCAS_MIRROR = Mos(4, 1, 1)  # xmcasn
+NCAS_MIRROR = Mos(16, 1, 4)  # xmncasp
+NCAS_DIODE = Mos(4, 2, 1)  # xmncas
+SINK_MIRROR = Mos(16, 1, 4)  # xmnsinkp
+SINK_DIODE = Mos(12, 1, 3)  # xmnsink
+PCAS_RESISTOR = (1, 40)  # xrcas, w and l
+NCAS_RESISTOR = (1, 8)  # xrncas
+NULLING_RESISTOR = (2, 7)  # xrzp, xrzn
+MILLER = 51.6  # xccp, xccn, side of the square
 
 
-# INPUT PAIR
+def finger(device):
+    return device.w / device.fingers
+
+
+def active_width(device):
+    return 2 * GATE_OFFSET + device.fingers * device.l + (device.fingers - 1) * GATE_SPACE
+
+
+# FLOORPLAN (um, centre line at x = 0, rows from the bottom)
+EDGE = 54.0  # outside the widest row and the capacitors' bottom plates
+STRAP = EDGE - 0.6  # supply straps on Metal3
+UNIT_GAP = 0.7  # between the units of a matched row, so that their pSD edges keep their space
+PAIR_GAP = 0.5
+STRAP_GAP = 2.0  # from a tie strip to the row whose sources it takes
+BAR_GAP = 2.0  # from a row to the gate bar side of the next
+WELL_GAP = 2.3  # ptap strip to ntap strip across the well edge
+
+RAIL_T0, ROW_A, ROW_B, ROW_C, RAIL_T1 = 0.0, 2.0, 9.6, 16.6, 25.2  # tail and pair
+ROW_D = RAIL_T1 + STRAP_GAP  # sinks
+ROW_E = ROW_D + finger(SINK) + BAR_GAP  # sink cascodes
+RAIL_T2 = ROW_E + finger(SINK_CASCODE) + 1.5
+RAIL_N0 = RAIL_T2 + WELL_GAP
+ROW_F = RAIL_N0 + STRAP_GAP  # load cascodes
+ROW_G = ROW_F + finger(LOAD_CASCODE) + BAR_GAP  # controlled fold sources
+RAIL_N1 = ROW_G + finger(CONTROLLED) + 1.0
+ROW_H = RAIL_N1 + STRAP_GAP  # fixed fold sources
+ROW_I = ROW_H + finger(FIXED) + BAR_GAP  # second-stage sources
+RAIL_N2 = ROW_I + finger(SOURCE) + 1.0
+RESISTOR_CAS = RAIL_N2 + 4.0  # clear of the well
+RESISTOR_Z = RESISTOR_CAS + 2.5
+CAPACITOR = RESISTOR_Z + NULLING_RESISTOR[1] + 3.0
+CAPACITOR_X = 1.5
+
+# Trunks of the right half; the left half mirrors them
+INPUT = 1.0  # Metal4, vss shields at 0 and 2 * INPUT
+FOLD = 9.2
+SINK_TRUNK = 12.5
+FIRST_STAGE = 17.0
+OUTPUT = 21.5  # Metal5, 3 um wide
+
+# Bias legs
+SINK_MIRROR_X = 27.0  # xmnsinkp, row F
+NCAS_MIRROR_X = 35.0  # xmncasp, row F
+PBIAS = 43.5
+PCAS = 46.0  # left half, xmcasn up to the row F gate line
+PCAS_TOP = 51.0  # left half, xmcas up to xrcas
+
+
+def columns(units, which):
+    return [unit.side.sign * column for unit in units for column in getattr(unit, which)]
+
+
+def bands(y, height, count):
+    """The heights of count buses over a finger of the given height."""
+    size = (height - 0.6 - 0.4 * (count - 1)) / count
+    return [(y + 0.3 + k * (size + 0.4), y + 0.3 + k * (size + 0.4) + size) for k in range(count)]
+
+
+def gate_line(drawing, devices, reach=()):
+    """Metal2 along gate bars of one height, with a via down to each bar."""
+    y = devices[0].bar
+    ends = list(reach)
+    for device in devices:
+        x = device.gates[len(device.gates) // 2]
+        device.side.via(x, y, 1, 2)
+        ends.append(device.side.sign * x)
+    drawing.rect(METAL[2], min(ends) - 0.15, y - 0.15, max(ends) + 0.15, y + 0.15)
+    return y
+
+
+def port(drawing, name, level, sign, y, height=0.3):
+    """A pin at the left (sign -1) or right edge, on a line drawn out to it."""
+    Side(drawing, sign).pin(name, level, EDGE - 1.0, y - height / 2, EDGE, y + height / 2)
+
+
+# MATCHED ROWS
+def row_end(device):
+    half = Mos(device.w / 2, device.l, device.fingers // 2)
+    return UNIT_GAP / 2 + 2 * (active_width(half) + UNIT_GAP) + active_width(Mos(finger(device), device.l, 1))
+
+
+def matched_row(drawing, kind, y, device, outer, rail, bar="top", sources=True):
+    """Both devices of a pair in four half units about x = 0 (outer, inner, inner, outer), an end dummy each side.
+
+    The dummies, and the sources unless told otherwise, are strapped to the tie strip at height rail.
+    """
+    half = Mos(device.w / 2, device.l, device.fingers // 2)
+    assert 2 * half.fingers == device.fingers, f"{device} does not split into halves"
+    pitch = active_width(half) + UNIT_GAP
+    inner = "n" if outer == "p" else "p"
+    units = {"p": [], "n": []}
+    for sign in (-1, 1):
+        side = Side(drawing, sign)
+        for k, net in enumerate((inner, outer)):
+            unit = Transistor(side, kind, UNIT_GAP / 2 + k * pitch, y, *half, bar=bar)
+            if sources:
+                unit.strap(unit.sources, rail)
+            units[net].append(unit)
+        dummy = Transistor(side, kind, UNIT_GAP / 2 + 2 * pitch, y, finger(device), device.l, 1, bar=bar)
+        dummy.short()
+        dummy.strap(dummy.columns, rail)
+    return units
+
+
+def matched_buses(drawing, units, which, lower, upper, trunk, low="p", top=3):
+    """A Metal2 bus for each net across the whole row, with vias up to the net's trunk on its own half."""
+    right = Side(drawing, 1)
+    span = max(columns(units["p"] + units["n"], which))
+    for net, (y0, y1) in zip((low, "n" if low == "p" else "p"), (lower, upper)):
+        x = trunk if net == "n" else -trunk
+        middle = bus(right, columns(units[net], which), y0, y1, reach=[-span, span, x])
+        right.via(x, middle, 2, top, columns=2 if top > 3 else 1, rows=2)
+
+
+def draw_matched(drawing):
+    """The fold sources, cascodes, sinks and second-stage sources; returns the rows that bias legs join."""
+    rows = {}
+
+    # Sinks
+    units = matched_row(drawing, "nmos", ROW_D, SINK, "p", RAIL_T1 + 0.97)
+    matched_buses(drawing, units, "drains", *bands(ROW_D, finger(SINK), 2), SINK_TRUNK)
+    rows["sink"] = units["p"] + units["n"]
+
+    # Sink cascodes
+    units = matched_row(drawing, "nmos", ROW_E, SINK_CASCODE, "n", RAIL_T2 + 0.03, sources=False)
+    one, two, three, four = bands(ROW_E, finger(SINK_CASCODE), 4)
+    matched_buses(drawing, units, "sources", one, two, SINK_TRUNK, low="n")
+    matched_buses(drawing, units, "drains", three, four, FIRST_STAGE)
+    rows["ncas"] = units["p"] + units["n"]
+
+    # Load cascodes
+    units = matched_row(drawing, "pmos", ROW_F, LOAD_CASCODE, "p", RAIL_N0 + 0.97, sources=False)
+    one, two, three, four = bands(ROW_F, finger(LOAD_CASCODE), 4)
+    matched_buses(drawing, units, "sources", one, two, FOLD)
+    matched_buses(drawing, units, "drains", three, four, FIRST_STAGE, low="n")
+    rows["pcas"] = units["p"] + units["n"]
+
+    # Controlled fold sources
+    units = matched_row(drawing, "pmos", ROW_G, CONTROLLED, "n", RAIL_N1 + 0.03, bar="bottom")
+    matched_buses(drawing, units, "drains", *bands(ROW_G, finger(CONTROLLED), 2), FOLD, low="n")
+    port(drawing, "cmfb", 2, 1, gate_line(drawing, units["p"] + units["n"], reach=[EDGE]))
+
+    # Fixed fold sources
+    units = matched_row(drawing, "pmos", ROW_H, FIXED, "p", RAIL_N1 + 0.97)
+    matched_buses(drawing, units, "drains", *bands(ROW_H, finger(FIXED), 2), FOLD)
+    rows["pbias"] = units["p"] + units["n"]
+
+    # Second-stage sources
+    units = matched_row(drawing, "pmos", ROW_I, SOURCE, "n", RAIL_N2 + 0.03, bar="bottom")
+    matched_buses(drawing, units, "drains", *bands(ROW_I, finger(SOURCE), 2), OUTPUT, top=5)
+    port(drawing, "obias", 2, 1, gate_line(drawing, units["p"] + units["n"], reach=[EDGE]))
+    return rows
+
+
+# INPUT PAIR AND TAIL
 def draw_pair(drawing):
     right, left = Side(drawing, 1), Side(drawing, -1)
-    rows = {ROW_B: ("inn", "inp"), ROW_C: ("inp", "inn")}  # outer and inner unit of each half
-    for y, nets in rows.items():
-        bar = "bottom" if y == ROW_B else "top"
-        lines = dict(zip(nets, (y - 1.3, y - 2.0) if bar == "bottom" else (y + 7.3, y + 8.0)))
+    unit_size = Mos(PAIR.w / 4, PAIR.l, PAIR.fingers // 4)
+    width, height = active_width(unit_size), finger(unit_size)
+    places = (PAIR_GAP / 2 + width + PAIR_GAP, PAIR_GAP / 2)  # outer and inner unit of each half
+
+    # The drain buses swap heights between the rows, so each fold node lies beside the tail bus once.
+    rows = {ROW_B: (("inn", "inp"), "bottom", ("inp", "inn")), ROW_C: (("inp", "inn"), "top", ("inn", "inp"))}
+    for y, (nets, bar, order) in rows.items():
+        offsets = (-1.3, -2.0) if bar == "bottom" else (height + 1.3, height + 2.0)
+        lines = {net: y + offset for net, offset in zip(nets, offsets)}
         sources, drains, stubs = [], {"inp": [], "inn": []}, {"inp": [], "inn": []}
         for side in (left, right):
-            for x, net in zip(PAIR_UNITS[::-1], nets):
-                unit = Transistor(side, "nmos", x, y, 18, 0.5, 3, bar=bar)
+            for x, net in zip(places, nets):
+                unit = Transistor(side, "nmos", x, y, *unit_size, bar=bar)
+                gate = unit.gates[len(unit.gates) // 2]
                 sources += [side.sign * column for column in unit.sources]
                 drains[net] += [side.sign * column for column in unit.drains]
-                stubs[net].append(side.sign * unit.gates[1])
-                wire(side, unit.gates[1], unit.bar, lines[net], width=0.29, level=1)
-                side.via(unit.gates[1], lines[net], 1, 2)
+                stubs[net].append(side.sign * gate)
+                wire(side, gate, unit.bar, lines[net], width=0.29, level=1)
+                side.via(gate, lines[net], 1, 2)
 
-            # Dummy
-            dummy = Transistor(side, "nmos", DUMMY, y, 6, 0.5, 1, bar=bar)
+            dummy = Transistor(side, "nmos", PAIR_GAP / 2 + 2 * (width + PAIR_GAP), y, height, PAIR.l, 1, bar=bar)
             dummy.short()
-            dummy.strap(dummy.columns, RAIL_T2 + 0.03 if y == ROW_C else ROW_C)
+            dummy.strap(dummy.columns, RAIL_T1 + 0.03 if y == ROW_C else ROW_C)
 
         tail = bus(right, sources, y + 0.2, y + 1.6)
         right.via(0, tail, 2, 3, rows=2)
-        for net, trunk, low in (("inp", -FOLD, 2.3), ("inn", FOLD, 4.4)):
+        for net, low in zip(order, (2.3, 4.4)):
+            trunk = -FOLD if net == "inp" else FOLD
             fold = bus(right, drains[net], y + low, y + low + 1.4, reach=[trunk])
             right.via(trunk, fold, 2, 3, rows=2)
 
@@ -106,91 +220,160 @@ def draw_pair(drawing):
         for net, trunk in (("inp", -INPUT), ("inn", INPUT)):
             ends = stubs[net] + [trunk]
             right.rect(METAL[2], min(ends) - 0.15, lines[net] - 0.15, max(ends) + 0.15, lines[net] + 0.15)
-            right.via(trunk, lines[net], 2, 3)
+            right.via(trunk, lines[net], 2, 4)
 
-    for side, net in ((left, "inp"), (right, "inn")):
-        wire(side, INPUT, ROW_B - 2.15, ROW_C + 8.15)
-        side.label(net, 3, INPUT, ROW_C)
-    wire(right, 0, ROW_A + 2.0, ROW_C + 0.9)
+    # Inputs from the bottom edge between vss shields
+    top = ROW_C + height + 2.15
+    for net, x in (("inp", -INPUT), ("inn", INPUT)):
+        wire(right, x, RAIL_T0, top, level=4)
+        drawing.pin(net, 4, x - 0.2, RAIL_T0, x + 0.2, RAIL_T0 + 1.0)
+    for x in (-2 * INPUT, 0, 2 * INPUT):
+        wire(right, x, RAIL_T0, RAIL_T1 + 1.0, level=4)
+        for y in (RAIL_T0, RAIL_T1):
+            right.via(x, y + 0.5, 1, 4)
+
+    # Tail
+    tail = Transistor(right, "nmos", -active_width(TAIL) / 2, ROW_A, *TAIL)
+    tail.strap(tail.sources, RAIL_T0 + 0.97)
+    middle = bus(right, tail.drains, ROW_A + 0.4, ROW_A + finger(TAIL) - 0.4)
+    right.via(0, middle, 2, 3, rows=2)
+    wire(right, 0, middle, ROW_C + 0.9)
+    return tail
+
+
+# HALF CIRCUIT
+def draw_half(drawing, sign):
+    side = Side(drawing, sign)
+    suffix = "p" if sign < 0 else "n"
+
+    # Driver, its middle gate under the first-stage trunk
+    x = FIRST_STAGE - GATE_OFFSET - DRIVER.l / 2 - DRIVER.fingers // 2 * (DRIVER.l + GATE_SPACE)
+    driver = Transistor(side, "nmos", x, ROW_C + finger(PAIR) - finger(DRIVER), *DRIVER, bar="bottom")
+    driver.strap(driver.sources, RAIL_T1 + 0.03)
+    out = bus(side, driver.drains, driver.bottom + 0.3, driver.top - 0.3, reach=[OUTPUT])
+    side.via(OUTPUT, out, 2, 5, columns=2, rows=2)
+    side.via(FIRST_STAGE, driver.bar, 1, 3)
+
+    # Trunks
+    wire(side, FOLD, ROW_B + 2.0, ROW_H + finger(FIXED) - 0.3)
+    wire(side, SINK_TRUNK, ROW_D + 0.3, ROW_E + finger(SINK_CASCODE) / 2)
+    wire(side, FIRST_STAGE, driver.bar, RESISTOR_Z - 0.28)
+    side.rect(METAL[5], OUTPUT - 1.5, out - 0.5, OUTPUT + 1.5, CAPACITOR)
+
+    # Miller compensation
+    width, length = NULLING_RESISTOR
+    lower, upper = resistor(side, FIRST_STAGE - width / 2, RESISTOR_Z, width, length)
+    side.via(FIRST_STAGE, lower, 1, 3)
+    side.via(FIRST_STAGE, upper, 1, 6)
+    side.rect(METAL[6], FIRST_STAGE - 0.82, upper - 0.82, FIRST_STAGE + 0.82, CAPACITOR + 0.1)
+    side.place("cmim", CAPACITOR_X, CAPACITOR, w=um(MILLER), l=um(MILLER))
+    plate = CAPACITOR_X + MILLER + 0.6
+    side.pin("out" + suffix, 5, plate - 1.0, CAPACITOR + MILLER / 2 - 1.0, plate, CAPACITOR + MILLER / 2 + 1.0)
+
+
+# BIAS LEGS
+def draw_bias(drawing, rows, tail):
+    left, right = Side(drawing, -1), Side(drawing, 1)
+
+    # Cascode bias of the load cascodes
+    mirror = Transistor(left, "nmos", PCAS - 2.0, ROW_A + finger(TAIL) - finger(PCAS_MIRROR), *PCAS_MIRROR)
+    mirror.strap(mirror.sources, RAIL_T0 + 0.97)
+    mirror.bar_metal(mirror.gates[0] - 0.2, mirror.gates[0] + 0.2)  # a bar on one finger is under the least Metal1 area
+    start = bus(left, mirror.drains, mirror.bottom + 0.3, mirror.top - 0.3, reach=[PCAS])
+    left.via(PCAS, start, 2, 3)
+    port(drawing, "nbias", 2, -1, gate_line(drawing, [tail, mirror], reach=[-EDGE]))
+
+    top = ROW_F + finger(LOAD_CASCODE)
+    diode = Transistor(left, "pmos", PCAS + 2.3, top - finger(PCAS_DIODE), *PCAS_DIODE)
+    diode.diode()
+    y = gate_line(drawing, rows["pcas"] + [diode], reach=[-PCAS])
+    left.via(PCAS, y, 2, 3)
+    wire(left, PCAS, start, y)
+    source = bus(left, diode.sources, diode.bottom + 0.3, diode.bottom + 1.7, reach=[PCAS_TOP])
+    left.via(PCAS_TOP, source, 2, 3)
+
+    # xrcas lies across the cell above the well, turned a quarter, its vdd end towards the centre
+    width, length = PCAS_RESISTOR
+    origin = -PCAS_TOP + length + 0.28
+    drawing.place("rppd", origin, RESISTOR_CAS, rotation=1, w=um(width), l=um(length))
+    head = RESISTOR_CAS + width / 2
+    left.via(PCAS_TOP, head, 1, 3)
+    wire(left, PCAS_TOP, source, head)
+    drawing.rect(METAL[1], origin + 0.08, RAIL_N2 + 0.5, origin + 0.48, head)
+
+    # Cascode bias of the sink cascodes
+    mirror = Transistor(right, "pmos", NCAS_MIRROR_X, top - finger(NCAS_MIRROR), *NCAS_MIRROR)
+    mirror.strap(mirror.sources, RAIL_N0 + 0.97)
+    ncas_x = NCAS_MIRROR_X + active_width(NCAS_MIRROR) / 2
+    start = bus(right, mirror.drains, *bands(mirror.bottom, finger(NCAS_MIRROR), 2)[0], reach=[ncas_x])
+    right.via(ncas_x, start, 2, 3)
+    ncas_mirror = mirror
+
+    end = row_end(SINK_CASCODE) + 1.0
+    diode = Transistor(right, "nmos", end, ROW_E + finger(SINK_CASCODE) - finger(NCAS_DIODE), *NCAS_DIODE)
+    diode.diode()
+    y = gate_line(drawing, rows["ncas"] + [diode], reach=[ncas_x])
+    right.via(ncas_x, y, 2, 3)
+    wire(right, ncas_x, y, start)
+
+    width, length = NCAS_RESISTOR
+    x = end + active_width(NCAS_DIODE) + 1.2
+    lower, upper = resistor(right, x, RAIL_T1 + 2.5, width, length)
+    x += width / 2
+    source = bus(right, diode.sources, *bands(diode.bottom, finger(NCAS_DIODE), 2)[0], reach=[x])
+    right.via(x, source, 2, 3)
+    right.via(x, upper, 1, 3)
+    wire(right, x, upper, source)
+    right.rect(METAL[1], x - 0.3, RAIL_T1 + 0.5, x + 0.3, lower)
+
+    # Sink bias
+    mirror = Transistor(right, "pmos", SINK_MIRROR_X, top - finger(SINK_MIRROR), *SINK_MIRROR)
+    mirror.strap(mirror.sources, RAIL_N0 + 0.97)
+    nsink_x = SINK_MIRROR_X + active_width(SINK_MIRROR) / 2
+    start = bus(right, mirror.drains, *bands(mirror.bottom, finger(SINK_MIRROR), 2)[0], reach=[nsink_x])
+    right.via(nsink_x, start, 2, 3)
+
+    end = row_end(SINK) + 1.0
+    diode = Transistor(right, "nmos", end, ROW_D + finger(SINK) - finger(SINK_DIODE), *SINK_DIODE)
+    diode.diode()
+    diode.strap(diode.sources, RAIL_T1 + 0.97)
+    y = gate_line(drawing, rows["sink"] + [diode], reach=[nsink_x])
+    right.via(nsink_x, y, 2, 3)
+    wire(right, nsink_x, y, start)
+
+    # Pbias
+    y = gate_line(drawing, [mirror, ncas_mirror], reach=[PBIAS])
+    right.via(PBIAS, y, 2, 3)
+    line = gate_line(drawing, rows["pbias"], reach=[EDGE])
+    right.via(PBIAS, line, 2, 3)
+    wire(right, PBIAS, y, line)
+    port(drawing, "pbias", 2, 1, line)
+
+
+# TIES AND SUPPLIES
+def draw_supplies(drawing):
+    for y in (RAIL_T0, RAIL_T1, RAIL_T2):
+        tie(drawing, "ptap1", -EDGE, EDGE, y)
+    for y in (RAIL_N0, RAIL_N1, RAIL_N2):
+        tie(drawing, "ntap1", -EDGE + 0.3, EDGE - 0.3, y)
+    drawing.rect(NWELL, -EDGE, RAIL_N0 - 0.5, EDGE, RAIL_N2 + 1.5)
+
+    for sign in (-1, 1):
+        side = Side(drawing, sign)
+        for net, rails in (("vss", (RAIL_T0, RAIL_T1, RAIL_T2)), ("vdd", (RAIL_N0, RAIL_N1, RAIL_N2))):
+            wire(side, STRAP, rails[0], rails[-1] + 1.0, width=1.0)
+            for y in rails:
+                side.via(STRAP, y + 0.5, 1, 3, columns=2, rows=2)
+            side.pin(net, 3, STRAP - 0.5, rails[0] + 3.0, STRAP + 0.5, rails[0] + 5.0)
 
 
 def draw_ota(drawing):
-    right, left = Side(drawing, 1), Side(drawing, -1)
-    load_cascode = {sign: draw_half(drawing, sign) for sign in (-1, 1)}
-    draw_pair(drawing)
-
-    # TAIL
-    tail = Transistor(right, "nmos", -13.95, ROW_A, 80, 1, 20)
-    tail.strap(tail.sources, RAIL_T0 + 0.97)
-    tail_bus = bus(right, tail.drains, ROW_A + 0.4, ROW_A + 3.6)
-    right.via(0, tail_bus, 2, 3, rows=2)
-    right.label("nbias", 1, 0, tail.bar)
-
-    # PCAS BIAS
-    mirror = Transistor(left, "nmos", 22.3, ROW_B, 4, 1, 1, bar="bottom")
-    mirror.strap(mirror.sources, RAIL_T2 + 0.03)
-    wire(left, mirror.gates[0], tail.bar, mirror.bar, width=0.26, level=1)
-    start = bus(left, mirror.drains, ROW_B + 1.0, ROW_B + 2.0, reach=[CASCODE_BIAS])
-    left.via(CASCODE_BIAS, start, 2, 3)
-
-    diode = Transistor(left, "pmos", 30.0, ROW_D, 6, 0.5, 1)
-    diode.diode()
-    pcas = bus(left, diode.drains, ROW_D + 0.8, ROW_D + 3.0, reach=[CASCODE_BIAS])
-    left.via(CASCODE_BIAS, pcas, 2, 3)
-
-    cascode = load_cascode[-1]
-    cascode.bar_metal(0, CASCODE_BIAS)
-    left.via(CASCODE_BIAS, cascode.bar, 1, 3)
-    wire(left, CASCODE_BIAS, start, cascode.bar)
-
-    lower, upper = resistor(left, BIAS_RESISTOR, ROW_D + 0.5, 1, 22)
-    bus(left, diode.sources, lower - 0.15, lower + 0.15, reach=[BIAS_RESISTOR + 0.5])
-    left.via(BIAS_RESISTOR + 0.5, lower, 1, 2)
-    left.rect(METAL[1], 48.7, upper - 0.15, BIAS_RESISTOR + 1.0, upper + 0.15)
-    left.via(49.0, upper, 1, 3, columns=2, rows=2)
-
-    # NCAS BIAS
-    diode = Transistor(right, "nmos", 22.3, ROW_B, 1, 0.5, 1, bar="bottom")
-    diode.diode()
-    right.via(CASCODE_BIAS, diode.bar, 1, 4)
-    right.rect(METAL[4], -CASCODE_GATE - 0.15, diode.bar - 0.15, CASCODE_BIAS + 0.15, diode.bar + 0.15)
-
-    mirror = Transistor(right, "pmos", 30.0, ROW_D, 16, 1, 4)
-    mirror.strap(mirror.sources, RAIL_N0 + 0.97)
-    ncas = bus(right, mirror.drains, ROW_D + 0.8, ROW_D + 3.0, reach=[CASCODE_BIAS])
-    right.via(CASCODE_BIAS, ncas, 2, 3)
-    wire(right, CASCODE_BIAS, diode.bar, ncas)
-
-    lower, upper = resistor(right, BIAS_RESISTOR, ROW_B + 0.53, 1, 16)
-    bus(right, diode.sources, lower - 0.15, lower + 0.15, reach=[BIAS_RESISTOR + 0.5])
-    right.via(BIAS_RESISTOR + 0.5, lower, 1, 2)
-    right.rect(METAL[1], 49.0, RAIL_T2 + 0.23, BIAS_RESISTOR + 1.0, upper + 0.15)
-
-    # PBIAS AND CMFB
-    right.via(PBIAS, mirror.bar, 1, 3)
-    right.via(PBIAS, ROW_F - BAR_OFFSET, 1, 3)
-    wire(right, PBIAS, mirror.bar, ROW_F - BAR_OFFSET)
-    right.label("pbias", 1, 0, ROW_F - BAR_OFFSET)
-    right.rect(METAL[4], -CMFB - 0.15, ROW_E - BAR_OFFSET - 0.2, CMFB + 0.15, ROW_E - BAR_OFFSET + 0.2)
-    right.label("cmfb", 4, 0, ROW_E - BAR_OFFSET)
-
-    # TIES AND SUPPLIES
-    tie(drawing, "ptap1", -53.0, 53.0, RAIL_T0)
-    tie(drawing, "ptap1", -50.5, 50.5, RAIL_T2)
-    for y in (RAIL_N0, RAIL_N1, RAIL_N2):
-        tie(drawing, "ntap1", -49.5, 49.5, y)
-    drawing.rect(NWELL, -50.0, RAIL_N0 - 0.5, 50.0, RAIL_N2 + 1.5)
-    for side in (left, right):
-        for x in (35.0, 50.0):
-            wire(side, x, RAIL_T0, RAIL_T2 + 1.0, width=1.0)
-            for y in (RAIL_T0, RAIL_T2):
-                side.via(x, y + 0.5, 1, 3, columns=2, rows=2)
-        for x in (45.0, 49.0):
-            wire(side, x, RAIL_N0, RAIL_N2 + 1.0, width=1.0)
-            for y in (RAIL_N0, RAIL_N1, RAIL_N2):
-                side.via(x, y + 0.5, 1, 3, columns=2, rows=2)
-    right.label("vss", 3, 50.0, ROW_B)
-    right.label("vdd", 3, 49.0, ROW_E)
+    tail = draw_pair(drawing)
+    rows = draw_matched(drawing)
+    for sign in (-1, 1):
+        draw_half(drawing, sign)
+    draw_bias(drawing, rows, tail)
+    draw_supplies(drawing)
 
 
 if __name__ == "__main__":
