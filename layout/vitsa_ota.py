@@ -40,6 +40,8 @@ def active_width(device):
 EDGE = 54.0  # outside the widest row and the capacitors' bottom plates
 STRAP = EDGE - 0.6  # supply straps on Metal3
 UNIT_GAP = 0.7  # between the units of a matched row, so that their pSD edges keep their space
+CENTRE_GAP = 2.0  # room for the bus crossings
+CROSS = 0.6  # Metal3 crossing, off the centre line
 PAIR_GAP = 0.5
 STRAP_GAP = 2.0  # from a tie strip to the row whose sources it takes
 BAR_GAP = 2.0  # from a row to the gate bar side of the next
@@ -87,13 +89,12 @@ def bands(y, height, count):
 
 
 def gate_line(drawing, devices, reach=()):
-    """Metal2 along gate bars of one height, with a via down to each bar."""
+    """Metal2 along gate bars of one height and over every gate, with a via down to each bar."""
     y = devices[0].bar
     ends = list(reach)
     for device in devices:
-        x = device.gates[len(device.gates) // 2]
-        device.side.via(x, y, 1, 2)
-        ends.append(device.side.sign * x)
+        device.side.via(device.gates[len(device.gates) // 2], y, 1, 2)
+        ends += [device.side.sign * device.gates[0], device.side.sign * device.gates[-1]]
     drawing.rect(METAL[2], min(ends) - 0.15, y - 0.15, max(ends) + 0.15, y + 0.15)
     return y
 
@@ -106,7 +107,7 @@ def port(drawing, name, level, sign, y, height=0.3):
 # MATCHED ROWS
 def row_end(device):
     half = Mos(device.w / 2, device.l, device.fingers // 2)
-    return UNIT_GAP / 2 + 2 * (active_width(half) + UNIT_GAP) + active_width(Mos(finger(device), device.l, 1))
+    return CENTRE_GAP / 2 + 2 * (active_width(half) + UNIT_GAP) + active_width(Mos(finger(device), device.l, 1))
 
 
 def matched_row(drawing, kind, y, device, outer, rail, bar="top", sources=True):
@@ -122,24 +123,44 @@ def matched_row(drawing, kind, y, device, outer, rail, bar="top", sources=True):
     for sign in (-1, 1):
         side = Side(drawing, sign)
         for k, net in enumerate((inner, outer)):
-            unit = Transistor(side, kind, UNIT_GAP / 2 + k * pitch, y, *half, bar=bar)
+            unit = Transistor(side, kind, CENTRE_GAP / 2 + k * pitch, y, *half, bar=bar)
             if sources:
                 unit.strap(unit.sources, rail)
             units[net].append(unit)
-        dummy = Transistor(side, kind, UNIT_GAP / 2 + 2 * pitch, y, finger(device), device.l, 1, bar=bar)
+        dummy = Transistor(side, kind, CENTRE_GAP / 2 + 2 * pitch, y, finger(device), device.l, 1, bar=bar)
         dummy.short()
         dummy.strap(dummy.columns, rail)
     return units
 
 
-def matched_buses(drawing, units, which, lower, upper, trunk, low="p", top=3):
-    """A Metal2 bus for each net across the whole row, with vias up to the net's trunk on its own half."""
+def matched_buses(drawing, units, which, levels, trunk, low="p", top=3):
+    """Metal2 buses for each net over each half, with the heights swapped between the halves.
+
+    levels holds two bus heights, or four for a second pair that crosses the other way. The net that
+    runs low on the left crosses the centre line on Metal3, the other on Metal2, and each net drops to
+    its trunk on its own half.
+    """
     right = Side(drawing, 1)
     span = max(columns(units["p"] + units["n"], which))
-    for net, (y0, y1) in zip((low, "n" if low == "p" else "p"), (lower, upper)):
-        x = trunk if net == "n" else -trunk
-        middle = bus(right, columns(units[net], which), y0, y1, reach=[-span, span, x])
-        right.via(x, middle, 2, top, columns=2 if top > 3 else 1, rows=2)
+
+    def half(net, sign, band, inner):
+        strips = [x for x in columns(units[net], which) if x * sign > 0]
+        return bus(right, strips, *band, reach=[sign * span, sign * inner])
+
+    for k in range(0, len(levels), 2):
+        lower, upper = levels[k:k + 2]
+        high = "n" if low == "p" else "p"
+        buses = {(low, -1): half(low, -1, lower, CROSS), (low, 1): half(low, 1, upper, CROSS),
+                 (high, -1): half(high, -1, upper, 0), (high, 1): half(high, 1, lower, 0)}
+        for sign in (-1, 1):
+            right.via(sign * CROSS, buses[(low, sign)], 2, 3)
+        wire(right, -CROSS, buses[(low, -1)], buses[(low, 1)])
+        right.rect(METAL[3], -CROSS - 0.2, buses[(low, 1)] - 0.2, CROSS + 0.2, buses[(low, 1)] + 0.2)
+        right.rect(METAL[2], -0.15, buses[(high, 1)], 0.15, buses[(high, -1)])
+        if k == 0:
+            for net, sign in (("p", -1), ("n", 1)):
+                right.via(sign * trunk, buses[(net, sign)], 2, top, columns=2 if top > 3 else 1, rows=2)
+        low = high
 
 
 def draw_matched(drawing):
@@ -148,36 +169,36 @@ def draw_matched(drawing):
 
     # Sinks
     units = matched_row(drawing, "nmos", ROW_D, SINK, "p", RAIL_T1 + 0.97)
-    matched_buses(drawing, units, "drains", *bands(ROW_D, finger(SINK), 2), SINK_TRUNK)
+    matched_buses(drawing, units, "drains", bands(ROW_D, finger(SINK), 2), SINK_TRUNK)
     rows["sink"] = units["p"] + units["n"]
 
     # Sink cascodes
     units = matched_row(drawing, "nmos", ROW_E, SINK_CASCODE, "n", RAIL_T2 + 0.03, sources=False)
-    one, two, three, four = bands(ROW_E, finger(SINK_CASCODE), 4)
-    matched_buses(drawing, units, "sources", one, two, SINK_TRUNK, low="n")
-    matched_buses(drawing, units, "drains", three, four, FIRST_STAGE)
+    levels = bands(ROW_E, finger(SINK_CASCODE), 4)
+    matched_buses(drawing, units, "sources", levels[:2], SINK_TRUNK, low="n")
+    matched_buses(drawing, units, "drains", levels[2:], FIRST_STAGE)
     rows["ncas"] = units["p"] + units["n"]
 
     # Load cascodes
     units = matched_row(drawing, "pmos", ROW_F, LOAD_CASCODE, "p", RAIL_N0 + 0.97, sources=False)
-    one, two, three, four = bands(ROW_F, finger(LOAD_CASCODE), 4)
-    matched_buses(drawing, units, "sources", one, two, FOLD)
-    matched_buses(drawing, units, "drains", three, four, FIRST_STAGE, low="n")
+    levels = bands(ROW_F, finger(LOAD_CASCODE), 4)
+    matched_buses(drawing, units, "sources", levels[:2], FOLD)
+    matched_buses(drawing, units, "drains", levels[2:], FIRST_STAGE, low="n")
     rows["pcas"] = units["p"] + units["n"]
 
     # Controlled fold sources
     units = matched_row(drawing, "pmos", ROW_G, CONTROLLED, "n", RAIL_N1 + 0.03, bar="bottom")
-    matched_buses(drawing, units, "drains", *bands(ROW_G, finger(CONTROLLED), 2), FOLD, low="n")
+    matched_buses(drawing, units, "drains", bands(ROW_G, finger(CONTROLLED), 2), FOLD)
     port(drawing, "cmfb", 2, 1, gate_line(drawing, units["p"] + units["n"], reach=[EDGE]))
 
     # Fixed fold sources
     units = matched_row(drawing, "pmos", ROW_H, FIXED, "p", RAIL_N1 + 0.97)
-    matched_buses(drawing, units, "drains", *bands(ROW_H, finger(FIXED), 2), FOLD)
+    matched_buses(drawing, units, "drains", bands(ROW_H, finger(FIXED), 2), FOLD, low="n")
     rows["pbias"] = units["p"] + units["n"]
 
     # Second-stage sources
     units = matched_row(drawing, "pmos", ROW_I, SOURCE, "n", RAIL_N2 + 0.03, bar="bottom")
-    matched_buses(drawing, units, "drains", *bands(ROW_I, finger(SOURCE), 2), OUTPUT, top=5)
+    matched_buses(drawing, units, "drains", bands(ROW_I, finger(SOURCE), 2), OUTPUT, top=5)
     port(drawing, "obias", 2, 1, gate_line(drawing, units["p"] + units["n"], reach=[EDGE]))
     return rows
 
@@ -209,12 +230,13 @@ def draw_pair(drawing):
             dummy.short()
             dummy.strap(dummy.columns, RAIL_T1 + 0.03 if y == ROW_C else ROW_C)
 
-        tail = bus(right, sources, y + 0.2, y + 1.6)
-        right.via(0, tail, 2, 3, rows=2)
-        for net, low in zip(order, (2.3, 4.4)):
+        # Tail buses at both ends shield the fold buses from the gate lines
+        levels = bands(y, height, 4)
+        right.via(0, bus(right, sources, *levels[0]), 2, 3, rows=2)
+        bus(right, sources, *levels[3])
+        for net, band in zip(order, levels[1:3]):
             trunk = -FOLD if net == "inp" else FOLD
-            fold = bus(right, drains[net], y + low, y + low + 1.4, reach=[trunk])
-            right.via(trunk, fold, 2, 3, rows=2)
+            right.via(trunk, bus(right, drains[net], *band, reach=[trunk]), 2, 3, rows=2)
 
         # Gate lines
         for net, trunk in (("inp", -INPUT), ("inn", INPUT)):
@@ -255,7 +277,7 @@ def draw_half(drawing, sign):
     side.via(FIRST_STAGE, driver.bar, 1, 3)
 
     # Trunks
-    wire(side, FOLD, ROW_B + 2.0, ROW_H + finger(FIXED) - 0.3)
+    wire(side, FOLD, ROW_B + 1.5, ROW_H + finger(FIXED) - 0.3)
     wire(side, SINK_TRUNK, ROW_D + 0.3, ROW_E + finger(SINK_CASCODE) / 2)
     wire(side, FIRST_STAGE, driver.bar, RESISTOR_Z - 0.28)
     side.rect(METAL[5], OUTPUT - 1.5, out - 0.5, OUTPUT + 1.5, CAPACITOR)
