@@ -43,28 +43,33 @@ UNIT_GAP = 0.7  # between the units of a matched row, so that their pSD edges ke
 CENTRE_GAP = 2.0  # room for the bus crossings
 CROSS = 0.6  # Metal3 crossing, off the centre line
 PAIR_GAP = 0.5
-STRAP_GAP = 2.0  # from a tie strip to the row whose sources it takes
+LINES = (1.3, 2.0)  # the pair's gate lines beyond its gate bars, outer unit's first
+BIAS_GAP = 1.0  # from a matched row's dummy to a bias device
+RESISTOR_GAP = 1.2  # from an active area to an rppd
+STRAP_GAP = 2.0  # from a tie strip up to the row whose sources it takes
+RAIL_GAP = 1.0  # from a row up to the tie strip that takes its sources
 BAR_GAP = 2.0  # from a row to the gate bar side of the next
 WELL_GAP = 2.3  # ptap strip to ntap strip across the well edge
+TIE_BOTTOM, TIE_TOP = 0.03, 0.97  # Metal1 edges of a tie strip above its origin
 
 RAIL_T0, ROW_A, ROW_B, ROW_C, RAIL_T1 = 0.0, 2.0, 9.6, 16.6, 25.2  # tail and pair
 ROW_D = RAIL_T1 + STRAP_GAP  # sinks
 ROW_E = ROW_D + finger(SINK) + BAR_GAP  # sink cascodes
-RAIL_T2 = ROW_E + finger(SINK_CASCODE) + 1.5
+RAIL_T2 = ROW_E + finger(SINK_CASCODE) + RAIL_GAP + 0.5  # past the gate line
 RAIL_N0 = RAIL_T2 + WELL_GAP
 ROW_F = RAIL_N0 + STRAP_GAP  # load cascodes
 ROW_G = ROW_F + finger(LOAD_CASCODE) + BAR_GAP  # controlled fold sources
-RAIL_N1 = ROW_G + finger(CONTROLLED) + 1.0
+RAIL_N1 = ROW_G + finger(CONTROLLED) + RAIL_GAP
 ROW_H = RAIL_N1 + STRAP_GAP  # fixed fold sources
 ROW_I = ROW_H + finger(FIXED) + BAR_GAP  # second-stage sources
-RAIL_N2 = ROW_I + finger(SOURCE) + 1.0
+RAIL_N2 = ROW_I + finger(SOURCE) + RAIL_GAP
 RESISTOR_CAS = RAIL_N2 + 4.0  # clear of the well
 RESISTOR_Z = RESISTOR_CAS + 2.5
 CAPACITOR = RESISTOR_Z + NULLING_RESISTOR[1] + 3.0
 CAPACITOR_X = 1.5
 
 # Trunks of the right half; the left half mirrors them
-INPUT = 1.0  # Metal4, vss shields at 0 and 2 * INPUT
+INPUT = 1.0  # Metal4, vss shields at 2 * INPUT
 FOLD = 9.2
 SINK_TRUNK = 12.5
 FIRST_STAGE = 17.0
@@ -73,9 +78,8 @@ OUTPUT = 21.5  # Metal5, 3 um wide
 # Bias legs
 SINK_MIRROR_X = 27.0  # xmnsinkp, row F
 NCAS_MIRROR_X = 35.0  # xmncasp, row F
-PBIAS = 43.5
-PCAS = 46.0  # left half, xmcasn up to the row F gate line
-PCAS_TOP = 51.0  # left half, xmcas up to xrcas
+PBIAS = 43.5  # row F up to row H
+PCAS_MIRROR_X, PCAS, PCAS_DIODE_X, PCAS_TOP = 44.0, 46.0, 48.3, 51.0  # left half: xmcasn, trunk, xmcas, trunk
 
 
 def columns(units, which):
@@ -102,6 +106,13 @@ def gate_line(drawing, devices, reach=()):
 def port(drawing, name, level, sign, y, height=0.3):
     """A pin at the left (sign -1) or right edge, on a line drawn out to it."""
     Side(drawing, sign).pin(name, level, EDGE - 1.0, y - height / 2, EDGE, y + height / 2)
+
+
+def across(drawing, x, y, width, length):
+    """A straight rppd lying along x, its left head centred at (x, y); returns both heads' x."""
+    right = x + length + 0.56
+    drawing.place("rppd", right - 0.28, y - width / 2, rotation=1, w=um(width), l=um(length))
+    return x, right
 
 
 # MATCHED ROWS
@@ -134,33 +145,32 @@ def matched_row(drawing, kind, y, device, outer, rail, bar="top", sources=True):
 
 
 def matched_buses(drawing, units, which, levels, trunk, low="p", top=3):
-    """Metal2 buses for each net over each half, with the heights swapped between the halves.
+    """A Metal2 bus for each net over each half, with the two heights swapped between the halves.
 
-    levels holds two bus heights, or four for a second pair that crosses the other way. The net that
-    runs low on the left crosses the centre line on Metal3, the other on Metal2, and each net drops to
-    its trunk on its own half.
+    The net that runs low on the left crosses the centre line on Metal3, the other on Metal2, and each
+    net drops to its trunk on its own half.
     """
     right = Side(drawing, 1)
+    high = "n" if low == "p" else "p"
     span = max(columns(units["p"] + units["n"], which))
 
     def half(net, sign, band, inner):
         strips = [x for x in columns(units[net], which) if x * sign > 0]
         return bus(right, strips, *band, reach=[sign * span, sign * inner])
 
-    for k in range(0, len(levels), 2):
-        lower, upper = levels[k:k + 2]
-        high = "n" if low == "p" else "p"
-        buses = {(low, -1): half(low, -1, lower, CROSS), (low, 1): half(low, 1, upper, CROSS),
-                 (high, -1): half(high, -1, upper, 0), (high, 1): half(high, 1, lower, 0)}
-        for sign in (-1, 1):
-            right.via(sign * CROSS, buses[(low, sign)], 2, 3)
-        wire(right, -CROSS, buses[(low, -1)], buses[(low, 1)])
-        right.rect(METAL[3], -CROSS - 0.2, buses[(low, 1)] - 0.2, CROSS + 0.2, buses[(low, 1)] + 0.2)
-        right.rect(METAL[2], -0.15, buses[(high, 1)], 0.15, buses[(high, -1)])
-        if k == 0:
-            for net, sign in (("p", -1), ("n", 1)):
-                right.via(sign * trunk, buses[(net, sign)], 2, top, columns=2 if top > 3 else 1, rows=2)
-        low = high
+    lower, upper = levels
+    buses = {(low, -1): half(low, -1, lower, CROSS), (low, 1): half(low, 1, upper, CROSS),
+             (high, -1): half(high, -1, upper, 0), (high, 1): half(high, 1, lower, 0)}
+
+    # Crossing
+    for sign in (-1, 1):
+        right.via(sign * CROSS, buses[(low, sign)], 2, 3)
+    wire(right, -CROSS, buses[(low, -1)], buses[(low, 1)])
+    right.rect(METAL[3], -CROSS - 0.2, buses[(low, 1)] - 0.2, CROSS + 0.2, buses[(low, 1)] + 0.2)
+    right.rect(METAL[2], -0.15, buses[(high, 1)], 0.15, buses[(high, -1)])
+
+    for net, sign in (("p", -1), ("n", 1)):
+        right.via(sign * trunk, buses[(net, sign)], 2, top, columns=2 if top > 3 else 1, rows=2)
 
 
 def draw_matched(drawing):
@@ -168,36 +178,36 @@ def draw_matched(drawing):
     rows = {}
 
     # Sinks
-    units = matched_row(drawing, "nmos", ROW_D, SINK, "p", RAIL_T1 + 0.97)
+    units = matched_row(drawing, "nmos", ROW_D, SINK, "p", RAIL_T1 + TIE_TOP)
     matched_buses(drawing, units, "drains", bands(ROW_D, finger(SINK), 2), SINK_TRUNK)
     rows["sink"] = units["p"] + units["n"]
 
     # Sink cascodes
-    units = matched_row(drawing, "nmos", ROW_E, SINK_CASCODE, "n", RAIL_T2 + 0.03, sources=False)
+    units = matched_row(drawing, "nmos", ROW_E, SINK_CASCODE, "n", RAIL_T2 + TIE_BOTTOM, sources=False)
     levels = bands(ROW_E, finger(SINK_CASCODE), 4)
     matched_buses(drawing, units, "sources", levels[:2], SINK_TRUNK, low="n")
     matched_buses(drawing, units, "drains", levels[2:], FIRST_STAGE)
     rows["ncas"] = units["p"] + units["n"]
 
     # Load cascodes
-    units = matched_row(drawing, "pmos", ROW_F, LOAD_CASCODE, "p", RAIL_N0 + 0.97, sources=False)
+    units = matched_row(drawing, "pmos", ROW_F, LOAD_CASCODE, "p", RAIL_N0 + TIE_TOP, sources=False)
     levels = bands(ROW_F, finger(LOAD_CASCODE), 4)
     matched_buses(drawing, units, "sources", levels[:2], FOLD)
     matched_buses(drawing, units, "drains", levels[2:], FIRST_STAGE, low="n")
     rows["pcas"] = units["p"] + units["n"]
 
     # Controlled fold sources
-    units = matched_row(drawing, "pmos", ROW_G, CONTROLLED, "n", RAIL_N1 + 0.03, bar="bottom")
+    units = matched_row(drawing, "pmos", ROW_G, CONTROLLED, "n", RAIL_N1 + TIE_BOTTOM, bar="bottom")
     matched_buses(drawing, units, "drains", bands(ROW_G, finger(CONTROLLED), 2), FOLD)
     port(drawing, "cmfb", 2, 1, gate_line(drawing, units["p"] + units["n"], reach=[EDGE]))
 
     # Fixed fold sources
-    units = matched_row(drawing, "pmos", ROW_H, FIXED, "p", RAIL_N1 + 0.97)
+    units = matched_row(drawing, "pmos", ROW_H, FIXED, "p", RAIL_N1 + TIE_TOP)
     matched_buses(drawing, units, "drains", bands(ROW_H, finger(FIXED), 2), FOLD, low="n")
     rows["pbias"] = units["p"] + units["n"]
 
     # Second-stage sources
-    units = matched_row(drawing, "pmos", ROW_I, SOURCE, "n", RAIL_N2 + 0.03, bar="bottom")
+    units = matched_row(drawing, "pmos", ROW_I, SOURCE, "n", RAIL_N2 + TIE_BOTTOM, bar="bottom")
     matched_buses(drawing, units, "drains", bands(ROW_I, finger(SOURCE), 2), OUTPUT, top=5)
     port(drawing, "obias", 2, 1, gate_line(drawing, units["p"] + units["n"], reach=[EDGE]))
     return rows
@@ -213,7 +223,7 @@ def draw_pair(drawing):
     # The drain buses swap heights between the rows, so each fold node lies beside the tail bus once.
     rows = {ROW_B: (("inn", "inp"), "bottom", ("inp", "inn")), ROW_C: (("inp", "inn"), "top", ("inn", "inp"))}
     for y, (nets, bar, order) in rows.items():
-        offsets = (-1.3, -2.0) if bar == "bottom" else (height + 1.3, height + 2.0)
+        offsets = [-line for line in LINES] if bar == "bottom" else [height + line for line in LINES]
         lines = {net: y + offset for net, offset in zip(nets, offsets)}
         sources, drains, stubs = [], {"inp": [], "inn": []}, {"inp": [], "inn": []}
         for side in (left, right):
@@ -228,7 +238,7 @@ def draw_pair(drawing):
 
             dummy = Transistor(side, "nmos", PAIR_GAP / 2 + 2 * (width + PAIR_GAP), y, height, PAIR.l, 1, bar=bar)
             dummy.short()
-            dummy.strap(dummy.columns, RAIL_T1 + 0.03 if y == ROW_C else ROW_C)
+            dummy.strap(dummy.columns, RAIL_T1 + TIE_BOTTOM if y == ROW_C else ROW_C)
 
         # Tail buses at both ends shield the fold buses from the gate lines
         levels = bands(y, height, 4)
@@ -249,14 +259,14 @@ def draw_pair(drawing):
     for net, x in (("inp", -INPUT), ("inn", INPUT)):
         wire(right, x, RAIL_T0, top, level=4)
         drawing.pin(net, 4, x - 0.2, RAIL_T0, x + 0.2, RAIL_T0 + 1.0)
-    for x in (-2 * INPUT, 0, 2 * INPUT):
+    for x in (-2 * INPUT, 2 * INPUT):
         wire(right, x, RAIL_T0, RAIL_T1 + 1.0, level=4)
         for y in (RAIL_T0, RAIL_T1):
             right.via(x, y + 0.5, 1, 4)
 
     # Tail
     tail = Transistor(right, "nmos", -active_width(TAIL) / 2, ROW_A, *TAIL)
-    tail.strap(tail.sources, RAIL_T0 + 0.97)
+    tail.strap(tail.sources, RAIL_T0 + TIE_TOP)
     middle = bus(right, tail.drains, ROW_A + 0.4, ROW_A + finger(TAIL) - 0.4)
     right.via(0, middle, 2, 3, rows=2)
     wire(right, 0, middle, ROW_C + 0.9)
@@ -271,7 +281,7 @@ def draw_half(drawing, sign):
     # Driver, its middle gate under the first-stage trunk
     x = FIRST_STAGE - GATE_OFFSET - DRIVER.l / 2 - DRIVER.fingers // 2 * (DRIVER.l + GATE_SPACE)
     driver = Transistor(side, "nmos", x, ROW_C + finger(PAIR) - finger(DRIVER), *DRIVER, bar="bottom")
-    driver.strap(driver.sources, RAIL_T1 + 0.03)
+    driver.strap(driver.sources, RAIL_T1 + TIE_BOTTOM)
     out = bus(side, driver.drains, driver.bottom + 0.3, driver.top - 0.3, reach=[OUTPUT])
     side.via(OUTPUT, out, 2, 5, columns=2, rows=2)
     side.via(FIRST_STAGE, driver.bar, 1, 3)
@@ -298,15 +308,15 @@ def draw_bias(drawing, rows, tail):
     left, right = Side(drawing, -1), Side(drawing, 1)
 
     # Cascode bias of the load cascodes
-    mirror = Transistor(left, "nmos", PCAS - 2.0, ROW_A + finger(TAIL) - finger(PCAS_MIRROR), *PCAS_MIRROR)
-    mirror.strap(mirror.sources, RAIL_T0 + 0.97)
+    mirror = Transistor(left, "nmos", PCAS_MIRROR_X, ROW_A + finger(TAIL) - finger(PCAS_MIRROR), *PCAS_MIRROR)
+    mirror.strap(mirror.sources, RAIL_T0 + TIE_TOP)
     mirror.bar_metal(mirror.gates[0] - 0.2, mirror.gates[0] + 0.2)  # a bar on one finger is under the least Metal1 area
     start = bus(left, mirror.drains, mirror.bottom + 0.3, mirror.top - 0.3, reach=[PCAS])
     left.via(PCAS, start, 2, 3)
     port(drawing, "nbias", 2, -1, gate_line(drawing, [tail, mirror], reach=[-EDGE]))
 
     top = ROW_F + finger(LOAD_CASCODE)
-    diode = Transistor(left, "pmos", PCAS + 2.3, top - finger(PCAS_DIODE), *PCAS_DIODE)
+    diode = Transistor(left, "pmos", PCAS_DIODE_X, top - finger(PCAS_DIODE), *PCAS_DIODE)
     diode.diode()
     y = gate_line(drawing, rows["pcas"] + [diode], reach=[-PCAS])
     left.via(PCAS, y, 2, 3)
@@ -314,57 +324,52 @@ def draw_bias(drawing, rows, tail):
     source = bus(left, diode.sources, diode.bottom + 0.3, diode.bottom + 1.7, reach=[PCAS_TOP])
     left.via(PCAS_TOP, source, 2, 3)
 
-    # xrcas lies across the cell above the well, turned a quarter, its vdd end towards the centre
-    width, length = PCAS_RESISTOR
-    origin = -PCAS_TOP + length + 0.28
-    drawing.place("rppd", origin, RESISTOR_CAS, rotation=1, w=um(width), l=um(length))
-    head = RESISTOR_CAS + width / 2
+    # xrcas lies along the top of the well, its vdd end towards the centre
+    head = RESISTOR_CAS + PCAS_RESISTOR[0] / 2
+    _, inner = across(drawing, -PCAS_TOP, head, *PCAS_RESISTOR)
     left.via(PCAS_TOP, head, 1, 3)
     wire(left, PCAS_TOP, source, head)
-    drawing.rect(METAL[1], origin + 0.08, RAIL_N2 + 0.5, origin + 0.48, head)
-
-    # Cascode bias of the sink cascodes
-    mirror = Transistor(right, "pmos", NCAS_MIRROR_X, top - finger(NCAS_MIRROR), *NCAS_MIRROR)
-    mirror.strap(mirror.sources, RAIL_N0 + 0.97)
-    ncas_x = NCAS_MIRROR_X + active_width(NCAS_MIRROR) / 2
-    start = bus(right, mirror.drains, *bands(mirror.bottom, finger(NCAS_MIRROR), 2)[0], reach=[ncas_x])
-    right.via(ncas_x, start, 2, 3)
-    ncas_mirror = mirror
-
-    end = row_end(SINK_CASCODE) + 1.0
-    diode = Transistor(right, "nmos", end, ROW_E + finger(SINK_CASCODE) - finger(NCAS_DIODE), *NCAS_DIODE)
-    diode.diode()
-    y = gate_line(drawing, rows["ncas"] + [diode], reach=[ncas_x])
-    right.via(ncas_x, y, 2, 3)
-    wire(right, ncas_x, y, start)
-
-    width, length = NCAS_RESISTOR
-    x = end + active_width(NCAS_DIODE) + 1.2
-    lower, upper = resistor(right, x, RAIL_T1 + 2.5, width, length)
-    x += width / 2
-    source = bus(right, diode.sources, *bands(diode.bottom, finger(NCAS_DIODE), 2)[0], reach=[x])
-    right.via(x, source, 2, 3)
-    right.via(x, upper, 1, 3)
-    wire(right, x, upper, source)
-    right.rect(METAL[1], x - 0.3, RAIL_T1 + 0.5, x + 0.3, lower)
+    drawing.rect(METAL[1], inner - 0.2, RAIL_N2 + 0.5, inner + 0.2, head)
 
     # Sink bias
-    mirror = Transistor(right, "pmos", SINK_MIRROR_X, top - finger(SINK_MIRROR), *SINK_MIRROR)
-    mirror.strap(mirror.sources, RAIL_N0 + 0.97)
+    sink_mirror = Transistor(right, "pmos", SINK_MIRROR_X, top - finger(SINK_MIRROR), *SINK_MIRROR)
+    sink_mirror.strap(sink_mirror.sources, RAIL_N0 + TIE_TOP)
     nsink_x = SINK_MIRROR_X + active_width(SINK_MIRROR) / 2
-    start = bus(right, mirror.drains, *bands(mirror.bottom, finger(SINK_MIRROR), 2)[0], reach=[nsink_x])
+    start = bus(right, sink_mirror.drains, *bands(sink_mirror.bottom, finger(SINK_MIRROR), 2)[0], reach=[nsink_x])
     right.via(nsink_x, start, 2, 3)
 
-    end = row_end(SINK) + 1.0
-    diode = Transistor(right, "nmos", end, ROW_D + finger(SINK) - finger(SINK_DIODE), *SINK_DIODE)
+    x = row_end(SINK) + BIAS_GAP
+    diode = Transistor(right, "nmos", x, ROW_D + finger(SINK) - finger(SINK_DIODE), *SINK_DIODE)
     diode.diode()
-    diode.strap(diode.sources, RAIL_T1 + 0.97)
+    diode.strap(diode.sources, RAIL_T1 + TIE_TOP)
     y = gate_line(drawing, rows["sink"] + [diode], reach=[nsink_x])
     right.via(nsink_x, y, 2, 3)
     wire(right, nsink_x, y, start)
 
+    # Cascode bias of the sink cascodes, beside the sink bias
+    ncas_mirror = Transistor(right, "pmos", NCAS_MIRROR_X, top - finger(NCAS_MIRROR), *NCAS_MIRROR)
+    ncas_mirror.strap(ncas_mirror.sources, RAIL_N0 + TIE_TOP)
+    ncas_x = NCAS_MIRROR_X + active_width(NCAS_MIRROR) / 2
+    start = bus(right, ncas_mirror.drains, *bands(ncas_mirror.bottom, finger(NCAS_MIRROR), 2)[0], reach=[ncas_x])
+    right.via(ncas_x, start, 2, 3)
+
+    x = max(x + active_width(SINK_DIODE), nsink_x) + BIAS_GAP
+    diode = Transistor(right, "nmos", x, ROW_D + finger(SINK) - finger(NCAS_DIODE), *NCAS_DIODE)
+    diode.diode()
+    y = gate_line(drawing, [diode], reach=[ncas_x])
+    right.via(ncas_x, y, 2, 3)
+    line = gate_line(drawing, rows["ncas"], reach=[ncas_x])
+    right.via(ncas_x, line, 2, 3)
+    wire(right, ncas_x, y, start)
+
+    band = bands(diode.bottom, finger(NCAS_DIODE), 2)[0]
+    head = sum(band) / 2
+    inner, outer = across(drawing, x + active_width(NCAS_DIODE) + RESISTOR_GAP, head, *NCAS_RESISTOR)
+    right.via(inner, bus(right, diode.sources, *band, reach=[inner]), 1, 2)
+    right.rect(METAL[1], outer - 0.2, RAIL_T1 + 0.5, outer + 0.2, head)
+
     # Pbias
-    y = gate_line(drawing, [mirror, ncas_mirror], reach=[PBIAS])
+    y = gate_line(drawing, [sink_mirror, ncas_mirror], reach=[PBIAS])
     right.via(PBIAS, y, 2, 3)
     line = gate_line(drawing, rows["pbias"], reach=[EDGE])
     right.via(PBIAS, line, 2, 3)
