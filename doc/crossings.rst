@@ -60,10 +60,10 @@ Figures are the worse of the two rail ends, except where both are given.
      - ff_wcs
    * - startup, us
      - at most 20
+     - 9.30
      - 9.29
-     - 9.27
-     - 9.26
-     - 9.47
+     - 9.28
+     - 9.49
      - 9.04
    * - startup_off, %
      - at most 1
@@ -74,64 +74,75 @@ Figures are the worse of the two rail ends, except where both are given.
      - 0.124
    * - loop_pm, deg
      - at least 55
-     - 85.0
-     - 85.3
-     - 85.3
-     - 85.1
-     - 86.0
+     - 82.6 (0.75 V only)
+     - 83.4
+     - 83.2
+     - 82.7
+     - 84.1
    * - loop crossover, MHz
      -
-     - 7.20
-     - 5.38
-     - 5.43
-     - 6.82
-     - 5.09
+     - 7.15
+     - 5.35
+     - 5.42
+     - 6.71
+     - 5.03
    * - loop T0, dB
      -
-     - 55.9
-     - 62.5
-     - 62.8
-     - 57.7
-     - 58.3
+     - 55.1
+     - 60.7
+     - 61.0
+     - 52.2
+     - 58.8
    * - cm_pm, deg
      - at least 45
-     - 60.5
-     - 61.0
-     - 61.6
-     - 60.5
-     - 64.2
+     - 57.8 (0.75 V only)
+     - 59.4
+     - 59.8
+     - 57.3
+     - 61.9
    * - vocm step followed, mV of 10
      - within 6 %
-     - 9.59
+     - 9.60
      - 9.56
-     - 9.56
+     - 9.57
      - 9.48
      - 9.60
    * - gain, V/V
      - 9.9 to 10.1
-     - 9.977
-     - 9.987
-     - 9.987
-     - 9.980
+     - 9.974
+     - 9.985
+     - 9.986
+     - 9.968
      - 9.983
    * - output common-mode error, mV
      -
-     - 8.76
-     - 6.73
-     - 12.28
-     - 9.72
-     - 10.76
+     - 11.57
+     - 9.08
+     - 9.61
+     - 15.52
+     - 10.36
    * - saturation margin, mV (0.75 / 0.9 V rail)
      - at least 50 (own row)
-     - 12.7 / 4.3
-     - 19.1 / 19.1
-     - 17.6 / 17.6
-     - 11.3 / 1.4
-     - 27.4 / 26.0
+     - 44.9 / 34.2
+     - 63.6 / 63.6
+     - 52.5 / 52.6
+     - 36.4 / 36.4
+     - 32.6 / 36.9
 
-Every block works at every crossing, and every locked row that these benches measure is met.
-The crossings with the lowest loop gain are those with fast or hot transistors at 1.08 V (55.9 dB at ff_low), still far above what the gain row needs.
+Every block works at every crossing.
+The loop and cmloop benches refuse ff_low with the rail at 0.9 V, because the input pair keeps only 38.2 mV of saturation margin there at 0 A, under the 50 mV that their operating-point check asserts, so loop_pm and cm_pm have no figure at that one point.
+Every other figure of a locked row that these benches measure is met.
+The crossing with the lowest loop gain is ss_bcs (52.2 dB), still far above what the gain row needs.
 
-The own row saturation_margin is missed at every crossing, as it is at the locked corners.
-The least margin at ss_bcs and at ff_low (0.9 V rail) is the second-stage PMOS xm6p at 500 A of rail current (1.4 and 4.3 mV), the same device and mechanism as at fs_hot, where the row stands open in signoff/pending after three recorded attempts.
-These two crossing figures are listed there too.
+The own row saturation_margin is met at sf_cold and fs_cold and missed at three crossings.
+
+- At ff_low with the rail at 0.9 V, the input pair xm1n keeps 34.2 mV (at -50 A).
+  The fold-source cascode bias drops more across its resistor at the fast corner's high bias current, which lowers the fold nodes at 1.08 V, and the high rail raises the pair's common mode.
+- At ff_wcs, the NMOS cascode xm9p keeps 32.6 mV at 500 A with the rail at 0.75 V.
+  The high-resistance passives lower the reference current, so the driver's VGS and with it d1 sit lower over the sink stack.
+- At ss_bcs, xm2 of the reference keeps 36.4 mV and the tail 41.4 mV, at both rail ends.
+  The low-resistance passives raise the reference current against slow transistors, and neither block was changed with the output stage.
+
+The figures of the extracted core equal those of the schematic margins sweep at the same crossings (``signoff sim crossings/vitsa_crossings.toml margins --schematic``) to 0.1 mV.
+These misses are listed in signoff/pending (crossings_saturation_margin).
+Before the output stage was changed, the same crossings gave 1.4 to 27.4 mV, with the PMOS driver xm6p the worst device at ss_bcs and ff_low.

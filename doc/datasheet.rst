@@ -13,7 +13,7 @@ The channel is a fully differential inverting stage around a two-stage Miller OT
 The shunt is reached through its Kelvin traces, and the feedback network's input resistors Rin and feedback resistors Rf set the gain Rf/Rin = 10.
 The OTA inputs therefore sit at (10 Vs + vocm)/11, between about 0.70 and 0.89 V over the rail range, the full scale and the ripple.
 
-The OTA has an NMOS input pair in a common-centroid array, a folded-cascode first stage and a PMOS common-source second stage, compensated by 4 pF cap_cmim Miller capacitors with rppd nulling resistors.
+The OTA has an NMOS input pair in a common-centroid array, a folded-cascode first stage and an NMOS common-source second stage fed by a PMOS current source, compensated by 4 pF cap_cmim Miller capacitors with rppd nulling resistors.
 A separate common-mode loop senses the outputs through rppd resistors and steers part of the first-stage loads through a five-transistor error amplifier, so the output common mode follows vocm.
 A beta-multiplier reference with its own start-up biases both amplifiers.
 
@@ -22,7 +22,7 @@ Block diagram
 
 ::
 
-                         vitsa_bias ---- nbias, pbias to the OTA and the error amplifier
+                         vitsa_bias ---- nbias, pbias, obias to the OTA and the error amplifier
 
    inp --- Rin ---+-- xp --[+ vitsa_ota +]-- outp --+-------------- 2 pF
                   |        [           ]            |
@@ -42,10 +42,10 @@ Block diagram
      - Function
    * - vitsa_bias
      - schematic
-     - Beta-multiplier current reference on an rppd resistor, with a start-up that turns off once the reference runs
+     - Beta-multiplier current reference on an rppd resistor, with a start-up that turns off once the reference runs, and the gate of the OTA's output sources
    * - vitsa_ota
      - drawn
-     - Two-stage Miller OTA, NMOS pair, folded cascode, PMOS second stage
+     - Two-stage Miller OTA, NMOS pair, folded cascode, NMOS second stage with PMOS sources
    * - vitsa_cmfb
      - drawn
      - Output common-mode loop, rppd sense resistors and five-transistor error amplifier
@@ -137,7 +137,7 @@ The figures below come from the full run, ``signoff run signoff/vitsa.toml`` (si
 In the full run vitsa_ota and vitsa_cmfb are the netlists extracted from their layout ("extracted core"), while vitsa_bias, vitsa_fbnet and the wires between blocks are schematic.
 The typical value is tt with the rail at 0.9 V.
 Rows whose conditions name samples come from fixed-seed mismatch samples at tt and give the extremes over the samples, or the 3-sigma band for the offset.
-The specification sets the offset from a schematic run, which gives -3.78 to +3.37 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
+The specification sets the offset from a schematic run, which gives -3.62 to +3.75 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
 The supply current is given over every locked corner, while its limit of 1.1 mA applies at tt.
 The start-up rows depend on vitsa_bias alone, which is schematic.
 The model row compares the fitted model with the extracted core at the same corner.
@@ -192,14 +192,16 @@ The model bench (``signoff sim signoff/vitsa.toml model``) fits a0, the poles an
 It then closes the model in the channel with the kit's feedback network and the 2 pF loads and compares the closed-loop -3 dB bandwidth with the transistors'.
 The model is linear, with no slew or swing limit.
 The second pole and the zero are effective values, fitted up to four times the closed-loop bandwidth.
-Its bandwidth comes out 1.4 to 2.6 % below the transistors' (model row of the table above), probably because the model leaves out the OTA's input capacitance.
+Its bandwidth comes out 1.5 to 2.8 % below the transistors' (model row of the table above), probably because the model leaves out the OTA's input capacitance.
 That cause has not been measured.
 
 Layout
 ------
 
 vitsa_ota (left) and vitsa_cmfb (right), drawn by layout/vitsa_ota.py and layout/vitsa_cmfb.py with the shared helpers in layout/drawing.py.
-The input pair is a common-centroid array of four units a side with dummies, the two halves are mirrored about the centre line, and the sense resistors of vitsa_cmfb are interleaved segment by segment.
+The input pair is a common-centroid array of four units a side with dummies, and the fold sources, cascodes, sinks and output sources are split into halves in ABBA order across the centre line with dummies at the row ends.
+The sense resistors of vitsa_cmfb are interleaved segment by segment, and its bypass capacitors sit beside the error amplifier with their bottom plates on the outputs.
+Every port of both cells is a pin at the cell's edge, with vdd and vss on both sides.
 Both cells pass DRC and LVS in the sign-off run of the core's configuration (``signoff run signoff/vitsa_core.toml``).
 That run checks no antenna rules, and it judges density only on a finished tile (a cell marked density = true), which neither cell is.
 
@@ -209,6 +211,7 @@ That run checks no antenna rules, and it judges density only on a finished tile 
 Status
 ------
 
-The project's own row saturation_margin is not met at fs_hot, where one finger of the second stage's PMOS keeps -1.22 mV of margin at 500 A with the rail at 0.9 V in the full run, after three recorded attempts.
-The stretch row of 12 nV/rtHz is missed, with 14.61 nV/rtHz at ss_hot in the same run.
+Every locked row and every own row is met at the locked corners in the full run.
+The stretch row of 12 nV/rtHz is missed, with 14.63 nV/rtHz at ss_hot in the same run.
+Outside the locked corners, the own row saturation_margin is missed at three crossing corners (32.6 to 36.4 mV, Crossing corners).
 Every open item is listed in signoff/pending.

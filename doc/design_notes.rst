@@ -7,6 +7,7 @@ Every figure names the run and the netlist that made it, in these terms:
 - A full run is ``signoff run signoff/vitsa.toml`` with the extracted core, that is vitsa_ota and vitsa_cmfb extracted from their layout and vitsa_bias and vitsa_fbnet schematic.
 - A full run on the schematic is the same command before the core had its layout key, when every block was simulated from its schematic.
 - The margins sweep is ``signoff sim signoff/vitsa.toml margins --at vrail=0.75,0.9`` at all five corners, on the schematic before the layout key.
+- A schematic margins sweep is ``signoff sim signoff/vitsa.toml margins --schematic --at vrail=0.75,0.9`` at all five corners, with the core drawn but simulated from its schematic.
 
 Low loop gain of the plain two-stage OTA
 ----------------------------------------
@@ -99,12 +100,40 @@ It also raised the worst gain from 9.950 to 9.980, cut the worst staircase error
 The window is shut between ff_hot, where the fast PMOS gives the lowest VSG6, and the 1.08 V corners, where xm6 needs a low VDSsat.
 The full run gives the same on the extracted core: -1.22 mV at fs_hot with the rail at 0.9 V and 500 A, 12.97 mV at ss_cold (fold source) and 27.40 mV at tt.
 The extracted netlist renumbers the devices, so the margins check names the worst device xdut.xota.x21 with its nets (drain outp, gate xdut.xota.d1p, source vdd), one finger of xm6p with 0.2257 V across it against a VDSsat of 0.2269 V.
-The row saturation_margin stays open in signoff/pending.
-Options not yet tried are a lower second-stage current, a cascode bias that follows VSG6 rather than the reference, and fold sources with a lower VDSsat on a bias unit of their own.
-The output stage is changed for this row as Design review, P1, describes.
+The row saturation_margin stayed open with this second stage, and the output stage was then changed as Design review, P1, describes (next section).
 
 The start-up devices of vitsa_bias are left out of the check.
 Its sense device runs in triode by design, and the pull-up and the start-up switch carry no current once the reference runs.
+
+Output stage with an NMOS driver
+--------------------------------
+
+With the PMOS driver the saturation margin stayed at -1.2 mV after three attempts on the VSG6 window (section "Saturation margin at full scale").
+We changed the second stage instead.
+The NMOS xm7 is now the common-source driver with its gate on the first-stage output d1, and the PMOS xm6 is a 130 uA current source whose gate, obias, comes from a PMOS diode in vitsa_bias at a quarter of the pbias unit's density.
+At fs_hot with the rail at 0.9 V the source now keeps 75.6 mV at 0.85 V out (schematic margins sweep), where the old driver had -1.2 mV.
+The first-stage output now sits at the driver's VGS, so the PMOS cascodes gain headroom and the NMOS sinks and cascodes lose it.
+Each attempt below is a schematic margins sweep.
+The first two ran at the 0.9 V rail only, the third at both rail ends.
+
+#. Driver 24 by 0.5 um, sinks on nbias, cascodes 32 by 0.5 um as before.
+   Worst -80.3 mV at ff_hot (cascode xm9p at 500 A).
+   d1 sat at only 0.36 V at fs_hot, under a sink stack that needs about 0.48 V there (VDSsat of 0.213 and 0.167 V plus 50 mV each), because the sinks run at the nbias unit's density.
+#. Sinks on a sink bias of their own inside the OTA (xmnsinkp and xmnsink, at a third of the nbias density), cascodes 128 by 2 um, driver 12 by 0.5 um.
+   Worst 27.8 mV at ss_cold (sink xm8p), with 50.4 mV at ff_hot.
+   The cascode bias put the sinks' VDS too low when cold, because its resistor drop grows 2.4 times with the bias current from ss_cold to ff_hot, while the sinks' VDSsat grows only 1.5 times.
+#. The cascode-bias diode xmncas at L = 0.5 um with a 1.7 kOhm resistor, whose higher threshold adds 30 to 40 mV when cold and less when hot, the driver at 9.4 by 0.35 um, and the fold-source resistor xrcas at 43 um.
+   Worst 52.8 mV at ff_hot with the rail at 0.75 V (driver xm7n at 500 A), met at every corner and both rail ends.
+
+We kept the third attempt.
+Its window is narrow at ff_hot, where the driver's VDSsat at the low output (0.35 V) and the sink stack under d1 at the high output share about 105 mV of room.
+The driver's intrinsic gain is only 9 to 12 there, so d1 of the high output sits about 50 mV under that of the low output.
+The longer cascodes (128 by 2 um) raised the DC gain that the model bench fits at tt from 10,560 to 11,770 (``signoff sim signoff/vitsa.toml model --schematic --corner tt``), because the sinks' side of d1 had limited the first stage's output resistance, and the own row open_loop_gain_typical needs 11,000.
+
+The full run gives the same worst margin on the extracted core, 52.78 mV at ff_hot with the rail at 0.75 V and 500 A, on a finger of xm7n that the margins check names xdut.xota.x27 (drain vss, gate xdut.xota.d1n, source outn, 0.3367 V across it against a VDSsat of 0.2839 V).
+It fits a0 = 11,629 at tt with the rail at 0.9 V and 5,453 at worst (fs_hot, 0.9 V).
+The second stage now carries 130 uA a side at tt instead of 260 uA, and the supply current at tt falls from 0.931 to 0.683 mA (full run).
+The second pole that the model bench fits falls from 187 to 83 MHz at tt, and the worst cm_pm from 60.1 to 57.7 degrees (fs_hot, 0.75 V rail), still above 45.
 
 Drawing the core
 ----------------
@@ -123,6 +152,18 @@ The two drawn cells met the following DRC rules and LVS mismatches on the way to
   The left fold trunk started at the height of the right-hand drain bus, which left the xm1p drains of the lower pair row unconnected.
   Both fold trunks now start below the xm1p drain bus.
 
+The rework of both cells (Design review, D1 to D5) met these.
+
+- pSD.b (pSD space) at 20 places in vitsa_ota, where the PMOS units of a split row stood 0.6 um apart and their pSD edges only 0.24 um, under 0.31 um.
+  The units of a matched row now stand 0.7 um apart.
+- M1.d (Metal1 area) at the one-finger gate bar of xmcasn, 0.26 by 0.26 um.
+  Its bar is now drawn 0.4 um wider.
+- LVS of vitsa_ota with xm9 two fingers wider, where xrncas was pushed past the end of its tie strip and its vss end floated.
+  The xmncas and xrncas leg now sits beside xmnsink in the sink row, so the cascode row can grow.
+- TM1.a (TopMetal1 width) at both cm taps of vitsa_cmfb, where the strap from each via ran 0.38 um past the inner edge of the capacitor's top plate.
+  The taps now sit 13.5 um from the centre line, inside the plates.
+- LVS of vitsa_cmfb with the bottom plates moved to outp and outn, until the schematic named cm first on both capacitors, since a MIM's top plate comes first.
+
 The sense resistors of vitsa_cmfb were one 385 um rppd each.
 We split each into 14 straight segments of 27.5 um in series, drawn interleaved with the other's in an ABBA order with an end dummy at each side, and the schematic now holds the same 14 segments.
 The kit's model gives 199.8 kOhm against 198.0 kOhm for the single resistor at tt.
@@ -133,9 +174,10 @@ Extraction and the rppd body
 We first read the extraction of vitsa_cmfb as counting the rppd body capacitance twice, once as wiring and once in the kit's rppd subcircuit, which keeps its own body capacitance unless postsim is set.
 That reading was wrong.
 Magic gives each of the 30 rppd bodies a net of its own, tied to nothing but a 1e15 Ohm resistor to ground.
-In the extracted netlist of the full run, 98.4 fF of the 164.5 fF of wiring has an end on these floating nets, 79.6 fF of it from the bodies to vss, and only 10.8 fF sits on the 26 inner nodes of the sense resistors.
-The body capacitance that loads the resistors is therefore the kit model's, counted once, and the bodies pass on only a few femtofarads of coupling (3.0 fF to cm) in series with their capacitance to vss.
-At tt the extracted core moves cm_pm from 62.2 to 61.6 degrees, the output step's settling by under 1 ns and the vocm step's settling in the cmloop bench from 183 to 203 ns, against the full run on the schematic before the layout key, all far from their limits.
+In the first drawing, 98.4 fF of the 164.5 fF of wiring had an end on these floating nets (full run before the rework), and in the reworked cell 95.4 of 168.8 fF, 79.6 fF of it from the bodies to vss and 13.7 fF between neighbouring bodies (``signoff extract signoff/vitsa_core.toml vitsa_cmfb``).
+The 26 inner nodes of the sense resistors carry 12.1 fF.
+The body capacitance that loads the resistors is therefore the kit model's, counted once, and the bodies pass on only their coupling to the nets beside them (0.37 fF to cm since the rework, 3.0 fF before it) in series with their capacitance to vss.
+At tt the first extracted core moved cm_pm from 62.2 to 61.6 degrees, the output step's settling by under 1 ns and the vocm step's settling in the cmloop bench from 183 to 203 ns, against the full run on the schematic before the layout key, all far from their limits.
 
 Offset on the extracted core
 ----------------------------
@@ -157,18 +199,20 @@ The two runs give these figures, each over 50 fixed-seed samples at tt.
      - Full run, extracted core
      - ``make offset``, schematic
    * - Offset, 3 sigma, rail at 0.9 V
-     - -3.63 to +3.86 mV
-     - -3.78 to +3.37 mV
+     - -3.49 to +3.29 mV
+     - -3.62 to +3.75 mV
    * - Offset, 3 sigma, rail at 0.75 V
-     - -3.62 to +3.85 mV
-     - -3.78 to +3.36 mV
+     - -3.50 to +3.28 mV
+     - -3.61 to +3.74 mV
    * - Least sample gain
-     - 9.9648 (0.9 V, sample 10)
-     - 9.9656 (0.9 V, sample 29)
+     - 9.9638 (0.9 V, sample 6)
+     - 9.9657 (0.9 V, sample 42)
    * - Worst common-mode error
-     - 15.09 mV (0.9 V, sample 20)
-     - 16.47 mV (0.9 V, sample 25)
+     - 18.23 mV (0.75 V, sample 48)
+     - 14.27 mV (0.75 V, sample 40)
 
+These figures are of the reworked core with the NMOS driver.
+Before the rework the full run gave -3.63 to +3.86 mV and the schematic run -3.78 to +3.37 mV at the 0.9 V rail.
 Both meet the limit of 6 mV on either side.
 The schematic run takes under a minute on 2 cores.
 
@@ -185,12 +229,12 @@ The closed-loop bandwidth is taken against the first point of the sweep.
 The check meant to refuse a sweep that starts already 3 dB down compared that point with itself, so it could never trip, and a single pole at 10 Hz swept from 100 Hz read 142 Hz (found by tests/test_modelbench.py).
 The measurement now fails unless the gain changes by less than 0.1 dB between the first two points.
 
-The fitted model comes out 1.43 to 2.62 % narrower than the transistors (model_bandwidth in the full run).
+The fitted model comes out 1.54 to 2.83 % narrower than the transistors (model_bandwidth in the full run with the NMOS driver, 1.43 to 2.62 % with the PMOS driver).
 The cause is probably that the model has no input capacitance, so the feedback factor that it sees at high frequency is slightly larger than the transistors'.
 That cause has not been measured.
 The difference is far inside the 15 % of the model_bandwidth row, and we left the model without it.
-The second pole and the zero are fitted up to four times the closed-loop bandwidth, where the worst misfit is 0.01 degrees, so they are effective values.
-The fitted zero lies in the right half plane at 270 to 400 MHz, above the second pole at 140 to 300 MHz.
+The second pole and the zero are fitted up to four times the closed-loop bandwidth, where the worst misfit is 0.03 degrees in the full run, so they are effective values.
+With the NMOS driver the fitted zero lies in the right half plane at 336 to 884 MHz, above the second pole at 61 to 105 MHz (full run).
 
 Planted faults
 --------------
@@ -203,3 +247,60 @@ With the Miller capacitor's plate floating (the layout fault miller_via_missing)
 The loop bench stopped at its operating-point check, but the transfer bench printed a gain of 4.39 V/V from ngspice's transient fallback at tt with the rail at 0.9 V, a figure of a wrong circuit.
 The transfer, noise and psrr benches now have their run logs checked after each run (measure.runlog), as the other benches already had, and the same runs now fail as not trusted.
 The layout fault stays in signoff/vitsa_core.toml, where LVS catches it, because signoff/vitsa.toml runs no LVS and a run that fails is no catch.
+
+The Miller capacitors at the ADC load's size (the planted fault miller_cap_as_load, 36.5 um a side or 2 pF in the schematic and in the layout script) double the fitted first pole from 5.43 to 10.74 kHz and the closed-loop bandwidth from 6.52 to 15.65 MHz at tt with the rail at 0.9 V (``signoff sim signoff/vitsa.toml model --corner tt --at vrail=0.9`` on a patched copy, extracted core).
+The differential loop keeps 74.9 degrees at worst in a schematic run of the patched copy (``signoff sim signoff/vitsa.toml loop cmloop --schematic``), because the second pole is still far above its crossover, but the common-mode loop crosses over twice as high and keeps only 42.5 degrees at ff_hot with the rail at 0.75 V, so cm_pm catches it at five of the ten corner and rail pairs (faults check of the full run).
+
+Supply feed with wire resistance
+--------------------------------
+
+vitsa_ota has vdd and vss pins on both sides, and its supply straps feed every tie strip from both ends.
+``make rc-record`` extracts vitsa_ota with its wire resistance (Magic, parasitics "rc", in records/vitsa_rc.toml) and runs
+
+::
+
+   signoff sim records/vitsa_rc.toml transfer supply --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --samples 0 -j 3
+
+The transfer bench gives the systematic input offset, and the supply bench (benches/supply.sp with measure.supply) gives the mean supply level at the fold-source fingers of each half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail
+     - Offset, uV
+     - Drop to the fold sources, mV
+     - Half against half, uV
+   * - tt
+     - 0.75 V
+     - -0.3
+     - 1.283 / 1.287
+     - 3.89
+   * - tt
+     - 0.9 V
+     - 1.8
+     - 1.308 / 1.312
+     - 4.15
+   * - ss_cold
+     - 0.75 V
+     - -1.0
+     - 0.907 / 0.909
+     - 2.67
+   * - ss_cold
+     - 0.9 V
+     - 0.7
+     - 0.928 / 0.931
+     - 2.90
+   * - ff_hot
+     - 0.75 V
+     - 3.1
+     - 2.244 / 2.251
+     - 6.98
+   * - ff_hot
+     - 0.9 V
+     - 6.6
+     - 2.272 / 2.279
+     - 7.28
+
+The first drawing, fed from one side, gave 8 to 20 uV of offset and 14 to 32 uV between the halves at the same corners, so the reworked cell with its feed from both sides has cut them by three to four times.
+Every figure is small against the 6 mV offset limit, and no row depends on it, so the record stays outside CI.

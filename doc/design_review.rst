@@ -30,21 +30,21 @@ They worked by reading and arithmetic on the kit's model files and process speci
      - The error amplifier's high-impedance output drove the load gates, a pole at 0.3 to 2.6 MHz, inside a loop that already held the Miller integrator. The common-mode loop crossed over near -180 degrees and would oscillate at every corner.
      - fatal
      - cmfb is the error amplifier's diode-connected PMOS, a low-impedance node, and controls only part of each fold load while pbias sets the rest. Each sense resistor is bypassed by 0.41 pF of cap_cmim.
-     - cm_pm at every corner (60.14 degrees worst, ff_hot with the rail at 0.75 V), and the 10 mV vocm step in the cmloop bench, which must settle to 1% of the step.
+     - cm_pm at every corner (57.73 degrees worst, fs_hot with the rail at 0.75 V), and the 10 mV vocm step in the cmloop bench, which must settle to 1% of the step.
    * - R2
      - With the error amplifier inside the OTA cell, no net of an extracted netlist is left at which to break the common-mode loop.
      - serious
      - vitsa_cmfb is a leaf cell of its own and the cmfb net is joined at the channel level. The cmloop bench breaks the loop at both OTA outputs in common mode, because a break at cmfb alone leaves the inner path through Rf and the input pair's tail closed (see the design notes). The loop bench injects with opposite signs at the OTA inputs.
-     - The loop and cmloop benches on the extracted core at every corner (loop_pm 84.89 and cm_pm 60.14 degrees worst).
+     - The loop and cmloop benches on the extracted core at every corner (loop_pm 82.60 and cm_pm 57.73 degrees worst).
    * - R3
      - The loads' VSD equals VSG6, which falls to 0.23 V at ff_hot, so strong-inversion loads leave saturation and the gain collapses.
      - serious
      - The fold sources and cascodes run in moderate and weak inversion, and the cascode bias legs use density-ratio diodes with a small rppd so that the extra VSD follows VDSsat. The margins bench reads VDS - VDSsat of every device at -50, 0 and 500 A.
-     - The own row saturation_margin and the gain row at ff_hot. saturation_margin is open at -1.22 mV (fs_hot, 0.9 V rail, 500 A, one finger of the second-stage PMOS xm6p) after three recorded attempts, and stands in signoff/pending. P1 changes the output stage for it.
+     - The own row saturation_margin and the gain row at ff_hot. With the PMOS driver saturation_margin stayed at -1.22 mV (fs_hot, 0.9 V rail, 500 A) after three recorded attempts. With the NMOS driver of P1 it is met at every corner, 52.78 mV at worst (ff_hot, 0.75 V rail, 500 A, one finger of the driver xm7n).
    * - R4
      - At fs, 105 C, 1.08 V and a 0.9 V rail the input pair's drain has no headroom left, and no CI corner was fs.
      - serious
-     - fs_hot is a locked corner and every row runs there. The folded first stage takes the pair's drain away from VSG6. In the margins bench at fs_hot with a 0.9 V rail the pair keeps at least 129.9 mV of margin, its least at -50 A.
+     - fs_hot is a locked corner and every row runs there. The folded first stage takes the pair's drain away from VSG6. At fs_hot with a 0.9 V rail the pair keeps 65.6 mV of margin in the loop bench at 0 A, and at least 61.7 mV over the three rail currents in the schematic margins sweep. The fold sources' cascode bias sets this, against the fold sources' own margin at ss_cold (Design notes, section "Output stage with an NMOS driver").
      - Every row at fs_hot, and the input pair's margin that the loop and cmloop benches assert before they print.
    * - R5
      - Full scale and ripple widen the input common-mode range to 0.705 to 0.884 V, and the low output sinks 25 uA at full scale.
@@ -55,7 +55,7 @@ They worked by reading and arithmetic on the kit's model files and process speci
      - The ratio mismatch of 2 um by 15 um rppd units gives 0.67% of gain error at 3 sigma, and the gain rows were nominal only.
      - serious
      - Every unit is 4 um by 30 um, the gain is the DC slope from 0 to 50 mV, and every mismatch sample must hold its gain.
-     - gain_mismatch over 50 fixed-seed samples (9.9648 worst, sample 10 with the rail at 0.9 V).
+     - gain_mismatch over 50 fixed-seed samples (9.9638 worst, sample 6 with the rail at 0.9 V).
    * - R7
      - A reference stuck at zero is within 2% of its own final value, the ramp's displacement current can start a reference with no start-up device, and a threshold-sum start-up fails at ss_cold and stays on at ff_hot.
      - serious
@@ -75,7 +75,7 @@ They worked by reading and arithmetic on the kit's model files and process speci
      - About 220 runs at 60 s each would take most of the CPU time that the drawn core's checks need.
      - minor
      - Each class of run has a budget, and the gain and offset rows share the transfer bench.
-     - The run time that CI prints. On the schematic no single ngspice run took more than 1.8 s. With the extracted core, which has a device per finger, the full run on 2 cores (``-j 2``) took 774 s for the rows and 120 s for the faults. Read from the file times of its run folders, an .ac run took up to 14.9 s (loop at fs_hot), a mismatch sample up to 13.4 s (psrr) and a transient up to 28.8 s (cmloop with its vocm step at ss_cold), so the .ac and mismatch budgets are exceeded while the whole run stays within minutes. No gate enforces the class budgets run by run.
+     - The run time that CI prints. On the schematic no single ngspice run took more than 1.8 s. With the extracted core, which has a device per finger, the full run on 2 cores (``-j 2``) took 774 s for the rows and 120 s for the faults, and after the rework the full run on 7 cores (``-j 7``) took 314 s and 125 s. Read from the file times of its run folders, an .ac run took up to 14.9 s (loop at fs_hot), a mismatch sample up to 13.4 s (psrr) and a transient up to 28.8 s (cmloop with its vocm step at ss_cold), so the .ac and mismatch budgets are exceeded while the whole run stays within minutes. No gate enforces the class budgets run by run.
    * - R11
      - The nominal netlists have no mismatch, so the model's fitted offset is zero.
      - minor
@@ -105,7 +105,7 @@ The second review read the sized error amplifier of vitsa_cmfb.
      - In a five-transistor error amplifier tapped at its diode, the mirror drain feeds only the vocm-side NMOS, so the amplifier cannot pull its split past 20/20 uA. With the OTA tail a few percent low, the controlled loads cannot shed current and both outputs sink far below vocm, while the mismatch rows judge only gain and offset.
      - serious
      - Both PMOS loads of vitsa_cmfb are diode-connected, and cmfb is taken at the sense side.
-     - The own row common_mode_mismatch, which holds the output common mode of every fixed-seed sample within 30 mV of vocm at zero and full-scale current (15.09 mV worst, sample 20 with the rail at 0.9 V).
+     - The own row common_mode_mismatch, which holds the output common mode of every fixed-seed sample within 30 mV of vocm at zero and full-scale current (18.23 mV worst, sample 48 with the rail at 0.75 V).
 
 Changes to the plan
 -------------------
@@ -125,7 +125,7 @@ Two changes made while sizing went through the same kind of review, by working t
      - The plain two-stage OTA reaches only about 28 dB of loop gain, because the kit's lv NMOS has gm/gds of 20 to 45, far from the 69 dB of open-loop gain that the gain row needs.
      - serious
      - The first stage is a folded cascode with NMOS cascodes under the fold outputs. This adds the VSG6 window on both stacks, which R3 covers.
-     - gain at every corner (9.9797 worst, fs_hot) and loop_pm (T0 of 62.8 dB at tt in the loop bench).
+     - gain at every corner (9.9736 worst, fs_hot) and loop_pm (T0 of 60.8 dB at tt in the loop bench).
    * - C2
      - A common-mode probe at cmfb alone leaves a second common-mode path closed, from the outputs through Rf to the input common mode and the input pair's tail, so the measured margin belongs to neither loop.
      - serious
@@ -166,7 +166,7 @@ It was read against the kit's PCells and rule decks and the sign-off tool's help
      - The offset row is judged on the extracted units once the core is drawn, no longer on the schematic that the specification names.
      - minor
      - The offset figure is labelled with its source, and a schematic mismatch run is recorded beside it in the design notes.
-     - The schematic run of ``make offset`` (``signoff sim signoff/vitsa.toml transfer --schematic --samples 50 -j 2``), recorded in Design notes, section "Offset on the extracted core": -3.78 to +3.37 mV against -3.63 to +3.86 mV on the extracted core.
+     - The schematic run of ``make offset`` (``signoff sim signoff/vitsa.toml transfer --schematic --samples 50 -j 2``), recorded in Design notes, section "Offset on the extracted core": -3.62 to +3.75 mV against -3.49 to +3.29 mV on the extracted core, at the 0.9 V rail.
 
 Model and planted faults
 ------------------------
@@ -186,7 +186,7 @@ These findings were met while building the model bench and the planted faults, e
      - The OTA's open-loop noise run saturates on any offset, and a DC loop that also feeds back the common mode held a dead state with both outputs low at four of the five corners.
      - serious
      - A differential DC loop through inductors around a source at the channel's input common mode (see the design notes).
-     - The model bench at every corner (model_bandwidth -2.62 % worst, ff_hot with the rail at 0.9 V), and the calibration record on mismatch samples.
+     - The model bench at every corner (model_bandwidth -2.83 % worst, ff_hot with the rail at 0.9 V), and the calibration record on mismatch samples.
    * - M2
      - The reference starts by leakage at tt within the startup row's 20 us without its start-up device, so a fault judged at tt alone is not caught.
      - minor
@@ -218,27 +218,27 @@ No row sees these findings, because the extraction has no resistance and the mis
      - vdd and vss had one pin each, on the right, and the left half's fold sources and sinks seemed fed only along Metal1 tie strips of about 10.5 Ohm. A resistor model of the strips gave about 0.8 mV of input offset, but it left out the Metal3 straps' share of the current.
      - minor
      - vdd and vss pins on both sides of vitsa_ota, for the level above.
-     - The resistive run of vitsa_ota (Magic, parasitics "rc") in the channel's transfer bench, recorded once outside CI by a make target. In the review's run it gave 8 to 20 uV of systematic input offset at ss_cold, tt and ff_hot, and 14 to 32 uV between the two halves' fold-source supplies.
+     - ``make rc-record``, the channel's transfer and supply benches with vitsa_ota extracted with its wire resistance (Magic, parasitics "rc"), recorded in Design notes, section "Supply feed with wire resistance". In the review's run of the first drawing it gave 8 to 20 uV of systematic input offset at ss_cold, tt and ff_hot, and 14 to 32 uV between the two halves' fold-source supplies. On the reworked cell with pins on both sides it gives at most 6.6 uV and 7.3 uV.
    * - D2
      - Only the input pair was common centroid. The fold sources xm3 and xm4 and the sinks xm8, whose gm weighs 0.55, 0.45 and 0.25 of the pair's, sat 36 to 65 um apart, one per half, so a threshold gradient of 1 uV/um gave 0.065 mV of offset and a 1 K difference across the cell about 0.6 mV.
      - serious
      - The fold sources and sinks are split into halves in ABBA order across the centre line with dummies at the row ends, as the pair is, and the cascodes and the second stage where the floorplan allows.
-     - DRC and LVS of the reworked vitsa_ota in ``signoff run signoff/vitsa_core.toml``. No row measures a gradient, and the offset row covers only random mismatch.
+     - DRC and LVS of the reworked vitsa_ota in ``signoff run signoff/vitsa_core.toml``, where the fold sources, cascodes, sinks and output sources are split in ABBA order with dummies. The two-finger drivers xm7 are drawn whole, one a side, because their mismatch acts after the first stage's gain. No row measures a gradient, and the offset row covers only random mismatch.
    * - D3
      - Every port was a text label at an interior point with no pin shape, so the level above had to reach the first stage's high-impedance nodes on Metal4 and Metal5, wiring that no extraction holds. The input trunks ran 0.4 um beside the fold trunks (3.3 fF each) with no shield.
      - medium
      - Every port reaches the cell's edge on its metal with a pin shape and a label, and inp and inn enter side by side between vss tracks.
-     - DRC and LVS of both cells in ``signoff run signoff/vitsa_core.toml``, and the inputs' wiring capacitance in the extracted netlist of vitsa_ota.
+     - DRC and LVS of both cells in ``signoff run signoff/vitsa_core.toml``, with every port a pin within 0.45 um of its cell's edge, and the inputs' wiring capacitance in the extracted netlist of vitsa_ota (inp 15.75 against inn 15.70 fF).
    * - D4
      - The bypass capacitors of vitsa_cmfb covered 14 stripes of xrsp and 12 of xrsn, and their bottom plates (Metal5) sat on cm, the 100 kOhm sense node. The design note that counted the rppd body capacitance twice was also wrong, because Magic's stripe capacitance lands on floating nets.
      - medium
      - Equal capacitor cover over both sense resistors, with the bottom plates on outp and outn, and the note corrected (Design notes, section "Extraction and the rppd body").
-     - DRC and LVS of vitsa_cmfb in ``signoff run signoff/vitsa_core.toml``, its extracted wiring on outp and outn, and cm_pm on the extracted core.
+     - DRC and LVS of vitsa_cmfb in ``signoff run signoff/vitsa_core.toml``, where the capacitors sit beside the error amplifier and cover neither resistor, its extracted wiring on outp and outn (7.21 against 7.36 fF), and cm_pm on the extracted core.
    * - D5
      - The pair's drain buses kept the same order in both rows, so the fold-to-tail coupling differed by 0.9 fF (7.04 against 6.13 fF), and the cascode bias generators sat one on each side (d1 to pcas 5.89 against 5.45 fF). Neither moves offset or common-mode rejection measurably.
      - minor
      - The drain-bus heights alternate between the pair rows, as the gate lines already did.
-     - The coupling capacitances in the extracted netlist of vitsa_ota.
+     - The wiring capacitance of the matched nets in the extracted netlist of vitsa_ota, where every split row's buses also swap heights between the halves: foldp 108.26 against foldn 108.08 fF, d1p 74.01 against d1n 74.03 fF, outp 117.21 against outn 117.46 fF.
 
 Second range, output stage and whole channel drawn
 --------------------------------------------------
@@ -260,7 +260,7 @@ P2 and P5 belong to the second gain range and P3 to the drawing of the reference
      - A PMOS current source mirrored from pbias copies the pbias unit's density (0.60 uA per square, against 0.74 for the PMOS driver at a VDSsat of 0.227 V at fs_hot). Its VDSsat falls only to about 0.21 V, so at 0.85 V out and 1.08 V the margin stays near 15 to 20 mV, under 50.
      - serious
      - The NMOS xm7p and xm7n becomes the common-source driver on the first-stage output d1, and the PMOS xm6p and xm6n becomes a current source. Its gate is a new output of vitsa_bias, a PMOS diode at about a quarter of the pbias unit's density, for a VDSsat of about 0.14 to 0.15 V at fs_hot. The 0.5 to 1 pF of added drain capacitance on each output is budgeted against the second pole and the common-mode loop.
-     - saturation_margin at every corner, both rail ends and full scale. With the PMOS driver the full run gives -1.22 mV at fs_hot with the rail at 0.9 V. The second pole and cm_pm on the extracted core carry the added capacitance.
+     - saturation_margin at every corner, both rail ends and full scale: 52.78 mV at worst (ff_hot, 0.75 V rail), where the PMOS driver gave -1.22 mV. The output source keeps 75.6 mV at fs_hot with the rail at 0.9 V in the schematic margins sweep. The fitted second pole falls from 187 to 83 MHz at tt and cm_pm on the extracted core keeps 57.73 degrees. The sink stack under d1 also needed a sink bias of its own (Design notes, section "Output stage with an NMOS driver").
    * - P2
      - An on tap switch carries no current and an inverter's conducting device sits at VDS = 0, so every corner reads a margin of -0.2 to -0.4 V. While vdd ramps with the rail up, the switches' P+ junctions to an NWell on vdd are forward-biased by up to 0.87 V, and unit 1 (667 Ohm) lets about 0.3 mA a side into the substrate beside the input pair.
      - serious
@@ -275,7 +275,7 @@ P2 and P5 belong to the second gain range and P3 to the drawing of the reference
      - Range B's gain error is -33/A0, three times range A's. At a 69 dB floor that alone is -1.19 % and gain_b fails, and with the A0 of the present fit the mismatch row keeps only about 0.1 % of room. The transfer sweep to 500 A also rails the outputs in range B, the settling step of 50 to 250 A is 640 mV, and the noise bench refuses a gain outside 5 to 20.
      - serious
      - A0 floors of 11,000 at tt and 4,000 at every corner, as own rows on the model bench's fitted a0. Each deck takes its stimulus and checks from the range (0 to 150 A, a 62.5 A step, a gain window around 32, the staircase to 150 A).
-     - The own rows open_loop_gain_typical and open_loop_gain on the a0 of the model bench's fit. With the PMOS driver the full run fits a0 = 14,820 at tt with the rail at 0.9 V and 8,129 at worst (fs_hot, 0.9 V). The benches in range B are not built yet and belong to the second gain range.
+     - The own rows open_loop_gain_typical and open_loop_gain on the a0 of the model bench's fit. With the NMOS driver the full run fits a0 = 11,629 at tt with the rail at 0.9 V and 5,453 at worst (fs_hot, 0.9 V), where the PMOS driver gave 14,820 and 8,129. The benches in range B are not built yet and belong to the second gain range.
    * - P5
      - The plan gave range B 1 us where the specification's settling limit is 500 ns. At ss_cold range B's closed-loop bandwidth is about 1.53 MHz, and a 200 mV step takes about 0.57 us.
      - serious
