@@ -23,8 +23,8 @@ xm11 pgate sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1    ; narrow and long for 
 * WIRE LOADS (ESTIMATES)
 cw1 ngate vss 5f
 cw2 pgate vss 5f
-cw5 obias vss 3f
 cw3 rsrc vss 3f
 cw4 sense vss 3f
+cw5 obias vss 3f
 
 .ends

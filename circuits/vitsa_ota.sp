@@ -13,20 +13,20 @@ xm4p foldp cmfb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20   ; 2.2 x the cmfb diode
 xm4n foldn cmfb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20   ; matched to xm4p
 
 * CASCODES AND SINKS
-xm5p d1p pcas foldp vdd sg13_lv_pmos w=192u l=0.5u ng=24  ; 40 uA in weak inversion, low VDSsat under d1 at ff_hot
-xm5n d1n pcas foldn vdd sg13_lv_pmos w=192u l=0.5u ng=24   ; matched to xm5p
+xm5p d1p pcas foldp vdd sg13_lv_pmos w=192u l=0.5u ng=24  ; 40 uA in weak inversion
+xm5n d1n pcas foldn vdd sg13_lv_pmos w=192u l=0.5u ng=24  ; matched to xm5p
 xm9p d1p ncas sinkp vss sg13_lv_nmos w=128u l=2u ng=16    ; weak inversion, long for the first stage's gain
-xm9n d1n ncas sinkn vss sg13_lv_nmos w=128u l=2u ng=16     ; matched to xm9p
+xm9n d1n ncas sinkn vss sg13_lv_nmos w=128u l=2u ng=16    ; matched to xm9p
 xm8p sinkp nsink vss vss sg13_lv_nmos w=48u l=1u ng=12    ; four sink-bias units, 40 uA at a third of the nbias density
 xm8n sinkn nsink vss vss sg13_lv_nmos w=48u l=1u ng=12    ; matched to xm8p
 
 * CASCODE BIAS
-xrcas vdd pcastop vss rppd w=1u l=43u                     ; about 11 kOhm, the fold sources' VSD at ss_cold against the pair's drain at fs_hot
+xrcas vdd pcastop vss rppd w=1u l=43u                     ; about 11 kOhm, fold sources' VSD at ss_cold against the pair's drain at fs_hot
 xmcas pcas pcas pcastop vdd sg13_lv_pmos w=6u l=0.5u ng=1  ; eight times the density of xm5p, its extra VSG tracks VDSsat
 xmcasn pcas nbias vss vss sg13_lv_nmos w=4u l=1u ng=1      ; one nbias unit, 10 uA
 xmncasp ncas pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4   ; four pbias units, 10 uA
-xmncas ncas ncas ncasbottom vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ; short L for a higher threshold, so VDS of xm8 falls off when hot
-xrncas ncasbottom vss vss rppd w=1u l=6.5u                 ; about 1.7 kOhm, a drop that grows with the bias current
+xmncas ncas ncas ncasbottom vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ; short L, its higher threshold lifts the sinks' VDS when cold
+xrncas ncasbottom vss vss rppd w=1u l=6.5u                ; about 1.7 kOhm, the part that grows with the bias current
 
 * SINK BIAS
 xmnsinkp nsink pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; four pbias units, 10 uA
@@ -34,14 +34,14 @@ xmnsink nsink nsink vss vss sg13_lv_nmos w=12u l=1u ng=3  ; sink-bias unit, low 
 
 * SECOND STAGE
 xm7p outp d1p vss vss sg13_lv_nmos w=9.4u l=0.35u ng=2    ; driver, short L so its VGS clears the sink stack at ff_hot with VDSsat under 0.3 V
-xm7n outn d1n vss vss sg13_lv_nmos w=9.4u l=0.35u ng=2 ; matched to xm7p
+xm7n outn d1n vss vss sg13_lv_nmos w=9.4u l=0.35u ng=2    ; matched to xm7p
 xm6p outp obias vdd vdd sg13_lv_pmos w=432u l=0.5u ng=54  ; 13.5 obias units, 130 uA source near moderate inversion for 0.85 V out
 xm6n outn obias vdd vdd sg13_lv_pmos w=432u l=0.5u ng=54  ; matched to xm6p
 
 * MILLER COMPENSATION
 xrzp d1p zp vss rppd w=2u l=7u                            ; about 1/gm7, moves the zero to the left half plane
 xrzn d1n zn vss rppd w=2u l=7u                            ; matched to xrzp
-xccp zp outp cap_cmim w=51.6u l=51.6u                     ; 4 pF, GBW near 80 MHz with gm1, common-mode loop near 17 MHz
-xccn zn outn cap_cmim w=51.6u l=51.6u                       ; matched to xccp
+xccp zp outp cap_cmim w=51.6u l=51.6u                     ; 4 pF, GBW near 80 MHz with gm1, common-mode loop near 15 MHz
+xccn zn outn cap_cmim w=51.6u l=51.6u                     ; matched to xccp
 
 .ends vitsa_ota
