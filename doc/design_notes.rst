@@ -134,6 +134,7 @@ The full run gives the same worst margin on the extracted core, 52.78 mV at ff_h
 It fits a0 = 11,629 at tt with the rail at 0.9 V and 5,453 at worst (fs_hot, 0.9 V).
 The second stage now carries 130 uA a side at tt instead of 260 uA, and the supply current at tt falls from 0.931 to 0.683 mA (full run).
 The second pole that the model bench fits falls from 187 to 83 MHz at tt, and the worst cm_pm from 60.1 to 57.7 degrees (fs_hot, 0.75 V rail), still above 45.
+The 432 um of source width on each output is the price of its low VDSsat, and the fitted second pole still stays 5.0 to 5.9 times above the common-mode loop's crossover at every corner (4.97 at fs_hot with the 0.75 V rail, full run), above the three times that the common-mode loop's budget asks.
 
 Drawing the core
 ----------------

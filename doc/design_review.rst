@@ -80,7 +80,7 @@ They worked by reading and arithmetic on the kit's model files and process speci
      - The nominal netlists have no mismatch, so the model's fitted offset is zero.
      - minor
      - The calibration record takes the offset of a named mismatch sample.
-     - The model's calibration record (Model records, section "Calibration", from ``make records``): five named samples at tt, whose stored outputs of 1.2 to 21.5 mV leave a worst error of 0.011 to 0.234 % over the staircase.
+     - The model's calibration record (Model records, section "Calibration", from ``make records``): five named samples at tt, whose stored outputs of 0.5 to 7.4 mV leave a worst error of 0.008 to 0.248 % over the staircase (0.108 to 1.485 % before the stored output is subtracted).
    * - R12
      - Smaller slips in the rail-to-virtual-ground offset, the input pair's beta mismatch, the settling estimate and the noise of a constant-gm bias at ss_hot.
      - minor

@@ -31,33 +31,33 @@ The model has no nonlinearity and no output limit of its own, so this record doe
      - Linearity, % of 500 mV
    * - tt
      - 0.75 V
-     - 0.99879
-     - -7.5e-07
+     - 0.99856
+     - -6.74e-07
      - 3.1e-06
    * - tt
      - 0.9 V
-     - 0.99875
-     - 5.9e-06
-     - 3.1e-06
+     - 0.99855
+     - 6.22e-06
+     - 3.2e-06
    * - ss_cold
      - 0.75 V
-     - 0.99887
-     - -1.45e-06
+     - 0.99865
+     - -1.34e-06
      - 3.1e-06
    * - ss_cold
      - 0.9 V
-     - 0.99883
+     - 0.99863
      - 4.99e-06
      - 3.1e-06
    * - ff_hot
      - 0.75 V
-     - 0.99821
-     - -3.85e-07
+     - 0.99816
+     - -1.17e-07
      - 3.1e-06
    * - ff_hot
      - 0.9 V
-     - 0.99811
-     - 7.91e-06
+     - 0.99813
+     - 7.49e-06
      - 3.1e-06
 
 Command::
@@ -87,51 +87,51 @@ Model channel:
      - Total, uVrms
    * - tt
      - 0.75 V
-     - 153.68
-     - 49.71
-     - 18.87
-     - 12.03
-     - 11.12
-     - 20.52
+     - 152.37
+     - 49.32
+     - 18.81
+     - 12.08
+     - 11.19
+     - 20.53
    * - tt
      - 0.9 V
-     - 157.48
-     - 50.87
-     - 19.14
-     - 12.02
-     - 11.05
+     - 156.26
+     - 50.50
+     - 19.08
+     - 12.06
+     - 11.11
      - 20.66
    * - ss_cold
      - 0.75 V
-     - 146.68
-     - 47.57
-     - 18.38
-     - 12.06
-     - 11.23
-     - 20.26
+     - 144.19
+     - 46.82
+     - 18.22
+     - 12.08
+     - 11.29
+     - 20.19
    * - ss_cold
      - 0.9 V
-     - 151.07
-     - 48.91
-     - 18.68
-     - 12.03
-     - 11.15
-     - 20.41
+     - 148.88
+     - 48.24
+     - 18.53
+     - 12.05
+     - 11.19
+     - 20.34
    * - ff_hot
      - 0.75 V
-     - 183.76
-     - 59.17
-     - 21.78
-     - 13.10
-     - 11.89
-     - 23.05
+     - 183.02
+     - 58.95
+     - 21.75
+     - 13.15
+     - 11.96
+     - 23.08
    * - ff_hot
      - 0.9 V
-     - 186.07
-     - 59.87
-     - 21.93
-     - 13.06
-     - 11.82
+     - 185.15
+     - 59.60
+     - 21.89
+     - 13.10
+     - 11.87
      - 23.12
 
 Transistor channel:
@@ -149,51 +149,51 @@ Transistor channel:
      - Total, uVrms
    * - tt
      - 0.75 V
-     - 153.68
-     - 49.71
-     - 18.87
-     - 12.03
-     - 11.18
-     - 20.52
+     - 152.37
+     - 49.32
+     - 18.81
+     - 12.09
+     - 11.36
+     - 20.53
    * - tt
      - 0.9 V
-     - 157.50
-     - 50.87
-     - 19.15
-     - 12.02
-     - 11.11
+     - 156.29
+     - 50.51
+     - 19.08
+     - 12.06
+     - 11.28
      - 20.66
    * - ss_cold
      - 0.75 V
-     - 146.68
-     - 47.57
-     - 18.38
-     - 12.06
-     - 11.33
-     - 20.26
+     - 144.19
+     - 46.82
+     - 18.22
+     - 12.09
+     - 11.58
+     - 20.19
    * - ss_cold
      - 0.9 V
-     - 151.10
-     - 48.92
-     - 18.68
-     - 12.03
-     - 11.25
-     - 20.41
+     - 148.91
+     - 48.25
+     - 18.53
+     - 12.05
+     - 11.46
+     - 20.34
    * - ff_hot
      - 0.75 V
-     - 183.75
-     - 59.17
-     - 21.78
-     - 13.10
-     - 11.92
-     - 23.05
+     - 183.01
+     - 58.95
+     - 21.75
+     - 13.16
+     - 12.07
+     - 23.08
    * - ff_hot
      - 0.9 V
-     - 186.08
-     - 59.87
-     - 21.93
-     - 13.06
-     - 11.85
+     - 185.17
+     - 59.60
+     - 21.89
+     - 13.11
+     - 11.98
      - 23.12
 
 Command::
@@ -224,82 +224,82 @@ Note that the feedback network of the model channel takes its mismatch from the 
      - 0.75 V
      - 1
      - 1
-     - 938.3
-     - 10.458
-     - 2.106
-     - 0.014
+     - 36.3
+     - 0.535
+     - 0.108
+     - 0.008
    * - tt
      - 0.75 V
      - 2
      - 2
-     - 620.1
-     - 6.941
-     - 1.411
-     - 0.230
+     - 285.8
+     - 3.272
+     - 0.679
+     - 0.246
    * - tt
      - 0.75 V
      - 3
      - 3
-     - 1888.6
-     - 21.106
-     - 4.226
-     - 0.049
+     - 615.7
+     - 7.107
+     - 1.429
+     - 0.075
    * - tt
      - 0.75 V
      - 4
      - 4
-     - 691.2
-     - 7.266
-     - 1.463
-     - 0.101
+     - 155.5
+     - 1.380
+     - 0.289
+     - 0.128
    * - tt
      - 0.75 V
      - 5
      - 5
-     - 96.8
-     - 1.226
+     - -240.8
+     - -2.487
+     - 0.545
+     - 0.048
+   * - tt
+     - 0.9 V
+     - 1
+     - 1
+     - 30.4
+     - 0.604
+     - 0.122
+     - 0.008
+   * - tt
+     - 0.9 V
+     - 2
+     - 2
+     - 288.0
+     - 3.431
+     - 0.711
      - 0.248
-     - 0.026
-   * - tt
-     - 0.9 V
-     - 1
-     - 1
-     - 927.5
-     - 10.474
-     - 2.106
-     - 0.011
-   * - tt
-     - 0.9 V
-     - 2
-     - 2
-     - 608.2
-     - 6.946
-     - 1.413
-     - 0.234
    * - tt
      - 0.9 V
      - 3
      - 3
-     - 1892.5
-     - 21.487
-     - 4.303
-     - 0.053
+     - 610.5
+     - 7.387
+     - 1.485
+     - 0.077
    * - tt
      - 0.9 V
      - 4
      - 4
-     - 690.7
-     - 6.931
-     - 1.397
-     - 0.104
+     - 139.2
+     - 0.872
+     - 0.187
+     - 0.128
    * - tt
      - 0.9 V
      - 5
      - 5
-     - 93.9
-     - 1.354
-     - 0.274
-     - 0.030
+     - -238.3
+     - -2.298
+     - 0.510
+     - 0.051
 
 Command::
 
