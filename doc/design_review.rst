@@ -228,17 +228,17 @@ No row sees these findings, because the extraction has no resistance and the mis
      - Every port was a text label at an interior point with no pin shape, so the level above had to reach the first stage's high-impedance nodes on Metal4 and Metal5, wiring that no extraction holds. The input trunks ran 0.4 um beside the fold trunks (3.3 fF each) with no shield.
      - medium
      - Every port reaches the cell's edge on its metal with a pin shape and a label, and inp and inn enter side by side between vss tracks.
-     - DRC and LVS of both cells in ``signoff run signoff/vitsa_core.toml``, with every port a pin within 0.45 um of its cell's edge, and the inputs' wiring capacitance in the extracted netlist of vitsa_ota (inp 15.75 against inn 15.70 fF).
+     - DRC and LVS of both cells in ``signoff run signoff/vitsa_core.toml``, with every port a pin within 0.45 um of its cell's edge, and the inputs' wiring capacitance in the extracted netlist of vitsa_ota (inp 15.75 against inn 15.70 fF in ``signoff extract signoff/vitsa_core.toml vitsa_ota``).
    * - D4
      - The bypass capacitors of vitsa_cmfb covered 14 stripes of xrsp and 12 of xrsn, and their bottom plates (Metal5) sat on cm, the 100 kOhm sense node. The design note that counted the rppd body capacitance twice was also wrong, because Magic's stripe capacitance lands on floating nets.
      - medium
      - Equal capacitor cover over both sense resistors, with the bottom plates on outp and outn, and the note corrected (Design notes, section "Extraction and the rppd body").
-     - DRC and LVS of vitsa_cmfb in ``signoff run signoff/vitsa_core.toml``, where the capacitors sit beside the error amplifier and cover neither resistor, its extracted wiring on outp and outn (7.21 against 7.36 fF), and cm_pm on the extracted core.
+     - DRC and LVS of vitsa_cmfb in ``signoff run signoff/vitsa_core.toml``, where the capacitors sit beside the error amplifier and cover neither resistor, its extracted wiring on outp and outn (7.21 against 7.36 fF in ``signoff extract signoff/vitsa_core.toml vitsa_cmfb``), and cm_pm on the extracted core.
    * - D5
      - The pair's drain buses kept the same order in both rows, so the fold-to-tail coupling differed by 0.9 fF (7.04 against 6.13 fF), and the cascode bias generators sat one on each side (d1 to pcas 5.89 against 5.45 fF). Neither moves offset or common-mode rejection measurably.
      - minor
      - The drain-bus heights alternate between the pair rows, as the gate lines already did.
-     - The wiring capacitance of the matched nets in the extracted netlist of vitsa_ota, where every split row's buses also swap heights between the halves: foldp 108.26 against foldn 108.08 fF, d1p 74.01 against d1n 74.03 fF, outp 117.21 against outn 117.46 fF.
+     - The wiring capacitance of the matched nets in the extracted netlist of vitsa_ota, where every split row's buses also swap heights between the halves: foldp 108.26 against foldn 108.07 fF, d1p 73.34 against d1n 73.36 fF, outp 117.20 against outn 117.45 fF (``signoff extract signoff/vitsa_core.toml vitsa_ota``).
 
 Second range, output stage and whole channel drawn
 --------------------------------------------------

@@ -38,7 +38,7 @@ Each drawn cell has a short KLayout script of its own, layout/vitsa_ota.py and l
 The scripts place the kit's PCells and draw their wiring into build/gds.
 In vitsa_ota the input pair is a common-centroid array (four units a side in an ABBA row over a BAAB row, dummies at the row ends), and its fold buses swap heights between the two rows.
 The fold sources, the cascodes, the sinks and the output sources are each split into halves placed in ABBA order across the centre line, with a one-finger dummy at each row end.
-In each of these rows a net's bus runs low on one half and high on the other, and the two buses cross at the centre line, so the matched nets carry the same wiring (foldp 108.26 against foldn 108.08 fF).
+In each of these rows a net's bus runs low on one half and high on the other, and the two buses cross at the centre line, so the matched nets carry the same wiring (foldp 108.26 against foldn 108.07 fF in ``signoff extract signoff/vitsa_core.toml vitsa_ota``).
 The two-finger drivers xm7 are drawn whole, one beside each side of the pair, and the Miller capacitors and nulling resistors sit mirrored above the rows.
 In vitsa_cmfb the two sense resistors are interleaved segment by segment with end dummies, and the bypass capacitors sit beside the error amplifier, so neither resistor is covered.
 Every port of both cells is a pin at the cell's edge, vdd and vss have pins on both sides, and in vitsa_ota inp and inn enter side by side at the bottom edge between vss shields.
