@@ -85,7 +85,7 @@ They worked by reading and arithmetic on the kit's model files and process speci
      - Smaller slips in the rail-to-virtual-ground offset, the input pair's beta mismatch, the settling estimate and the noise of a constant-gm bias at ss_hot.
      - minor
      - Budgets corrected in the plan.
-     - noise_density, noise_density_stretch and settling at ss_hot. The stretch row is missed at ss_hot (14.61 nV/rtHz with the rail at 0.75 V) and gates nothing.
+     - noise_density, noise_density_stretch and settling at ss_hot. The stretch row is missed at ss_hot (14.63 nV/rtHz with the rail at 0.75 V) and gates nothing.
 
 Second review
 -------------

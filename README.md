@@ -106,7 +106,7 @@ The same run passes DRC and LVS of both cells and catches the planted layout fau
 The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and the two planted circuit faults, startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup at ss_cold) and miller_cap_as_load (the Miller capacitors given the 2 pF ADC load's size in the schematic and the layout script, which doubles the model's fitted first pole and is caught by cm_pm).
 The crossings of the corners are recorded in doc/crossings.rst.
 
-The current verdict of both configurations is SIGNOFF OPEN.
+The full run of signoff/vitsa.toml ends in SIGNOFF PASS, and the run of signoff/vitsa_core.toml in SIGNOFF OPEN, for the one 'tool:' row of core_loop_pm.
 Every open item, and every part of the specification that is not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 ## Model
