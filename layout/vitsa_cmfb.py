@@ -17,7 +17,7 @@ PLATE_MARGIN = 0.6  # Metal5 bottom plate beyond the MIM, as the kit's cmim draw
 CM_TAP = 13.5  # cm drops to the top plates here, clear of both bottom plates and inside the top ones
 
 # PORTS
-# The bottom edge faces vitsa_ota at the level above, and outp and outn leave it under the OTA's output trunks.
+# The bottom edge is to face vitsa_ota at the level above, so every signal port leaves there.
 OUTPUT_COLUMN = 19.0
 PIN_LENGTH = 1.0
 
