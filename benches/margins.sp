@@ -27,6 +27,7 @@ listing > netlist.txt
 * BOTH ENDS OF FULL SCALE AND ZERO RAIL CURRENT
 * Every transistor's VDS, VDSsat and current go to one file per operating point, read after
 * the run by measure.devices, which finds the devices by name whether drawn or schematic.
+* The node voltages go beside them for the supply record with wire resistance.
 foreach current -50 0 500
   alter iload dc = $current
   op
@@ -38,6 +39,7 @@ foreach current -50 0 500
     quit 1
   end
   show all : vds vdss ids gm gmb gds > devices_{$current}.txt
+  print all > nodes_{$current}.txt
   destroy all
 end
 .endc

@@ -262,7 +262,7 @@ vitsa_ota has vdd and vss pins on both sides, and its supply straps feed every t
 
    signoff sim records/vitsa_rc.toml transfer supply --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --samples 0 -j 3
 
-The transfer bench gives the systematic input offset, and the supply bench (benches/supply.sp with measure.supply) gives the mean supply level at the fold-source fingers of each half.
+The transfer bench gives the systematic input offset, and the supply bench (the margins deck at 0 A, read by measure.supply) gives the mean supply level at the fold-source fingers of each half.
 
 .. list-table::
    :header-rows: 1
