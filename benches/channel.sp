@@ -2,6 +2,9 @@
 .include benches/fixture.sp
 .include circuits/vitsa.sp
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+
 * SUPPLY RAMP
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
@@ -12,13 +15,15 @@ rrail railsource rail 50u
 xshunt rail load inp inn kelvin_shunt
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 pwl(0 0 10u {gsel*vdd})
+rgsel gselsource gsel 1k
 
 * RAIL CURRENT STAIRCASE, 20 NS EDGES
 iload load 0 pwl(0 -50 30u -50 30.02u 0 33u 0 33.02u 100 36u 100 36.02u 250
 + 39u 250 39.02u 400 42u 400 42.02u 500)
 
 * CHANNEL
-xdut vdd 0 inp inn vocm outp outn vitsa
+xdut vdd 0 inp inn vocm outp outn gsel vitsa
 xadc outp outn 0 adc_load
 
 .control

@@ -6,6 +6,9 @@
 .include circuits/vitsa_fbnet.sp
 .include circuits/vitsa.sp
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -15,6 +18,8 @@ xshunt rail load inp inn kelvin_shunt
 iload load 0 0
 vvocm vocmsource 0 dc 0.6 pulse(0.6 0.61 300n 2n 2n 10u 20u)
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 {gsel*vdd}
+rgsel gselsource gsel 1k
 
 * CHANNEL WITH COMMON-MODE PROBES AT THE OTA OUTPUTS
 * Both common-mode paths start at the outputs: the sense divider into vitsa_cmfb, and the feedback
@@ -23,9 +28,9 @@ rvocm vocmsource vocm 1k
 xbias vdd 0 nbias pbias obias vitsa_bias
 xota vdd 0 xp xn otap otan cmfb nbias pbias obias vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
-xfbnet inp inn xp xn outp outn 0 vitsa_fbnet
+xfbnet vdd 0 gsel inp inn xp xn outp outn vitsa_fbnet
 xadc outp outn 0 adc_load
-xwires outp outn xp xn cmfb nbias pbias obias 0 vitsa_wires
+xwires outp outn xp xn cmfb nbias pbias obias gsel 0 vitsa_wires
 vprobep outp otap dc 0 ac 1
 vproben outn otan dc 0 ac 1
 iprobep 0 outp dc 0 ac 0

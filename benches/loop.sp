@@ -6,6 +6,9 @@
 .include circuits/vitsa_fbnet.sp
 .include circuits/vitsa.sp
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -15,14 +18,16 @@ xshunt rail load inp inn kelvin_shunt
 iload load 0 0
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 {gsel*vdd}
+rgsel gselsource gsel 1k
 
 * CHANNEL WITH THE PROBE AT THE OTA INPUTS
 xbias vdd 0 nbias pbias obias vitsa_bias
 xota vdd 0 xpo xno outp outn cmfb nbias pbias obias vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
-xfbnet inp inn xp xn outp outn 0 vitsa_fbnet
+xfbnet vdd 0 gsel inp inn xp xn outp outn vitsa_fbnet
 xadc outp outn 0 adc_load
-xwires outp outn xp xn cmfb nbias pbias obias 0 vitsa_wires
+xwires outp outn xp xn cmfb nbias pbias obias gsel 0 vitsa_wires
 vprobep xpo xp dc 0 ac 0.5
 vproben xno xn dc 0 ac -0.5
 iprobep 0 xpo dc 0 ac 0

@@ -2,6 +2,9 @@
 .include benches/fixture.sp
 .include circuits/vitsa.sp
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -11,10 +14,12 @@ xshunt rail load inp inn kelvin_shunt
 iload load 0 0
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 {gsel*vdd}
+rgsel gselsource gsel 1k
 
 * CHANNEL, DRIVEN AT A SOURCE IN THE RAIL-SIDE KELVIN LEAD
 vsense inp inpdut dc 0 ac 1
-xdut vdd 0 inpdut inn vocm outp outn vitsa
+xdut vdd 0 inpdut inn vocm outp outn gsel vitsa
 xadc outp outn 0 adc_load
 
 * OPERATING POINT GUESS

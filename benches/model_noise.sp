@@ -12,7 +12,7 @@ rvocm vocmsource vocm 1k
 xbias vdd 0 nbias pbias obias vitsa_bias
 xota vdd 0 xp xn outp outn cmfb nbias pbias obias vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
-xwires outp outn xp xn cmfb nbias pbias obias 0 vitsa_wires
+xwires outp outn xp xn cmfb nbias pbias obias 0 0 vitsa_wires
 xadc outp outn 0 adc_load
 
 * DC FEEDBACK AND AC GROUND

@@ -4,6 +4,9 @@
 .include model/vitsa_model.sp
 .include model_parameters.spice
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+
 * SUPPLY
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -15,8 +18,10 @@ xshunt rail load inp inn kelvin_shunt
 iload load 0 0
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 {gsel*vdd}
+rgsel gselsource gsel 1k
 vsense inp inpdut dc 0 ac 1
-xdut vdd 0 inpdut inn vocm outp outn vitsa
+xdut vdd 0 inpdut inn vocm outp outn gsel vitsa
 xadc outp outn 0 adc_load
 
 * MODEL CHANNEL, REFERRED THE SAME WAY
@@ -26,8 +31,9 @@ xmshunt mrail mload minp minn kelvin_shunt
 imload mload 0 0
 vmvocm mvocmsource 0 0.6
 rmvocm mvocmsource mvocm 1k
+rmgsel gselsource mgsel 1k
 vmsense minp minpdut dc 0 ac 1
-xmdut 0 minpdut minn mvocm moutp moutn vitsa_model
+xmdut vdd 0 minpdut minn mvocm moutp moutn mgsel vitsa_model
 xmadc moutp moutn 0 adc_load
 
 * OPERATING POINT GUESS

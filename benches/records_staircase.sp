@@ -4,12 +4,21 @@
 .include model/vitsa_model.sp
 .include model_parameters.spice
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+
+* SUPPLY FOR THE SWITCH DRIVE OF THE FEEDBACK NETWORK
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
 * RAIL WITH 20 MVPP RIPPLE AT 1 MHZ
 vrail railsource 0 dc {vrail} sin({vrail} 10m 1meg)
 rrail railsource rail 50u
 xshunt rail load inp inn kelvin_shunt
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 {gsel*vdd}
+rgsel gselsource gsel 1k
 
 * RAIL CURRENT, -50 TO 500 A IN 10 A STEPS OF 2 US, 20 NS EDGES
 vmeter load meter 0
@@ -29,7 +38,7 @@ iload meter 0 pwl(0 -50
 + 104u 460 104.02u 470 106u 470 106.02u 480 108u 480 108.02u 490 110u 490 110.02u 500)
 
 * CHANNEL WITH THE MODEL IN PLACE OF THE OTA
-xdut 0 inp inn vocm outp outn vitsa_model
+xdut vdd 0 inp inn vocm outp outn gsel vitsa_model
 xadc outp outn 0 adc_load
 
 .control

@@ -2,6 +2,9 @@
 .include benches/fixture.sp
 .include circuits/vitsa.sp
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -10,12 +13,14 @@ rrail railsource rail 50u
 xshunt rail load inp inn kelvin_shunt
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 {gsel*vdd}
+rgsel gselsource gsel 1k
 
 * RAIL CURRENT STEP, 50 A TO 250 A IN 20 NS
 iload load 0 pwl(0 50 200n 50 220n 250)
 
 * CHANNEL
-xdut vdd 0 inp inn vocm outp outn vitsa
+xdut vdd 0 inp inn vocm outp outn gsel vitsa
 xadc outp outn 0 adc_load
 
 * OPERATING POINT GUESS

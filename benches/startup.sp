@@ -3,7 +3,7 @@ VITSA bias start-up from a supply ramp and from a held zero state
 .include benches/fixture.sp
 .include circuits/vitsa.sp
 
-.param held=0
+.param held=0 gsel=0
 
 * SUPPLY
 * The DC value serves the operating point and the PWL the transients.
@@ -17,9 +17,11 @@ xshunt rail load inp inn kelvin_shunt
 iload load 0 0
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 dc {gsel*vdd} pwl(0 {held*gsel*vdd} 10u {gsel*vdd})
+rgsel gselsource gsel 1k
 
 * CHANNEL
-xdut vdd 0 inp inn vocm outp outn vitsa
+xdut vdd 0 inp inn vocm outp outn gsel vitsa
 xadc outp outn 0 adc_load
 
 * INITIAL STATE

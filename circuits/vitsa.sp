@@ -1,17 +1,17 @@
 * VITSA current-sense channel
-.subckt vitsa vdd vss inp inn vocm outp outn
+.subckt vitsa vdd vss inp inn vocm outp outn gsel
 
 xbias vdd vss nbias pbias obias vitsa_bias
 xota vdd vss xp xn outp outn cmfb nbias pbias obias vitsa_ota
 xcmfb vdd vss outp outn vocm nbias cmfb vitsa_cmfb
-xfbnet inp inn xp xn outp outn vss vitsa_fbnet
-xwires outp outn xp xn cmfb nbias pbias obias vss vitsa_wires
+xfbnet vdd vss gsel inp inn xp xn outp outn vitsa_fbnet
+xwires outp outn xp xn cmfb nbias pbias obias gsel vss vitsa_wires
 
 .ends vitsa
 
 * WIRE LOAD ESTIMATES BETWEEN BLOCKS
 * The drawn cells carry their own extracted wiring, so only the nets that join blocks are estimated here.
-.subckt vitsa_wires outp outn xp xn cmfb nbias pbias obias vss
+.subckt vitsa_wires outp outn xp xn cmfb nbias pbias obias gsel vss
 cwoutp outp vss 20f
 cwoutn outn vss 20f
 cwxp xp vss 10f
@@ -20,4 +20,5 @@ cwcmfb cmfb vss 15f
 cwnbias nbias vss 15f
 cwpbias pbias vss 10f
 cwobias obias vss 10f
+cwgsel gsel vss 10f
 .ends vitsa_wires

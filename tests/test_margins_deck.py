@@ -68,7 +68,7 @@ def stand_in(folder, drains=(), missing=(), common="0.6"):
         netlist += [f"r{node} {node} vss 1meg" for node in DUMMIES.get(group, [])]
         netlist.append(".ends")
 
-    netlist += ["", ".subckt vitsa vdd vss inp inn vocm outp outn"]
+    netlist += ["", ".subckt vitsa vdd vss inp inn vocm outp outn gsel"]
     netlist += [f"{group} vss inp inn margins_{group}" for group in groups]
     netlist += [f"r{node} {node} vss 1meg" for node in ("nbias", "pbias", "cmfb")]
     netlist += [f"bcommon common vss v = {common}",

@@ -12,7 +12,7 @@ rd1p d1p vss 1meg
 rd1n d1n vss 1meg
 .ends linear_ota
 
-.subckt vitsa vdd vss inp inn vocm outp outn
+.subckt vitsa vdd vss inp inn vocm outp outn gsel
 xbias vss linear_bias
 xota vss linear_ota
 rnbias nbias vss 1meg

@@ -1,5 +1,5 @@
 * Feedback network stand-in for the loop benches, ideal resistors
-.subckt vitsa_fbnet inp inn xp xn outp outn vss
+.subckt vitsa_fbnet vdd vss gsel inp inn xp xn outp outn
 rinp inp xp {input_feed}
 rinn inn xn {input_feed}
 rfeedbackp outn xp {feedback}

@@ -31,7 +31,7 @@ rd1p d1p vss 1meg
 rd1n d1n vss 1meg
 .ends startup_ota
 
-.subckt vitsa vdd vss inp inn vocm outp outn
+.subckt vitsa vdd vss inp inn vocm outp outn gsel
 xbias vdd vss nbias pbias startup_bias
 xota vss startup_ota
 rcmfb cmfb vss 1meg
