@@ -4,6 +4,7 @@
 
 * RANGE, A UNLESS A ROW SELECTS B
 .param gsel=0
+.param nominal_gain={10 + 22*gsel}
 
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
@@ -19,6 +20,7 @@ rgsel gselsource gsel 1k
 
 * CHANNEL, INPUT REFERRED AT A SOURCE IN THE RAIL-SIDE KELVIN LEAD
 vsense inp inpdut dc 0 ac 1
+vgain nominal 0 {nominal_gain}
 xdut vdd 0 inpdut inn vocm outp outn gsel vitsa
 xadc outp outn 0 adc_load
 
@@ -30,11 +32,14 @@ set num_threads=1
 
 * SIGNAL GAIN CHECK
 * A dead channel has no output noise and would read as quiet, so the gain from the shunt to
-* the output at 1 MHz must be near 10 first.
+* the output at 1 MHz must be within a factor of two of the range's gain first.
+op
+let range_gain = v(nominal)
+set range_gain = "$&range_gain"
 ac lin 1 1meg 1meg
 let signal_gain = abs(v(outp) - v(outn))
-echo "gain at 1 MHz: $&signal_gain"
-if (signal_gain < 5) | (signal_gain > 20)
+echo "gain at 1 MHz: $&signal_gain, range gain $range_gain"
+if (signal_gain < $range_gain/2) | (signal_gain > 2*$range_gain)
   echo "error: gain at 1 MHz out of range, no noise figure written"
   quit 1
 end

@@ -3,7 +3,9 @@
 .include circuits/vitsa.sp
 
 * RANGE, A UNLESS A ROW SELECTS B
+* The step is 200 mV at the output in both ranges, 200 A at gain 10 and 62.5 A at gain 32.
 .param gsel=0
+.param step_to={250 - 137.5*gsel}
 
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
@@ -16,8 +18,8 @@ rvocm vocmsource vocm 1k
 vgsel gselsource 0 {gsel*vdd}
 rgsel gselsource gsel 1k
 
-* RAIL CURRENT STEP, 50 A TO 250 A IN 20 NS
-iload load 0 pwl(0 50 200n 50 220n 250)
+* RAIL CURRENT STEP FROM 50 A IN 20 NS
+iload load 0 pwl(0 50 200n 50 220n {step_to})
 
 * CHANNEL
 xdut vdd 0 inp inn vocm outp outn gsel vitsa

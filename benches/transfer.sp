@@ -3,7 +3,9 @@
 .include circuits/vitsa.sp
 
 * RANGE, A UNLESS A ROW SELECTS B
+* Range B sweeps to 150 A, because 500 A would rail its outputs.
 .param gsel=0
+.param full_scale={500 - 350*gsel}
 
 * SUPPLY, RAIL AND REFERENCE
 vsupply supply 0 {vdd}
@@ -11,7 +13,8 @@ rsupply supply vdd 1
 vrail railsource 0 {vrail}
 rrail railsource rail 50u
 xshunt rail load inp inn kelvin_shunt
-iload load 0 0
+gload load 0 sweep 0 {full_scale}
+vsweep sweep 0 0
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
 vgsel gselsource 0 {gsel*vdd}
@@ -28,8 +31,8 @@ xadc outp outn 0 adc_load
 set num_threads=1
 save v(outp) v(outn) v(rail) v(load)
 
-* ZERO AND FULL-SCALE RAIL CURRENT
-dc iload 0 500 500
+* ZERO AND FULL-SCALE RAIL CURRENT OF THE RANGE
+dc vsweep 0 1 1
 let vod = v(outp) - v(outn)
 let vshunt = v(rail) - v(load)
 let gain = (vod[1] - vod[0])/(vshunt[1] - vshunt[0])
