@@ -177,13 +177,30 @@ def measure_pair(args):
     return []
 
 
+def range_devices(devices, signal_nets, drive_nets):
+    """Tap switches (both diffusion ends on signal nets) and switch-drive devices (gate on a drive net)."""
+    switches = [device for device in devices
+                if device.drain != device.source and {device.drain, device.source} <= set(signal_nets)]
+    drivers = [device for device in devices if device.gate in drive_nets and device not in switches]
+    return switches, drivers
+
+
 def measure_margins(args):
     least, count, at = None, 0, None
     for show in args.runs:
         devices = operating_point(cli.data_path(args.listing), cli.data_path(show))
+        if args.switch_nets or args.drive_nets:
+            switches, drivers = range_devices(devices, args.switch_nets, args.drive_nets)
+            if not switches or not drivers:
+                raise MeasureError(f"{len(switches)} tap switches on {', '.join(args.switch_nets)} and "
+                                   f"{len(drivers)} drive devices on {', '.join(args.drive_nets)}, "
+                                   "the range devices are not where the check looks")
+            devices = [device for device in devices if device not in switches + drivers]
         device, count = worst(devices, args.skip)
         if least is None or device.margin() < least.margin():
             least, at = device, show
+    if args.switch_nets or args.drive_nets:
+        print(f"left out {len(switches)} tap switches and {len(drivers)} switch-drive devices")
     print(f"checked {count} transistors in each of {len(args.runs)} operating points")
     print(f"least margin: {least.label()} at {at}, VDS {least.vds:.4f} V, VDSsat {least.vdss:.4f} V, "
           f"drain {least.drain}, gate {least.gate}, source {least.source}")
@@ -206,6 +223,10 @@ def main(argv=None):
     sweep.add_argument("listing")
     sweep.add_argument("runs", nargs="+", help="one show output for each operating point")
     sweep.add_argument("--skip", nargs="*", default=[], help="devices or blocks left out, such as xdut.xbias.xm9")
+    sweep.add_argument("--switch-nets", nargs="+", default=[],
+                       help="OTA inputs and taps; a device with both ends on them is a tap switch, left out")
+    sweep.add_argument("--drive-nets", nargs="+", default=[],
+                       help="range select and its complement; a device gated by one is left out")
     return cli.run(parser, lambda args: (measure_pair if args.command == "pair" else measure_margins)(args), argv)
 
 if __name__ == "__main__":
