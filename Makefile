@@ -9,6 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 # CROSSINGS, run once outside CI
 CROSSING_CORNERS := ff_low sf_cold fs_cold ss_bcs ff_wcs
 CROSSING_BENCHES := startup loop cmloop transfer margins
+CROSSING_AT := vrail=0.75,0.9 --at gsel=0,1
 
 # SCHEMATIC OFFSET, run once outside CI
 OFFSET_RUN := signoff/vitsa.toml transfer --schematic --samples 50 -j 2
@@ -60,8 +61,9 @@ test: pytest rules signoff pending
 crossings: all
 	@mkdir -p build/crossings
 	@for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
-	  echo "signoff sim crossings/vitsa_crossings.toml $$b --corner $$c --samples 0"; \
-	  $(SIGNOFF) sim crossings/vitsa_crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
+	  echo "signoff sim crossings/vitsa_crossings.toml $$b --corner $$c --at $(CROSSING_AT) --samples 0 -j 4"; \
+	  $(SIGNOFF) sim crossings/vitsa_crossings.toml $$b --corner $$c --at $(CROSSING_AT) --samples 0 -j 4 \
+	    --out build/crossings/$$b.$$c > build/crossings/$$b.$$c.log 2>&1; \
 	  grep -E "^$$b |^row " build/crossings/$$b.$$c.log; \
 	done; done | tee build/crossings/summary.log
 
