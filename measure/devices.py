@@ -8,7 +8,8 @@ from measure import MeasureError, cli
 # The kit's transistor subcircuits, whose inner PSP device carries the operating point.
 KIT_TRANSISTORS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s?(.*)$")
-SHOW_VALUE = re.compile(r"^\s*(vds|vdss|ids)\s+(\S+)\s*$")
+SHOW_VALUE = re.compile(r"^\s*(\w+)\s+(\S+)\s*$")
+MARGIN_VALUES = ("vds", "vdss", "ids")
 
 
 @dataclass
@@ -107,7 +108,7 @@ def transistors(subcircuits, top):
 # OPERATING POINT
 # 'set altshow' then 'show all : vds vdss ids' writes one block a device, under its full name.
 
-def read_show(path):
+def read_show(path, names=MARGIN_VALUES):
     try:
         text = open(path, errors="replace").read()
     except OSError as error:
@@ -119,7 +120,7 @@ def read_show(path):
             values[name] = {}
             continue
         match = SHOW_VALUE.match(line)
-        if match and name:
+        if match and name and match.group(1) in names:
             try:
                 values[name][match.group(1)] = float(match.group(2))
             except ValueError:
@@ -177,11 +178,23 @@ def measure_pair(args):
     return []
 
 
+def tap_switches(devices, signal_nets):
+    """Devices with both diffusion ends on the signal nets, which are the OTA inputs and the taps."""
+    return [device for device in devices
+            if device.drain != device.source and {device.drain, device.source} <= set(signal_nets)]
+
+
 def range_devices(devices, signal_nets, drive_nets):
-    """Tap switches (both diffusion ends on signal nets) and switch-drive devices (gate on a drive net)."""
-    switches = [device for device in devices
-                if device.drain != device.source and {device.drain, device.source} <= set(signal_nets)]
-    drivers = [device for device in devices if device.gate in drive_nets and device not in switches]
+    """Tap switches (both diffusion ends on signal nets) and the inverters that drive them.
+
+    An inverter is gated by a drive net and drives a drive net or a switch's gate. The switches
+    of one range are gated by a drive net too, so a switch moved off the taps is not taken for one.
+    """
+    switches = tap_switches(devices, signal_nets)
+    outputs = set(drive_nets) | {device.gate for device in switches}
+    drivers = [device for device in devices
+               if device not in switches and device.gate in drive_nets
+               and {device.drain, device.source} & outputs]
     return switches, drivers
 
 
@@ -226,7 +239,8 @@ def main(argv=None):
     sweep.add_argument("--switch-nets", nargs="+", default=[],
                        help="OTA inputs and taps; a device with both ends on them is a tap switch, left out")
     sweep.add_argument("--drive-nets", nargs="+", default=[],
-                       help="range select and its complement; a device gated by one is left out")
+                       help="range select and its complement; a device gated by one that drives one "
+                            "or a switch's gate is left out")
     return cli.run(parser, lambda args: (measure_pair if args.command == "pair" else measure_margins)(args), argv)
 
 if __name__ == "__main__":

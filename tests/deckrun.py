@@ -38,8 +38,8 @@ def run_deck(folder, bench, cells, params=None, kit=False, timeout=120):
     """Run benches/BENCH.sp in FOLDER with each '.include circuits/CELL.sp' replaced by cells[CELL].
 
     cells maps a cell name to a netlist path. params are written as .param lines, over the
-    defaults vdd=1.2 and vrail=0.9. kit adds the kit's tt models and its OSDI libraries, and
-    without it tests/cases/ideal_kit.sp stands in for cap_cmim and rppd.
+    defaults vdd=1.2 and vrail=0.9 and over the deck's own. kit adds the kit's tt models and its
+    OSDI libraries, and without it tests/cases/ideal_kit.sp stands in for cap_cmim and rppd.
     """
     folder = Path(folder)
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
@@ -56,13 +56,18 @@ def run_deck(folder, bench, cells, params=None, kit=False, timeout=120):
         body.append(line)
 
     values = {"vdd": 1.2, "vrail": 0.9, **(params or {})}
-    head = [lines[0], ".temp 27", ".option reltol=1e-4 method=gear"]
-    head += [f".param {name}={value}" for name, value in values.items()]
+    settings = [f".param {name}={value}" for name, value in values.items()]
+    head = [lines[0], ".temp 27", ".option reltol=1e-4 method=gear", *settings]
     if kit:
         head += [f".lib {KIT / 'models' / library} {section}" for library, section in KIT_LIBRARIES]
         (folder / ".spiceinit").write_text("".join(f"osdi '{KIT / 'osdi' / name}'\n" for name in KIT_OSDI))
     else:
         head.append(f".include {CASES / 'ideal_kit.sp'}")
+
+    # The parameters come again before .end, as signoff writes them, so they win over the deck's own.
+    ends = [number for number, line in enumerate(body) if line.strip().lower() == ".end"]
+    place = ends[-1] if ends else len(body)
+    body[place:place] = settings
 
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join(head + body) + "\n")

@@ -198,3 +198,129 @@ def test_wrong_port_count_fails(tmp_path):
     netlist, show = write(tmp_path, listing=listing)
     with pytest.raises(MeasureError):
         devices.transistors(*devices.read_listing(netlist))
+
+
+# RANGE DEVICES
+# A network with its tap switches, their inverters, a shorted dummy on a tap and a device gated by xp.
+RANGE_LISTING = """\
+\t* range devices test
+
+   10 : .subckt sg13_lv_nmos d g s b params: w=0.35u l=0.34u ng=1
+   13 : nsg13_lv_nmos d g s b sg13g2_lv_nmos_psp w={w} l={l}
+   15 : .ends
+   16 : .subckt sg13_lv_pmos d g s b params: w=0.35u l=0.28u ng=1
+   18 : nsg13_lv_pmos d g s b sg13g2_lv_pmos_psp w={w} l={l}
+   19 : .ends
+   20 : .subckt fbnet vdd vss gsel inp xp
+   21 : xswa tp3 sela xp inp sg13_lv_pmos 32u 0.13u 8
+   22 : xswb xp selb tp1 inp sg13_lv_pmos 32u 0.13u 8
+   23 : xinvbn selb gsel vss vss sg13_lv_nmos 1u 0.13u 1
+   24 : xinvbp selb gsel vdd vdd sg13_lv_pmos 2u 0.13u 1
+   25 : xinvan sela selb vss vss sg13_lv_nmos 1u 0.13u 1
+   26 : xinvap sela selb vdd vdd sg13_lv_pmos 2u 0.13u 1
+   27 : xdummy tp1 vss tp1 vss sg13_lv_nmos 1u 0.13u 1
+   28 : xsense out xp vss vss sg13_lv_nmos 4u 1u 1
+   29 : .ends fbnet
+   30 : xdut vdd 0 gsel rail xp fbnet
+"""
+SWITCH_NETS = ["xp", "xdut.tp1", "xdut.tp3"]
+DRIVE_NETS = ["gsel", "xdut.selb"]
+
+# VDS, VDSSAT, IDS; every range device conducts at VDS = 0
+RANGE_VALUES = {
+    "xswa": (0.018, 0.12, 1e-13),
+    "xswb": (0.0, 0.12, 0.0),
+    "xinvbn": (0.0, 0.10, 0.0),
+    "xinvbp": (1.2, 0.15, 1e-12),
+    "xinvan": (1.2, 0.10, 1e-12),
+    "xinvap": (0.0, 0.15, 0.0),
+    "xdummy": (0.0, 0.10, 0.0),
+    "xsense": (0.45, 0.20, 20e-6),
+}
+
+
+def range_found(listing=RANGE_LISTING):
+    found = devices.transistors(*devices.read_listing(listing))
+    switches, drivers = devices.range_devices(found, SWITCH_NETS, DRIVE_NETS)
+    return {device.label() for device in switches}, {device.label() for device in drivers}
+
+
+def range_listing(tmp_path, listing=RANGE_LISTING):
+    path = tmp_path / "range.txt"
+    path.write_text(listing)
+    return str(path)
+
+
+def test_switches_and_drivers_by_their_nets(tmp_path):
+    switches, drivers = range_found(range_listing(tmp_path))
+    assert switches == {"xdut.xswa", "xdut.xswb"}  # xswb with drain and source swapped, gated by selb
+    assert drivers == {"xdut.xinvbn", "xdut.xinvbp", "xdut.xinvan", "xdut.xinvap"}
+
+
+# xswb is gated by selb, a drive net, so only its nets tell it from an inverter. Here xswa is
+# sela's only switch, so once it is moved the inverter on sela drives no switch and is counted too.
+@pytest.mark.parametrize("old, new, moved, counted", [
+    ("xswa tp3 sela xp inp", "xswa tp3 sela xq inp", "xswa", {"xinvan", "xinvap"}),
+    ("xswb xp selb tp1 inp", "xswb xq selb tp1 inp", "xswb", set()),
+    ("xswb xp selb tp1 inp", "xswb xq selb tq inp", "xswb", set()),
+])
+def test_moved_switch_is_an_ordinary_device(tmp_path, old, new, moved, counted):
+    switches, drivers = range_found(range_listing(tmp_path, RANGE_LISTING.replace(old, new)))
+    assert switches == {"xdut.xswa", "xdut.xswb"} - {f"xdut.{moved}"}
+    assert drivers == {f"xdut.{name}" for name in {"xinvbn", "xinvbp", "xinvan", "xinvap"} - counted}
+
+
+def test_moved_inverter_is_an_ordinary_device(tmp_path):
+    listing = RANGE_LISTING.replace("xinvbn selb gsel vss", "xinvbn selb other vss")
+    switches, drivers = range_found(range_listing(tmp_path, listing))
+    assert drivers == {"xdut.xinvbp", "xdut.xinvan", "xdut.xinvap"}
+
+
+def range_show(folder, values):
+    lines = []
+    for name, (vds, vdss, ids) in values.items():
+        kind = "nmos" if name in ("xinvbn", "xinvan", "xdummy", "xsense") else "pmos"
+        lines += [f"n.xdut.{name}.nsg13_lv_{kind}:", f"        vds {vds:>20.6g}",
+                  f"       vdss {vdss:>20.6g}", f"        ids {ids:>20.6g}"]
+    path = folder / "range_devices.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def range_margins(folder, listing=RANGE_LISTING, values=RANGE_VALUES):
+    return devices.main(["margins", range_listing(folder, listing), range_show(folder, values),
+                         "--switch-nets", *SWITCH_NETS, "--drive-nets", *DRIVE_NETS])
+
+
+def test_margins_leave_the_range_devices_out(tmp_path, capsys):
+    assert range_margins(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "left out 2 tap switches and 4 switch-drive devices" in out
+    assert "checked 1 transistors" in out  # xsense alone, the dummy being shorted
+    assert figure(out) == pytest.approx(250.0, abs=0.01)
+
+
+def test_margins_count_a_moved_switch(tmp_path, capsys):
+    listing = RANGE_LISTING.replace("xswb xp selb tp1 inp", "xswb xq selb tp1 inp")
+    assert range_margins(tmp_path, listing) == 0
+    out = capsys.readouterr().out
+    assert "checked 2 transistors" in out
+    assert "least margin: xdut.xswb" in out
+    assert figure(out) == pytest.approx(-120.0, abs=0.01)
+
+
+def without(listing, *names):
+    return "".join(line for line in listing.splitlines(True) if not any(f": {name} " in line for name in names))
+
+
+@pytest.mark.parametrize("listing, message", [
+    (RANGE_LISTING.replace("xswa tp3 sela xp", "xswa tp3 sela xq").replace("xswb xp selb", "xswb xq selb"),
+     "0 tap switches"),
+    (without(RANGE_LISTING, "xswa", "xswb"), "0 tap switches"),
+    (RANGE_LISTING.replace("selb gsel", "selb other").replace("sela selb", "sela other"), "0 drive devices"),
+    (without(RANGE_LISTING, "xinvbn", "xinvbp", "xinvan", "xinvap"), "0 drive devices"),
+])
+def test_margins_fail_without_range_devices(tmp_path, capsys, listing, message):
+    assert range_margins(tmp_path, listing) == 1
+    error = capsys.readouterr().err
+    assert message in error and "the range devices are not where the check looks" in error

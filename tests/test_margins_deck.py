@@ -19,7 +19,12 @@ DUMMIES = {"xbias": ["ngate", "pgate", "rsrc", "sense"], "xota": ["d1p", "d1n"]}
 
 
 # DEVICE LISTS
-STARTUP = {"xbias.xm9", "xbias.xm10", "xbias.xm11"}  # left out by the post, see the bench's comment
+# The post leaves out the start-up devices by name and the range devices by their nets,
+# see the bench's comment.
+STARTUP = {"xbias.xm9", "xbias.xm10", "xbias.xm11"}
+SWITCHES = {"xfbnet.xswap", "xfbnet.xswbp", "xfbnet.xswan", "xfbnet.xswbn"}
+DRIVERS = {"xfbnet.xinvbn", "xfbnet.xinvbp", "xfbnet.xinvan", "xfbnet.xinvap"}
+LEFT_OUT = STARTUP | SWITCHES | DRIVERS
 
 
 def channel_transistors(kind):
@@ -38,15 +43,34 @@ def channel_transistors(kind):
     return found
 
 
-NMOS = sorted(channel_transistors("nmos") - STARTUP)
-PMOS = sorted(channel_transistors("pmos") - STARTUP)
+def network_lines(names):
+    """The lines of vitsa_fbnet that place the named devices, as xfbnet.device to its words."""
+    found = {}
+    for line in (ROOT / "circuits" / "vitsa_fbnet.sp").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and f"xfbnet.{words[0]}" in names:
+            found[f"xfbnet.{words[0]}"] = words
+    return found
+
+
+NMOS = sorted(channel_transistors("nmos") - LEFT_OUT)
+PMOS = sorted(channel_transistors("pmos") - LEFT_OUT)
 NPROBE = NMOS[len(NMOS) // 2]
 PPROBE = PMOS[len(PMOS) // 2]
+RANGE_LINES = network_lines(SWITCHES | DRIVERS)
+
+# The taps and the OTA inputs of the stand-in's network, each held through a resistor.
+NETWORK = ["rtp1 tp1 inp 1k", "rtp3 tp3 inp 3k", "rtn1 tn1 inn 1k", "rtn3 tn3 inn 3k",
+           "rxp xp vss 1meg", "rxn xn vss 1meg", "rsela sela vss 1meg", "rselb selb vss 1meg"]
 
 
-def stand_in(folder, drains=(), missing=(), common="0.6"):
-    """Write a channel holding every listed device at VGS and at VDS, or at drains[device] (V, an expression)."""
-    drains = dict(drains)
+def stand_in(folder, drains=(), missing=(), common="0.6", moved=()):
+    """Write a channel holding every listed device at VGS and at VDS, or at drains[device] (V, an expression).
+
+    The tap switches and inverters are placed as in vitsa_fbnet, with the nets of moved[device]
+    ({net: other net}) changed; a device in missing is left out.
+    """
+    drains, moved = dict(drains), dict(moved)
     groups = {}
     for device in NMOS + PMOS:
         group, name = device.split(".")
@@ -61,15 +85,25 @@ def stand_in(folder, drains=(), missing=(), common="0.6"):
             devices += [f"b{name} d{name} vss v = 1.2 - ({vds})",
                         f"{name} d{name} gp sp sp sg13_lv_pmos w=4u l=1u ng=1"]
 
+    network, others = groups.setdefault("xfbnet", []), set()
+    for device, words in RANGE_LINES.items():
+        if device in missing:
+            continue
+        changes = moved.get(device, {})
+        nets = [changes.get(net, net) for net in words[1:5]]
+        others |= set(changes.values())
+        network.append(" ".join([words[0], *nets, *words[5:]]))
+    network += NETWORK + [f"r{net} {net} vss 1meg" for net in sorted(others)]
+
     netlist = ["* Saturation margin stand-in for the vitsa channel, from the device lists of margins.sp"]
     for group, devices in groups.items():
-        netlist += ["", f".subckt margins_{group} vss inp inn",
+        netlist += ["", f".subckt margins_{group} vdd vss inp inn gsel xp xn",
                     f"vgn gn vss {VGS}", f"vgp gp vss {1.2 - VGS:g}", "vsp sp vss 1.2", *devices]
         netlist += [f"r{node} {node} vss 1meg" for node in DUMMIES.get(group, [])]
         netlist.append(".ends")
 
     netlist += ["", ".subckt vitsa vdd vss inp inn vocm outp outn gsel"]
-    netlist += [f"{group} vss inp inn margins_{group}" for group in groups]
+    netlist += [f"{group} vdd vss inp inn gsel xp xn margins_{group}" for group in groups]
     netlist += [f"r{node} {node} vss 1meg" for node in ("nbias", "pbias", "cmfb")]
     netlist += [f"bcommon common vss v = {common}",
                 "boutp outp vss v = v(common) + 0.05",
@@ -80,10 +114,10 @@ def stand_in(folder, drains=(), missing=(), common="0.6"):
     return {"vitsa": path}
 
 
-def margins(folder, **options):
+def margins(folder, params=None, **options):
     """The deck on the stand-in, then its post; returns the run, the post's status and its output."""
     folder.mkdir(exist_ok=True)
-    run = run_deck(folder, "margins", stand_in(folder, **options), kit=True)
+    run = run_deck(folder, "margins", stand_in(folder, **options), params=params, kit=True)
     (folder / "run.log").write_text(run.output)
     if run.returncode:
         return run, None, ""
@@ -107,11 +141,18 @@ def test_every_transistor_but_the_start_up_is_checked(tmp_path):
     run, status, output = margins(tmp_path)
     assert status == 0, output
     assert len(NMOS) > 10 and len(PMOS) > 10
+    assert "left out 4 tap switches and 4 switch-drive devices" in output
     assert f"checked {len(NMOS) + len(PMOS)} transistors in each of 3 operating points" in output
 
 
 def test_start_up_devices_are_in_the_bias():
     assert STARTUP <= channel_transistors("nmos") | channel_transistors("pmos")
+
+
+def test_range_devices_are_in_the_network():
+    assert SWITCHES <= channel_transistors("pmos")
+    assert DRIVERS <= channel_transistors("nmos") | channel_transistors("pmos")
+    assert set(RANGE_LINES) == SWITCHES | DRIVERS
 
 
 def test_missing_device_is_not_counted(tmp_path):
@@ -130,11 +171,18 @@ def test_drain_step_moves_the_margin(tmp_path, probe):
     assert high.figures["worst_mv"] - low.figures["worst_mv"] == pytest.approx(100, abs=TOLERANCE_MV)
 
 
-@pytest.mark.parametrize("drain, current", [(f"0.3 - {SHUNT}", "500"), (f"0.3 + 10*{SHUNT}", "-50")])
-def test_worst_over_the_rail_current(tmp_path, drain, current):
-    steady, _, _ = margins(tmp_path / "steady", drains={NPROBE: 0.3})
-    swept, _, output = margins(tmp_path / "swept", drains={NPROBE: drain})
-    assert least(output) == (f"xdut.{NPROBE}", current)
+# The shunt carries 50 mV at range A's full scale of 500 A and 15.6 mV at range B's 156 A.
+@pytest.mark.parametrize("gsel, drain, fraction", [
+    (0, f"0.3 - {SHUNT}", "1"),
+    (0, f"0.3 + 10*{SHUNT}", "-0.1"),
+    (1, f"0.3 - {50 / 15.6:.8f}*{SHUNT}", "1"),
+    (1, f"0.3 + {500 / 15.6:.8f}*{SHUNT}", "-0.1"),
+])
+def test_worst_over_the_rail_current(tmp_path, gsel, drain, fraction):
+    params = {"gsel": gsel}
+    steady, _, _ = margins(tmp_path / "steady", params, drains={NPROBE: 0.3})
+    swept, _, output = margins(tmp_path / "swept", params, drains={NPROBE: drain})
+    assert least(output) == (f"xdut.{NPROBE}", fraction)
     assert swept.figures["worst_mv"] - steady.figures["worst_mv"] == pytest.approx(-50, abs=TOLERANCE_MV)
 
 
@@ -144,6 +192,45 @@ def test_worst_over_the_devices(tmp_path, lower, higher):
     both, _, output = margins(tmp_path / "both", drains={lower: 0.3, higher: 0.45})
     assert least(output)[0] == f"xdut.{lower}"
     assert both.figures["worst_mv"] == pytest.approx(alone.figures["worst_mv"], abs=TOLERANCE_MV)
+
+
+# RANGE DEVICES
+# A switch off the tap nets is an ordinary device to the post, and carries no current, so it sets
+# the least margin.
+
+@pytest.mark.parametrize("gsel, switch", [(0, "xswap"), (1, "xswbp")])
+def test_moved_switch_is_checked(tmp_path, gsel, switch):
+    run, status, output = margins(tmp_path, {"gsel": gsel}, moved={f"xfbnet.{switch}": {"xp": "xq"}})
+    assert status == 0, output
+    assert "left out 3 tap switches and 4 switch-drive devices" in output
+    assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
+    assert least(output)[0] == f"xdut.xfbnet.{switch}"
+    assert run.figures["worst_mv"] < 0
+
+
+def test_moved_inverter_is_checked(tmp_path):
+    run, status, output = margins(tmp_path, moved={"xfbnet.xinvbn": {"gsel": "other"}})
+    assert status == 0, output
+    assert "left out 4 tap switches and 3 switch-drive devices" in output
+    assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
+
+
+@pytest.mark.parametrize("missing, moved", [
+    (SWITCHES, {}),
+    ((), {"xfbnet.xswap": {"xp": "xq"}, "xfbnet.xswbp": {"xp": "xq"},
+          "xfbnet.xswan": {"xn": "xr"}, "xfbnet.xswbn": {"xn": "xr"}}),
+    ((), {"xfbnet.xswap": {"tp3": "pother"}, "xfbnet.xswbp": {"tp1": "pother"},
+          "xfbnet.xswan": {"tn3": "nother"}, "xfbnet.xswbn": {"tn1": "nother"}}),
+    (DRIVERS, {}),
+    ((), {"xfbnet.xinvbn": {"gsel": "other"}, "xfbnet.xinvbp": {"gsel": "other"},
+          "xfbnet.xinvan": {"selb": "other"}, "xfbnet.xinvap": {"selb": "other"}}),
+])
+def test_range_devices_not_found_fail(tmp_path, missing, moved):
+    run, status, output = margins(tmp_path, missing=missing, moved=moved)
+    assert run.returncode == 0, run.output[-2000:]
+    assert status == 1
+    assert "the range devices are not where the check looks" in output
+    assert "worst_mv" not in run.figures
 
 
 # FAILURES
