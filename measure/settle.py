@@ -6,13 +6,19 @@ import numpy as np
 from measure import MeasureError, cli, wrdata
 
 
-def analyse(time, vod, t_step, step=0.2, reach=0.02, band=0.005, hold=100e-9, before=50e-9):
-    """Settling time after t_step, and the step that was actually measured."""
-    settings = (t_step, step, reach, band, hold, before)
-    if not np.all(np.isfinite(settings)) or step == 0 or min(reach, band, hold, before) <= 0:
+def analyse(time, vod, t_step, step=0.2, reach=0.02, band=0.005, hold=100e-9, before=50e-9,
+            band_volts=None):
+    """Settling time after t_step, and the step that was actually measured.
+
+    The band is band times the step, or band_volts where it is given.
+    """
+    if band_volts is None:
+        band_volts = band * abs(step)
+    settings = (t_step, step, reach, band, hold, before, band_volts)
+    if not np.all(np.isfinite(settings)) or step == 0 or min(reach, band, hold, before,
+                                                                band_volts) <= 0:
         raise MeasureError("settings must be finite, the step not zero, "
                            "and reach, band, hold and before positive")
-    band_volts = band * abs(step)
 
     # LEVELS BEFORE AND AFTER
     initial = wrdata.mean(*wrdata.window(time, vod, t_step - before, t_step))
@@ -56,8 +62,11 @@ def parser():
                         help="expected output step in V, sign included (default 0.2)")
     result.add_argument("--reach", type=float, default=0.02,
                         help="allowed error of the measured step, a fraction of --step (default 0.02)")
-    result.add_argument("--band", type=float, default=0.005,
-                        help="settling band, a fraction of --step (default 0.005)")
+    band = result.add_mutually_exclusive_group()
+    band.add_argument("--band", type=float, default=0.005,
+                      help="settling band, a fraction of --step (default 0.005)")
+    band.add_argument("--band-volts", type=float,
+                      help="settling band in V, in place of --band")
     result.add_argument("--hold", type=float, default=100e-9,
                         help="end of the record that sets the final value (default 100e-9)")
     result.add_argument("--before", type=float, default=50e-9,
@@ -69,7 +78,7 @@ def parser():
 def measure(args):
     time, vectors = wrdata.read(cli.data_path(args.file), 1, "real")
     figures = analyse(time, vectors[0], args.t_step, args.step, args.reach, args.band,
-                      args.hold, args.before)
+                      args.hold, args.before, args.band_volts)
     return [("settle_ns", figures["settle_ns"], 2), ("step_mv", figures["step_mv"], 3)]
 
 

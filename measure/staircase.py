@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -28,7 +29,7 @@ def plateaus(time, edges, settle):
     return masks
 
 
-def error_pct(time, vod, vshunt, edges, settle, gain=10.0, full_scale=0.5):
+def error_pct(time, vod, vshunt, edges, settle, gain, full_scale=0.5):
     """Worst settled |vod - gain * vshunt| in % of full scale."""
     if settle < 0 or full_scale <= 0:
         raise MeasureError("settle must not be negative and full scale must be positive")
@@ -75,6 +76,28 @@ def idd_ma(time, idd, start, stop):
     return current * 1e3
 
 
+def range_gain(path):
+    """The gain that the deck wrote for its range, as one line 'gain = NUMBER'."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: {len(lines)} lines, expected one line 'gain = NUMBER'")
+    name, equals, value = lines[0].partition("=")
+    try:
+        gain = float(value)
+    except ValueError:
+        gain = None
+    if name.strip() != "gain" or not equals or gain is None:
+        raise MeasureError(f"{path}: not a line 'gain = NUMBER': {lines[0][:60]!r}")
+    if not np.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"{path}: gain is {gain:g}, expected a positive number")
+    return gain
+
+
 def time_list(text):
     try:
         return [float(field) for field in text.split(",")]
@@ -95,7 +118,11 @@ def parser():
                         help="start of each rail-current step, comma separated")
     result.add_argument("--settle", type=float, required=True,
                         help="time after each edge before the error is judged")
-    result.add_argument("--gain", type=float, default=10.0, help="ideal gain (default 10)")
+    gain = result.add_mutually_exclusive_group(required=True)
+    gain.add_argument("--gain", type=float, help="ideal gain")
+    gain.add_argument("--range", metavar="RANGE_FILE",
+                      help="file with the line 'gain = NUMBER' that the deck wrote for its range, "
+                           "relative to SIGNOFF_DIR if set")
     result.add_argument("--full-scale", type=float, default=0.5,
                         help="output full scale in V (default 0.5)")
     result.add_argument("--idd-window", type=time_list, required=True, metavar="T1,T2",
@@ -111,10 +138,11 @@ def measure(args):
     if stop > min(args.edges):
         raise MeasureError("the idd window must end before the first edge")
 
+    gain = range_gain(cli.data_path(args.range)) if args.range else args.gain
     time, (vod, vshunt) = wrdata.read(cli.data_path(args.file), 2, "real")
     idd_time, (idd,) = wrdata.read(cli.data_path(args.idd_file), 1, "real")
     return [("error_pct", error_pct(time, vod, vshunt, args.edges, args.settle,
-                                    args.gain, args.full_scale), 4),
+                                    gain, args.full_scale), 4),
             ("linearity_pct", linearity_pct(time, vod, vshunt, args.edges, args.settle,
                                             args.full_scale), 5),
             ("idd_ma", idd_ma(idd_time, idd, start, stop), 4)]

@@ -38,7 +38,7 @@ def run_deck(folder, bench, cells, params=None, kit=False, timeout=120):
     """Run benches/BENCH.sp in FOLDER with each '.include circuits/CELL.sp' replaced by cells[CELL].
 
     cells maps a cell name to a netlist path. params are written as .param lines, over the
-    defaults vdd=1.2 and vrail=0.9. kit adds the kit's tt models and its OSDI libraries, and
+    defaults vdd=1.2 and vrail=0.9, before and after the deck's own. kit adds the kit's tt models and its OSDI libraries, and
     without it tests/cases/ideal_kit.sp stands in for cap_cmim and rppd.
     """
     folder = Path(folder)
@@ -63,6 +63,11 @@ def run_deck(folder, bench, cells, params=None, kit=False, timeout=120):
         (folder / ".spiceinit").write_text("".join(f"osdi '{KIT / 'osdi' / name}'\n" for name in KIT_OSDI))
     else:
         head.append(f".include {CASES / 'ideal_kit.sp'}")
+
+    # The parameters are given again at the end, as signoff gives them, so they win over the deck's own.
+    ends = [number for number, line in enumerate(body) if line.strip().lower() == ".end"]
+    if ends:
+        body[ends[-1]:ends[-1]] = [f".param {name}={value}" for name, value in values.items()]
 
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join(head + body) + "\n")

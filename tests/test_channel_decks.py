@@ -1,8 +1,16 @@
 import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
 
+import numpy as np
 import pytest
 
-from deckrun import CASES, run_deck
+from deckrun import CASES, ROOT, run_deck
+from measure import wrdata
 
 LINEAR = {"vitsa": CASES / "linear_channel.sp"}
 BOLTZMANN = 1.380649e-23
@@ -72,3 +80,90 @@ def test_noise_wrong_gain_fails(tmp_path, gain):
     run = run_deck(tmp_path, "noise", LINEAR, linear(gain=gain, rnoise=10e3))
     assert run.returncode != 0
     assert "density_nv" not in run.figures
+
+
+# RANGES OF THE STAIRCASE AND THE RANGE SWITCH
+# The stand-in's gain follows gsel, so a deck or post that ignores the range is caught.
+
+SWITCHED = {"vitsa": CASES / "switched_channel.sp"}
+POSTS = {bench["name"]: bench.get("post") for bench in
+         tomllib.loads((ROOT / "signoff" / "vitsa.toml").read_text())["bench"]}
+SWITCH_SHUNT = 10e-3  # 100 A
+STAIRCASE_B = [-15, 0, 30, 75, 120, 150]  # A
+STAIRCASE_EDGES = [25e-6, 30e-6, 33e-6, 36e-6, 39e-6, 42e-6]
+
+
+def switched(gain_a=10, gain_b=32, tau_a=100e-9, tau_b=100e-9, **params):
+    return dict(gain_a=gain_a, gain_b=gain_b, tau_a=tau_a, tau_b=tau_b, **params)
+
+
+def run_with_post(folder, bench, params):
+    """The bench's deck on the switched stand-in, then its post as signoff runs it."""
+    run = run_deck(folder, bench, SWITCHED, params)
+    (folder / "run.log").write_text(run.output)
+    if run.returncode:
+        return run, None, ""
+    argv = shlex.split(POSTS[bench])
+    argv[0] = sys.executable
+    result = subprocess.run(argv, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True)
+    run.figures.update((name, float(value)) for name, value in
+                       re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return run, result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("gsel, gain", [(0, 10), (1, 32)])
+def test_channel_writes_the_range_gain(tmp_path, gsel, gain):
+    run, status, output = run_with_post(tmp_path, "channel", switched(gsel=gsel))
+    assert status == 0, output
+    assert (tmp_path / "range.txt").read_text().strip() == f"gain = {gain}"
+    assert run.figures["error_pct"] < 0.01
+
+
+def test_channel_staircase_of_range_b(tmp_path):
+    run, status, output = run_with_post(tmp_path, "channel", switched(gsel=1))
+    assert status == 0, output
+    time, (_, vshunt) = wrdata.read(tmp_path / "channel.txt", 2)
+    settled = [np.interp(edge + 2e-6, time, vshunt) for edge in STAIRCASE_EDGES]
+    assert np.array(settled) == pytest.approx(0.1e-3 * np.array(STAIRCASE_B), abs=1e-7)
+
+
+@pytest.mark.parametrize("gsel, gain_a, gain_b", [(1, 10, 10), (0, 32, 32)])
+def test_channel_judged_against_the_range_run(tmp_path, gsel, gain_a, gain_b):
+    run, status, output = run_with_post(tmp_path, "channel", switched(gain_a, gain_b, gsel=gsel))
+    assert status == 0, output
+    top = 15e-3 if gsel else 50e-3  # shunt voltage of the range's top step
+    assert run.figures["error_pct"] == pytest.approx(100 * 22 * top / 0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("gsel", [0.5, 2])
+def test_channel_refuses_a_range_other_than_0_or_1(tmp_path, gsel):
+    run, status, _ = run_with_post(tmp_path, "channel", switched(gsel=gsel))
+    assert run.returncode != 0 and status is None
+    assert not (tmp_path / "channel.txt").exists() and not (tmp_path / "range.txt").exists()
+
+
+def test_range_switch_of_a_known_pole(tmp_path):
+    run, status, output = run_with_post(tmp_path, "rangeswitch", switched())
+    assert status == 0, output
+    expected = 0.005 + 0.1 * math.log(22 * SWITCH_SHUNT / 2.5e-3)  # us, the edge's midpoint and the pole
+    assert run.figures["up_us"] == pytest.approx(expected, abs=0.005)
+    assert run.figures["down_us"] == pytest.approx(expected, abs=0.005)
+    assert run.figures["step_up_mv"] == pytest.approx(220, rel=1e-3)
+    assert run.figures["step_down_mv"] == pytest.approx(-220, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(100e-9, 300e-9), (300e-9, 100e-9)])
+def test_range_switch_takes_the_later_edge(tmp_path, tau_a, tau_b):
+    run, status, output = run_with_post(tmp_path, "rangeswitch", switched(tau_a=tau_a, tau_b=tau_b))
+    assert status == 0, output
+    slow = 0.005 + 0.3 * math.log(22 * SWITCH_SHUNT / 2.5e-3)
+    assert run.figures["switch_us"] == pytest.approx(slow, abs=0.01)
+    assert min(run.figures["up_us"], run.figures["down_us"]) < slow / 2
+
+
+@pytest.mark.parametrize("gain_a, gain_b", [(10, 10), (32, 10), (10, 64)])
+def test_range_switch_wrong_step_fails(tmp_path, gain_a, gain_b):
+    run, status, output = run_with_post(tmp_path, "rangeswitch", switched(gain_a, gain_b))
+    assert run.returncode == 0 and status != 0
+    assert "output step is" in output and "switch_us" not in run.figures

@@ -87,6 +87,42 @@ def test_negative_step():
     assert result["settle_ns"] == pytest.approx(math.log(1 / 0.005) * 20, rel=0.01)
 
 
+def test_band_in_volts():
+    tau = 20e-9
+    result = settle.analyse(TIME, first_order(tau), T_STEP, band_volts=2.5e-3)
+    assert result["settle_ns"] == pytest.approx(math.log(0.2 / 2.5e-3) * tau * 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_band_in_volts_does_not_follow_the_step(step):
+    small = settle.analyse(TIME, first_order(20e-9, step=step / 2), T_STEP, step=step / 2,
+                           band_volts=1e-3)["settle_ns"]
+    large = settle.analyse(TIME, first_order(20e-9, step=step), T_STEP, step=step,
+                           band_volts=1e-3)["settle_ns"]
+    assert large - small == pytest.approx(math.log(2) * 20, rel=0.01)
+
+
+@pytest.mark.parametrize("band_volts", [0.0, -1e-3, float("nan")])
+def test_bad_band_in_volts(band_volts):
+    with pytest.raises(MeasureError, match="must be finite|positive"):
+        settle.analyse(TIME, first_order(20e-9), T_STEP, band_volts=band_volts)
+
+
+def test_band_in_volts_from_file(tmp_path):
+    write(tmp_path / "settle.txt", TIME, first_order(20e-9))
+    result = run_cli(tmp_path, "settle.txt", "--band-volts", "2.5e-3")
+    assert result.returncode == 0, result.stderr
+    settled = float(result.stdout.splitlines()[0].split(" = ")[1])
+    assert settled == pytest.approx(math.log(0.2 / 2.5e-3) * 20, rel=0.01)
+
+
+def test_band_given_twice(tmp_path):
+    write(tmp_path / "settle.txt", TIME, first_order(20e-9))
+    result = run_cli(tmp_path, "settle.txt", "--band", "0.005", "--band-volts", "2.5e-3")
+    assert result.returncode != 0 and "not allowed with" in result.stderr
+    assert result.stdout == ""
+
+
 def test_from_file(tmp_path):
     write(tmp_path / "settle.txt", TIME, first_order(20e-9))
     result = run_cli(tmp_path, "settle.txt", "--step", "0.2", "--hold", "100e-9")

@@ -15,10 +15,10 @@ SETTLE = 0.5e-6
 SHUNT = [-5e-3, 0.0, 10e-3, 25e-3, 40e-3]  # 0.1 mOhm at -50, 0, 100, 250 and 400 A
 
 
-def channel(offsets, gain=10.0):
+def channel(offsets, gain=10.0, scale=1.0):
     """vshunt steps at each edge, and vod with a given settled offset on each plateau."""
     level = np.searchsorted(EDGES, TIME, side="right")
-    vshunt = np.array(SHUNT)[level]
+    vshunt = scale * np.array(SHUNT)[level]
     since_edge = TIME - np.concatenate(([0.0], EDGES))[level]
     glitch = np.where(level > 0, 0.05 * np.exp(-since_edge / 20e-9), 0.0)  # 50 mV, gone by SETTLE
     vod = gain * vshunt + np.array([0.0, *offsets])[level] + glitch
@@ -39,42 +39,43 @@ def run_cli(folder, *arguments):
                           env=environment, capture_output=True, text=True)
 
 
-def cli_arguments(edges="2e-6,4e-6,6e-6,8e-6"):
-    return ["channel.txt", "idd.txt", "--edges", edges, "--settle", str(SETTLE),
+def cli_arguments(edges="2e-6,4e-6,6e-6,8e-6", gain=("--range", "range.txt")):
+    return ["channel.txt", "idd.txt", "--edges", edges, "--settle", str(SETTLE), *gain,
             "--idd-window=1e-6,1.8e-6"]
 
 
-def write_case(folder, vod, vshunt, idd=0.82e-3):
+def write_case(folder, vod, vshunt, idd=0.82e-3, range_text="gain = 10\n"):
     write(folder / "channel.txt", TIME, vod, vshunt)
     write(folder / "idd.txt", TIME, np.full(TIME.shape, idd))
+    (folder / "range.txt").write_text(range_text)
 
 
 # SETTLED ERROR
 
 def test_offset_of_2mv():
     vod, vshunt = channel([2e-3] * 4)
-    assert staircase.error_pct(TIME, vod, vshunt, EDGES, SETTLE) == pytest.approx(0.4, abs=1e-9)
+    assert staircase.error_pct(TIME, vod, vshunt, EDGES, SETTLE, 10.0) == pytest.approx(0.4, abs=1e-9)
 
 
 @pytest.mark.parametrize("offsets", [[3e-3, 1e-3, -1e-3, 1e-3], [1e-3, -1e-3, 1e-3, -3e-3]])
 def test_worst_plateau(offsets):
     vod, vshunt = channel(offsets)
-    assert staircase.error_pct(TIME, vod, vshunt, EDGES, SETTLE) == pytest.approx(0.6, abs=1e-9)
+    assert staircase.error_pct(TIME, vod, vshunt, EDGES, SETTLE, 10.0) == pytest.approx(0.6, abs=1e-9)
 
 
 def test_glitch_inside_settle_is_judged_without_settle():
     vod, vshunt = channel([0.0] * 4)
-    assert staircase.error_pct(TIME, vod, vshunt, EDGES, 0.0) == pytest.approx(10, abs=1e-9)
+    assert staircase.error_pct(TIME, vod, vshunt, EDGES, 0.0, 10.0) == pytest.approx(10, abs=1e-9)
 
 
 def test_half_gain():
     vod, vshunt = channel([0.0] * 4, gain=5.0)
-    assert staircase.error_pct(TIME, vod, vshunt, EDGES, SETTLE) == pytest.approx(40, abs=1e-9)
+    assert staircase.error_pct(TIME, vod, vshunt, EDGES, SETTLE, 10.0) == pytest.approx(40, abs=1e-9)
 
 
 def test_swapped_sign():
     vod, vshunt = channel([0.0] * 4)
-    assert staircase.error_pct(TIME, -vod, vshunt, EDGES, SETTLE) > 100
+    assert staircase.error_pct(TIME, -vod, vshunt, EDGES, SETTLE, 10.0) > 100
 
 
 @pytest.mark.parametrize("edges, settle, message", [
@@ -87,14 +88,14 @@ def test_swapped_sign():
 def test_bad_edges(edges, settle, message):
     vod, vshunt = channel([0.0] * 4)
     with pytest.raises(MeasureError, match=message):
-        staircase.error_pct(TIME, vod, vshunt, edges, settle)
+        staircase.error_pct(TIME, vod, vshunt, edges, settle, 10.0)
 
 
 @pytest.mark.parametrize("settle, full_scale", [(-1e-9, 0.5), (SETTLE, 0.0)])
 def test_bad_settle_or_full_scale(settle, full_scale):
     vod, vshunt = channel([0.0] * 4)
     with pytest.raises(MeasureError, match="settle must not be negative"):
-        staircase.error_pct(TIME, vod, vshunt, EDGES, settle, full_scale=full_scale)
+        staircase.error_pct(TIME, vod, vshunt, EDGES, settle, 10.0, full_scale=full_scale)
 
 
 # SUPPLY CURRENT
@@ -149,7 +150,7 @@ def test_negative_idd_from_file(tmp_path):
 
 def test_gain_not_a_number(tmp_path):
     write_case(tmp_path, *channel([0.0] * 4))
-    result = run_cli(tmp_path, *cli_arguments(), "--gain", "nan")
+    result = run_cli(tmp_path, *cli_arguments(gain=("--gain", "nan")))
     assert result.returncode != 0 and "error_pct is not a finite number" in result.stderr
     assert result.stdout == ""
 
@@ -158,6 +159,67 @@ def test_unparsed_edges(tmp_path):
     write_case(tmp_path, *channel([0.0] * 4))
     result = run_cli(tmp_path, *cli_arguments("2e-6,4us"))
     assert result.returncode != 0 and "not a comma list" in result.stderr
+
+
+# RANGE FROM THE DECK
+
+def test_range_b_gain_from_file(tmp_path):
+    write_case(tmp_path, *channel([2e-3] * 4, gain=32.0, scale=0.3), range_text="gain = 32\n")
+    result = run_cli(tmp_path, *cli_arguments())
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "error_pct = 0.4000"
+
+
+@pytest.mark.parametrize("channel_gain, file_gain", [(32.0, 10), (10.0, 32)])
+def test_range_other_than_the_run(tmp_path, channel_gain, file_gain):
+    write_case(tmp_path, *channel([0.0] * 4, gain=channel_gain, scale=0.3),
+               range_text=f"gain = {file_gain}\n")
+    result = run_cli(tmp_path, *cli_arguments())
+    assert result.returncode == 0, result.stderr
+    error = float(result.stdout.splitlines()[0].split(" = ")[1])
+    assert error == pytest.approx(100 * 22 * 0.3 * 0.04 / 0.5, rel=1e-6)  # 22 x 12 mV at 120 A
+
+
+def test_range_gain_in_place_of_option(tmp_path):
+    vod, vshunt = channel([0.0] * 4, gain=32.0, scale=0.3)
+    write_case(tmp_path, vod, vshunt, range_text="gain = 32\n")
+    from_file = run_cli(tmp_path, *cli_arguments())
+    from_option = run_cli(tmp_path, *cli_arguments(gain=("--gain", "32")))
+    assert from_file.returncode == 0 and from_file.stdout == from_option.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 lines"),
+    ("gain = 32\ngain = 10\n", "2 lines"),
+    ("gain = x\n", "not a line"),
+    ("gain 32\n", "not a line"),
+    ("range = 32\n", "not a line"),
+    ("gain =\n", "not a line"),
+    ("gain = nan\n", "positive number"),
+    ("gain = -32\n", "positive number"),
+    ("gain = 0\n", "positive number"),
+])
+def test_garbled_range(tmp_path, text, message):
+    write_case(tmp_path, *channel([0.0] * 4), range_text=text)
+    result = run_cli(tmp_path, *cli_arguments())
+    assert result.returncode != 0 and message in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_range(tmp_path):
+    write_case(tmp_path, *channel([0.0] * 4))
+    (tmp_path / "range.txt").unlink()
+    result = run_cli(tmp_path, *cli_arguments())
+    assert result.returncode != 0 and "range.txt: cannot read" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("gain", [(), ("--gain", "10", "--range", "range.txt")])
+def test_gain_needs_exactly_one_source(tmp_path, gain):
+    write_case(tmp_path, *channel([0.0] * 4))
+    result = run_cli(tmp_path, *cli_arguments(gain=gain))
+    assert result.returncode != 0 and "--gain" in result.stderr
+    assert result.stdout == ""
 
 
 @pytest.mark.parametrize("missing", ["channel.txt", "idd.txt"])
