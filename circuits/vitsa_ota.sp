@@ -2,13 +2,13 @@
 .subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias
 
 * INPUT PAIR AND TAIL
-xm1p foldp inp tail vss sg13_lv_nmos w=72u l=0.5u ng=12   ; 100 uA at gm/Id near 19 for noise
-xm1n foldn inn tail vss sg13_lv_nmos w=72u l=0.5u ng=12   ; matched to xm1p
-xmtail tail nbias vss vss sg13_lv_nmos w=80u l=1u ng=20   ; 20 nbias units, 200 uA
+xm1p foldp inp tail vss sg13_lv_nmos w=72u l=0.4u ng=16   ; 150 uA at gm/Id near 18, short narrow fingers raise VGS for the drain room
+xm1n foldn inn tail vss sg13_lv_nmos w=72u l=0.4u ng=16   ; matched to xm1p
+xmtail tail nbias vss vss sg13_lv_nmos w=120u l=1u ng=30  ; 30 nbias units, 300 uA for range B's gain-bandwidth
 
 * FOLD SOURCES
-xm3p foldp pbias vdd vdd sg13_lv_pmos w=136u l=1u ng=34   ; 34 pbias units, 85 uA fixed part
-xm3n foldn pbias vdd vdd sg13_lv_pmos w=136u l=1u ng=34   ; matched to xm3p
+xm3p foldp pbias vdd vdd sg13_lv_pmos w=224u l=1u ng=32   ; 56 pbias units in 7 um fingers, 128 uA fixed part
+xm3n foldn pbias vdd vdd sg13_lv_pmos w=224u l=1u ng=32   ; matched to xm3p
 xm4p foldp cmfb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20   ; 2.2 x the cmfb diode, 67 uA controlled part
 xm4n foldn cmfb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20   ; matched to xm4p
 
@@ -21,8 +21,7 @@ xm8p sinkp nsink vss vss sg13_lv_nmos w=48u l=1u ng=12    ; four sink-bias units
 xm8n sinkn nsink vss vss sg13_lv_nmos w=48u l=1u ng=12    ; matched to xm8p
 
 * CASCODE BIAS
-xrcas vdd pcastop vss rppd w=1u l=43u                     ; about 11 kOhm, fold sources' VSD at ss_cold against the pair's drain at fs_hot
-xmcas pcas pcas pcastop vdd sg13_lv_pmos w=6u l=0.5u ng=1  ; eight times the density of xm5p, its extra VSG tracks VDSsat
+xmcas pcas pcas vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1   ; 28 times the density of xm5p and no resistor, its extra VSG alone tracks VDSsat
 xmcasn pcas nbias vss vss sg13_lv_nmos w=4u l=1u ng=1      ; one nbias unit, 10 uA
 xmncasp ncas pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4   ; four pbias units, 10 uA
 xmncas ncas ncas ncasbottom vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ; short L, its higher threshold lifts the sinks' VDS when cold
@@ -41,7 +40,7 @@ xm6n outn obias vdd vdd sg13_lv_pmos w=432u l=0.5u ng=54  ; matched to xm6p
 * MILLER COMPENSATION
 xrzp d1p zp vss rppd w=2u l=7u                            ; about 1/gm7, moves the zero to the left half plane
 xrzn d1n zn vss rppd w=2u l=7u                            ; matched to xrzp
-xccp zp outp cap_cmim w=51.6u l=51.6u                     ; 4 pF, GBW near 80 MHz with gm1, common-mode loop near 15 MHz
+xccp zp outp cap_cmim w=51.6u l=51.6u                     ; 4 pF, GBW near 110 MHz with gm1, common-mode loop near 15 MHz
 xccn zn outn cap_cmim w=51.6u l=51.6u                     ; matched to xccp
 
 .ends vitsa_ota

@@ -305,3 +305,147 @@ The transfer bench gives the systematic input offset, and the supply bench (the 
 
 The first drawing, fed from one side, gave 8 to 20 uV of offset and 14 to 32 uV between the halves at the same corners, so the reworked cell with its feed from both sides has cut them by three to four times.
 Every figure is small against the 6 mV offset limit, and no row depends on it, so the record stays outside CI.
+
+Input-pair headroom and gain-bandwidth for range B
+--------------------------------------------------
+
+Range B puts the OTA inputs 18 mV higher, and its feedback factor of 1/33 puts the loop's crossover about three times lower (Design review, B1, B3 and P5).
+With range B selected, the input pair kept only 48.6 mV of drain margin at fs_hot with the rail at 0.9 V, and 21.2 mV at the crossing ff_low (34.2 mV in range A), while the fold sources xm3 kept 52.9 mV at ss_cold.
+Range B's loop crossed over at 1.43 MHz at ss_cold, and the 200 mV step settled in 582 ns there with the rail at 0.75 V.
+Both come from the first stage: the pair's room is what the fold sources leave under the fold node, and the crossover is gm1 over the Miller capacitors.
+
+The window at fs_hot is wide enough for both devices.
+The pair and the fold sources share VDD - VDSsat3 - (VICM - VGS1) - VDSsat1, about 152 mV at fs_hot with the rail at 0.9 V in range B, but the fold sources took 104 mV of it, twice what they kept at ss_cold.
+Their VSD was the drop of the bias current across xrcas plus the extra VSG of the diode xmcas over the cascodes xm5.
+The bias current grows 2.4 times from ss_cold to fs_hot (69 against 169 uA in each input device), so the resistor's drop grew from 89 to 160 mV and the diode's extra VSG from 94 to 142 mV, while the fold sources' VDSsat grew only from 130 to 198 mV.
+
+Each attempt below was first run as the margins deck on the schematic, the deck that ``signoff sim signoff/vitsa.toml margins --schematic`` writes at ss_cold, fs_hot, ff_hot and tt (and ``signoff sim crossings/vitsa_crossings.toml margins --schematic`` at ff_low), rerun by ngspice with the variant's vitsa_ota in place of the committed one.
+Pair figures are at the 0.9 V rail in range B unless the line says otherwise.
+The gain-bandwidth attempts ran ``signoff sim signoff/vitsa.toml loop settle --schematic --corner ss_cold --at vrail=0.75 --at gsel=1``.
+
+#. The P5 sizes alone: tail 27 nbias units (270 uA), pair 96 by 0.5 um, fold sources 192 um.
+   The pair kept 48.6 mV at fs_hot and 21.1 mV at ff_low, the fold sources 53.1 mV at ss_cold: a pair and tail scaled together keep their VGS, so the headroom is unchanged.
+#. The wide-swing cascode bias, a PMOS xmtri in place of xrcas with its gate on pcas, 2, 4 and 8 by 1 um, on the P5 sizes.
+   It tracks well: at 8 um the fold sources keep 27.9 mV at ss_cold and 51.2 mV at fs_hot, a spread of 23 mV against 51 mV with xrcas, and the pair 99.4 mV at fs_hot.
+   But xmtri works in triode by design, 99 to 201 mV below its own VDSsat, and the margins check counts every device but the start-up devices and the range switches, so saturation_margin would fail at each of the five corners that were run.
+   Dropped; it would need the check to leave the device out by its terminal nets, as it leaves out the tap switches.
+#. The cascode bias with no resistor, xmcas alone at a higher density with its source on vdd, 0.6, 1 and 2 um wide, on the P5 sizes.
+   At 2 um the fold sources keep 42.2 mV at ss_cold and 72.5 mV at fs_hot (a spread of 30 mV), and the pair 78.9 mV at fs_hot and 60.5 mV at ff_low.
+   The diode's extra VSG alone tracks the fold sources' VDSsat better than a resistor drop, but not by enough to give the pair 25 mV while the fold sources keep 53 mV at ss_cold.
+#. A pair at a higher VGS, on the P5 tail and fold sources with xrcas.
+   Over the pair's width and length the pair kept at fs_hot and ff_low, with gm1 at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pair
+        - fs_hot, mV
+        - ff_low, mV
+        - gm1 at tt, mS
+      * - 96 by 0.5 um
+        - 48.6
+        - 21.1
+        - 2.70
+      * - 80 by 0.5 um
+        - 59.0
+        - 31.4
+        - 2.54
+      * - 64 by 0.5 um
+        - 71.4
+        - 43.5
+        - 2.35
+      * - 48 by 0.5 um
+        - 86.5
+        - 58.2
+        - 2.12
+      * - 64 by 0.4 um
+        - 76.3
+        - 47.8
+        - 2.47
+      * - 96 by 0.35 um
+        - 57.5
+        - 29.3
+        - 2.89
+
+   At 0.4 um the kit's higher threshold at short length raises VGS1 with little loss of gm1, so a short pair buys more drain room per mS of gm1 than a narrow one.
+   The tail keeps 143.9 mV or more at ss_cold with the rail at 0.75 V even with the narrowest pair.
+#. Attempts 3 and 4 together: pair 64 by 0.4 um, tail 27 units, xmcas 1.5, 1.7 and 1.9 um wide with no resistor.
+   At 1.7 um the pair keeps 84.9 mV at fs_hot and 65.8 mV at ff_low (78.2 mV in range A), the fold sources 55.9 mV at ss_cold.
+   Range B's loop crosses over at 1.72 MHz at ss_cold and settles in 485 ns, too close to 500 ns.
+#. More gm1 on the same headroom: tail 29 units with the pair at 64 by 0.4 um gave 1.79 MHz and 465 ns; tail 30 units (300 uA) with the pair at 72 by 0.4 um, 16 fingers, gave 1.89 MHz and 439 ns, with the pair at 82.3 mV at fs_hot and 63.3 mV at ff_low.
+   The finger width counts as well: the same pair in 12 fingers of 6 um keeps 76.4 and 57.5 mV, in 24 fingers of 3 um 89.2 and 69.8 mV, for 1 % of gm1.
+
+We kept the sixth attempt with 16 fingers of 4.5 um, and fold sources of 224 um (32 fingers of 7 um) so that the controlled part xm4 keeps about the current it carried before (64 against 61 uA at tt): a 300 uA tail, a pair of 72 by 0.4 um, and the cascode bias as a 1.7 by 0.5 um diode on vdd with no resistor.
+xm4, the sinks, the cascodes and the second stage are unchanged.
+We did not simulate fold sources at a lower VDSsat: their gate is pbias, whose density vitsa_bias sets, and the output sources' obias at 0.5 um would take about 400 um a side at half the fold sources' output resistance, against a0 and the noise of a larger gm3.
+
+The drawn core, extracted, gives these figures (``signoff sim signoff/vitsa.toml margins loop cmloop settle noise transfer --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 3``, ``model channel startup`` at the same corners and rails, ``transfer --corner tt --samples 50``, and ``signoff sim crossings/vitsa_crossings.toml margins --corner ff_low --at vrail=0.9 --at gsel=0,1 --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+   * - Pair margin at fs_hot, 0.9 V rail, range A / B
+     - 61.6 / 48.6 mV
+     - 95.0 / 82.3 mV
+   * - Pair margin at ff_low, 0.9 V rail, range A / B
+     - 34.2 / 21.2 mV
+     - 75.9 / 63.3 mV
+   * - Fold sources at ss_cold
+     - 52.9 mV
+     - 56.0 mV
+   * - Worst saturation_margin, locked corners
+     - 52.9 mV (xm3 at ss_cold, xm7n at ff_hot 0.75 V)
+     - 53.1 mV (xm9p at ff_hot 0.75 V, 500 A)
+   * - Range B crossover at ss_cold, 0.75 V rail
+     - 1.43 MHz
+     - 1.89 MHz
+   * - Range B settling at ss_cold, 0.75 V rail
+     - 582 ns
+     - 439 ns
+   * - loop_pm, worst
+     - 81.9 deg (fs_hot, 0.75 V)
+     - 79.5 deg (fs_hot, 0.75 V, range A)
+   * - cm_pm, worst
+     - 57.7 deg (fs_hot, 0.75 V)
+     - 56.7 deg (fs_hot, 0.75 V)
+   * - noise_density, worst
+     - 15.30 nV/rtHz (ss_hot, 0.75 V, range A)
+     - 14.36 nV/rtHz (ss_hot, 0.75 V, range A)
+   * - noise_total, worst
+     - 25.98 uVrms
+     - 24.37 uVrms
+   * - a0 at tt, 0.9 V / worst
+     - 11,629 / 5,453
+     - 13,582 / 6,210 (fs_hot, 0.9 V)
+   * - Supply current at tt
+     - 0.683 mA
+     - 0.784 mA (0.9 V rail)
+   * - Offset, 3 sigma, 50 samples at tt
+     - -3.50 to +3.29 mV
+     - -3.58 to +4.04 mV
+   * - common_mode_mismatch
+     - 18.23 mV
+     - 21.85 mV (0.9 V, sample 25)
+
+The "before" column is the brief's and the full run's extracted figures, and noise, loop and cm margins of the committed core rerun at ss_hot and fs_hot with the 0.75 V rail.
+Range B's gain is 31.77 V/V at worst (fs_hot, 0.9 V) and its 100 mismatch samples at tt lie between 31.75 and 32.03 V/V.
+core_loop_pm of ``signoff run signoff/vitsa_core.toml`` is 79.48 degrees at worst (fs_hot, 0.75 V).
+
+Weighed against the noise rows, the levers come out as follows.
+More tail current is the one lever that lowers the noise, since it raises gm1 against the fold sources' gm3: noise_density falls from 15.30 to 14.36 nV/rtHz at ss_hot.
+A pair at a higher VGS costs gm1, and so noise and gain-bandwidth, unless it comes from a shorter length, which costs matching and flicker instead: the pair's area falls from 36 to 28.8 um², the offset's 3 sigma widens by up to 0.75 mV, and the model bench fits a flicker corner of 626 kHz at tt.
+The cascode bias without a resistor costs no noise, because the cascodes' gates carry no signal.
+Fold sources at a lower VDSsat would raise gm3 and with it the noise that the fold sources add.
+The wide-swing bias with a triode device also costs no noise, but the margins check would count its device.
+
+Two figures that the run shows are not new.
+At the crossing ff_low the sink cascode xm9p keeps 48.5 mV with the rail at 0.9 V (49.3 mV before) and 44.7 mV with the rail at 0.75 V (45.0 mV before), now that the pair is no longer the least device there; the d1 window over the sink stack is unchanged.
+The start-up bench, run with the rail at 0.9 V at ss_cold, which the startup row does not ask for, gives no figure on the extracted core, because ngspice finds no operating point for the held zero state; the committed core before this change does the same (``signoff sim signoff/vitsa.toml startup --corner ss_cold --at vrail=0.9``), and the schematic core starts there in 9.33 us.
+The startup row itself, at each corner's own rail, is met (9.34 us at worst, fs_hot).
+
+The full run (``signoff run signoff/vitsa.toml -j 3``) ends in SIGNOFF PASS with the figures above and catches its three planted faults; miller_cap_as_load still fails cm_pm at five of the ten corner and rail pairs (42.24 degrees at worst, ff_hot with the 0.75 V rail).
+``signoff run signoff/vitsa_core.toml`` passes DRC, LVS, pex and its fault miller_via_missing, and stays open only for the 'tool:' row of core_loop_pm.
+``make rc-record`` on the new drawing gives a systematic input offset within 3.7 uV and the two halves' fold-source supplies within 6.8 uV of each other at tt, ss_cold and ff_hot (6.6 and 7.3 uV before, section "Supply feed with wire resistance").

@@ -7,22 +7,21 @@ from drawing import (GATE_OFFSET, GATE_SPACE, METAL, NWELL, Side, Transistor, bu
 Mos = namedtuple("Mos", "w l fingers")
 
 # DEVICES (um), as in circuits/vitsa_ota.sp
-PAIR = Mos(72, 0.5, 12)  # xm1p, xm1n, four units each
-TAIL = Mos(80, 1, 20)  # xmtail
-FIXED = Mos(136, 1, 34)  # xm3p, xm3n
+PAIR = Mos(72, 0.4, 16)  # xm1p, xm1n, four units each
+TAIL = Mos(120, 1, 30)  # xmtail
+FIXED = Mos(224, 1, 32)  # xm3p, xm3n
 CONTROLLED = Mos(80, 0.5, 20)  # xm4p, xm4n
 LOAD_CASCODE = Mos(192, 0.5, 24)  # xm5p, xm5n
 SINK_CASCODE = Mos(128, 2, 16)  # xm9p, xm9n
 SINK = Mos(48, 1, 12)  # xm8p, xm8n
 SOURCE = Mos(432, 0.5, 54)  # xm6p, xm6n
 DRIVER = Mos(9.4, 0.35, 2)  # xm7p, xm7n
-PCAS_DIODE = Mos(6, 0.5, 1)  # xmcas
+PCAS_DIODE = Mos(1.7, 0.5, 1)  # xmcas
 PCAS_MIRROR = Mos(4, 1, 1)  # xmcasn
 NCAS_MIRROR = Mos(16, 1, 4)  # xmncasp
 NCAS_DIODE = Mos(1.5, 0.5, 1)  # xmncas
 SINK_MIRROR = Mos(16, 1, 4)  # xmnsinkp
 SINK_DIODE = Mos(12, 1, 3)  # xmnsink
-PCAS_RESISTOR = (1, 43)  # xrcas, w and l
 NCAS_RESISTOR = (1, 6.5)  # xrncas
 NULLING_RESISTOR = (2, 7)  # xrzp, xrzn
 MILLER = 51.6  # xccp, xccn, side of the square
@@ -63,8 +62,7 @@ RAIL_N1 = ROW_G + finger(CONTROLLED) + RAIL_GAP
 ROW_H = RAIL_N1 + STRAP_GAP  # fixed fold sources
 ROW_I = ROW_H + finger(FIXED) + BAR_GAP  # second-stage sources
 RAIL_N2 = ROW_I + finger(SOURCE) + RAIL_GAP
-RESISTOR_CAS = RAIL_N2 + 4.0  # clear of the well
-RESISTOR_Z = RESISTOR_CAS + 2.5
+RESISTOR_Z = RAIL_N2 + 4.0  # clear of the well
 CAPACITOR = RESISTOR_Z + NULLING_RESISTOR[1] + 3.0
 CAPACITOR_X = 1.5
 
@@ -79,7 +77,7 @@ OUTPUT = 21.5  # Metal5, 3 um wide
 SINK_MIRROR_X = 27.0  # xmnsinkp, row F
 NCAS_MIRROR_X = 35.0  # xmncasp, row F
 PBIAS = 43.5  # row F up to row H
-PCAS_MIRROR_X, PCAS, PCAS_DIODE_X, PCAS_TOP = 44.0, 46.0, 48.3, 51.0  # left half: xmcasn, trunk, xmcas, trunk
+PCAS_MIRROR_X, PCAS, PCAS_DIODE_X = 44.0, 46.0, 48.3  # left half: xmcasn, trunk, xmcas
 
 
 def columns(units, which):
@@ -316,20 +314,13 @@ def draw_bias(drawing, rows, tail):
     port(drawing, "nbias", 2, -1, gate_line(drawing, [tail, mirror], reach=[-EDGE]))
 
     top = ROW_F + finger(LOAD_CASCODE)
+    # The diode's source goes straight to the tie strip under the load cascodes, with no resistor
     diode = Transistor(left, "pmos", PCAS_DIODE_X, top - finger(PCAS_DIODE), *PCAS_DIODE)
     diode.diode()
+    diode.strap(diode.sources, RAIL_N0 + TIE_TOP)
     y = gate_line(drawing, rows["pcas"] + [diode], reach=[-PCAS])
     left.via(PCAS, y, 2, 3)
     wire(left, PCAS, start, y)
-    source = bus(left, diode.sources, diode.bottom + 0.3, diode.bottom + 1.7, reach=[PCAS_TOP])
-    left.via(PCAS_TOP, source, 2, 3)
-
-    # xrcas lies along the top of the well, its vdd end towards the centre
-    head = RESISTOR_CAS + PCAS_RESISTOR[0] / 2
-    _, inner = across(drawing, -PCAS_TOP, head, *PCAS_RESISTOR)
-    left.via(PCAS_TOP, head, 1, 3)
-    wire(left, PCAS_TOP, source, head)
-    drawing.rect(METAL[1], inner - 0.2, RAIL_N2 + 0.5, inner + 0.2, head)
 
     # Sink bias
     sink_mirror = Transistor(right, "pmos", SINK_MIRROR_X, top - finger(SINK_MIRROR), *SINK_MIRROR)

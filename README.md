@@ -38,7 +38,7 @@ Each drawn cell has a short KLayout script of its own, layout/vitsa_ota.py and l
 The scripts place the kit's PCells and draw their wiring into build/gds.
 In vitsa_ota the input pair is a common-centroid array (four units a side in an ABBA row over a BAAB row, dummies at the row ends), and its fold buses swap heights between the two rows.
 The fold sources, the cascodes, the sinks and the output sources are each split into halves placed in ABBA order across the centre line, with a one-finger dummy at each row end.
-In each of these rows a net's bus runs low on one half and high on the other, and the two buses cross at the centre line, so the matched nets carry the same wiring (foldp 108.26 against foldn 108.07 fF in ``signoff extract signoff/vitsa_core.toml vitsa_ota``).
+In each of these rows a net's bus runs low on one half and high on the other, and the two buses cross at the centre line, so the matched nets carry the same wiring (foldp 119.39 against foldn 119.12 fF in ``signoff extract signoff/vitsa_core.toml vitsa_ota``).
 The two-finger drivers xm7 are drawn whole, one beside each side of the pair, and the Miller capacitors and nulling resistors sit mirrored above the rows.
 In vitsa_cmfb the two sense resistors are interleaved segment by segment with end dummies, and the bypass capacitors sit beside the error amplifier, so neither resistor is covered.
 Every port of both cells is a pin at the cell's edge, vdd and vss have pins on both sides, and in vitsa_ota inp and inn enter side by side at the bottom edge between vss shields.
@@ -46,13 +46,13 @@ Tie strips run along every device row and are fed from both ends.
 
 | Cell | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
-| vitsa_ota | 15999 um² (108 by 148 um) | 917.4 fF | no violation | match |
+| vitsa_ota | 16053 um² (108 by 148 um) | 960.2 fF | no violation | match |
 | vitsa_cmfb | 2972 um² (59 by 50 um) | 168.8 fF | no violation | match |
 
 These figures come from the sign-off run of the core's configuration (`signoff run signoff/vitsa_core.toml`, signoff 1.6c).
 The sign-off runs no antenna rules, and it judges density only on a finished tile (a cell marked density = true), which neither of the core's cells is.
 The own rule script (``make rules``) measures the farthest N+ from a substrate tie at 12.10 um in vitsa_ota and 6.10 um in vitsa_cmfb (LU.b, 20 um), and finds no space beside a wide line under its limit on any metal.
-``make rc-record`` runs the channel once with vitsa_ota extracted with its wire resistance, outside CI: the systematic input offset stays within 6.6 uV and the two halves' fold sources within 7.3 uV of each other at tt, ss_cold and ff_hot (Design notes, section "Supply feed with wire resistance").
+``make rc-record`` runs the channel once with vitsa_ota extracted with its wire resistance, outside CI: the systematic input offset stays within 3.7 uV and the two halves' fold sources within 6.8 uV of each other at tt, ss_cold and ff_hot (Design notes, sections "Supply feed with wire resistance" and "Input-pair headroom and gain-bandwidth for range B").
 
 ![vitsa_ota](doc/vitsa_ota.png) ![vitsa_cmfb](doc/vitsa_cmfb.png)
 
@@ -74,34 +74,34 @@ signoff labels these rows "met on the schematic", because the reference and the 
 
 | Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| gain | 9.9 to 10.1 V/V | 9.985 | 9.974 | fs_hot, 0.9 V | extracted core | met |
-| gain_mismatch | 9.9 to 10.1 V/V | | 9.964 | tt, 0.9 V, sample 6 | extracted core | met |
-| offset, 3 sigma | -6 to 6 mV | | -3.50 to +3.29 | tt, 50 samples | extracted core | met |
-| offset, 3 sigma | -6 to 6 mV | | -3.62 to +3.75 | tt, 50 samples | schematic, make offset | met |
-| noise_density at 1 MHz | at most 20 nV/rtHz | 12.06 | 14.63 | ss_hot, 0.75 V | extracted core | met |
-| noise_density_stretch | at most 12 nV/rtHz | 12.06 | 14.63 | ss_hot, 0.75 V | extracted core | missed, gates nothing |
-| noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 20.66 | 25.22 | ss_hot, 0.9 V | extracted core | met |
-| loop_pm | at least 55 deg | 83.6 (5.7 MHz, T0 61 dB) | 82.6 | fs_hot, 0.75 V | extracted core | met |
-| cm_pm | at least 45 deg | 60.9 (15 MHz) | 57.7 | fs_hot, 0.75 V | extracted core | met |
-| settling, 200 mV to 0.5% | at most 500 ns | 142 | 189 | ss_cold, 0.75 V | extracted core | met |
-| supply_current | at most 1.1 mA | 0.683 | 0.683 | tt | extracted core | met |
-| function_typical | at most 1.5 % | 0.149 | 0.149 | tt | extracted core | met |
-| function | at most 1.5 % | 0.149 | 0.265 | fs_hot, 0.9 V | extracted core | met |
-| startup | at most 20 us | 9.19 | 9.35 | fs_hot | schematic bias | met |
+| gain | 9.9 to 10.1 V/V | 9.987 | 9.976 | fs_hot, 0.9 V | extracted core | met |
+| gain_mismatch | 9.9 to 10.1 V/V | | 9.965 | tt, 0.9 V, sample 41 | extracted core | met |
+| offset, 3 sigma | -6 to 6 mV | | -3.58 to +4.04 | tt, 50 samples | extracted core | met |
+| offset, 3 sigma | -6 to 6 mV | | -3.91 to +4.11 | tt, 50 samples | schematic, make offset | met |
+| noise_density at 1 MHz | at most 20 nV/rtHz | 11.73 | 14.36 | ss_hot, 0.75 V | extracted core | met |
+| noise_density_stretch | at most 12 nV/rtHz | 11.73 | 14.36 | ss_hot, 0.75 V | extracted core | missed, gates nothing |
+| noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 19.93 | 24.37 | ss_hot, 0.75 V | extracted core | met |
+| loop_pm | at least 55 deg | 81.0 (7.5 MHz, T0 62 dB) | 79.5 | fs_hot, 0.75 V | extracted core | met |
+| cm_pm | at least 45 deg | 60.0 (14 MHz) | 56.7 | fs_hot, 0.75 V | extracted core | met |
+| settling, 200 mV to 0.5% | at most 500 ns | 106 | 138 | ss_cold, 0.75 V | extracted core | met |
+| supply_current | at most 1.1 mA | 0.784 | 0.784 | tt | extracted core | met |
+| function_typical | at most 1.5 % | 0.133 | 0.133 | tt | extracted core | met |
+| function | at most 1.5 % | 0.133 | 0.238 | fs_hot, 0.9 V | extracted core | met |
+| startup | at most 20 us | 9.20 | 9.34 | fs_hot | schematic bias | met |
 | startup_off | at most 1 % | 0.0018 | 0.080 | ff_hot | schematic bias | met |
-| psrr_stretch at 100 kHz | at least 40 dB | | 81.7 | tt, 0.9 V, sample 8 | extracted core | met |
-| model_bandwidth | within 15 % | -2.08 (6.38 against 6.52 MHz) | -2.83 | ff_hot, 0.9 V | model against extracted core | met |
-| common_mode_mismatch (own row) | at most 30 mV | | 18.23 | tt, 0.75 V, sample 48 | extracted core | met |
-| saturation_margin (own row) | at least 50 mV | 60.1 | 52.8 | ff_hot, 0.75 V, 500 A | extracted core | met |
-| open_loop_gain_typical (own row) | at least 11,000 | 11,629 | 11,629 | tt, 0.9 V | model fit to the extracted core | met |
-| open_loop_gain (own row) | at least 4,000 | 11,629 | 5,453 | fs_hot, 0.9 V | model fit to the extracted core | met |
+| psrr_stretch at 100 kHz | at least 40 dB | | 77.2 | tt, 0.9 V, sample 19 | extracted core | met |
+| model_bandwidth | within 15 % | -3.05 (8.77 against 9.05 MHz) | -3.98 | ff_hot, 0.9 V | model against extracted core | met |
+| common_mode_mismatch (own row) | at most 30 mV | | 21.85 | tt, 0.9 V, sample 25 | extracted core | met |
+| saturation_margin (own row) | at least 50 mV | 60.1 | 53.1 | ff_hot, 0.75 V, 500 A | extracted core | met |
+| open_loop_gain_typical (own row) | at least 11,000 | 13,582 | 13,582 | tt, 0.9 V | model fit to the extracted core | met |
+| open_loop_gain (own row) | at least 4,000 | 13,582 | 6,210 | fs_hot, 0.9 V | model fit to the extracted core | met |
 
 The second offset line is the schematic mismatch run, which the specification names as the offset's source (Design notes, section "Offset on the extracted core").
-The worst saturation margin belongs to one finger of the NMOS driver xm7n at the low output, which the margins check lists as xdut.xota.x27 (drain vss, gate xdut.xota.d1n, source outn), because the extracted netlist renumbers the devices.
+The worst saturation margin belongs to one finger of the NMOS cascode xm9p at the high output, which the margins check lists as xdut.xota.x2 (drain xdut.xota.d1p, gate xdut.xota.ncas, source xdut.xota.sinkp), because the extracted netlist renumbers the devices.
 The two open-loop gain rows hold the OTA's DC gain, which the model bench fits with the feedback network and the ADC load in place, for the second gain range's gain budget.
-The supply current row holds at tt only, and the channel bench gives 0.474 mA at ss_cold to 1.194 mA at ff_hot over the locked corners.
+The supply current row holds at tt only, and the channel bench gives 0.540 mA at ss_cold to 1.370 mA at ff_hot over the locked corners.
 The drawn core has its own configuration, signoff/vitsa_core.toml, with the locked row core_loop_pm.
-In `signoff run signoff/vitsa_core.toml` the differential loop phase margin of the extracted core, closed by the feedback network with 2 pF of cap_cmim on each output, is 82.60 degrees at worst (fs_hot, 0.75 V rail) and at least 55 at every corner.
+In `signoff run signoff/vitsa_core.toml` the differential loop phase margin of the extracted core, closed by the feedback network with 2 pF of cap_cmim on each output, is 79.48 degrees at worst (fs_hot, 0.75 V rail) and at least 55 at every corner.
 The same run passes DRC and LVS of both cells and catches the planted layout fault miller_via_missing (the Miller capacitor's via stack left out) by LVS.
 The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and the two planted circuit faults, startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup at ss_cold) and miller_cap_as_load (the Miller capacitors given the 2 pF ADC load's size in the schematic and the layout script, which doubles the model's fitted first pole and is caught by cm_pm).
 The crossings of the corners are recorded in doc/crossings.rst.
