@@ -2,15 +2,17 @@ VITSA current-sense front end
 =============================
 
 VITSA senses the current of an AI accelerator's core rail across a 0.1 mOhm package shunt.
-It amplifies the shunt voltage tenfold into a differential output around a 0.6 V common mode and drives the 2 pF sampling capacitors of the chip's telemetry ADC.
-A rail current of -50 to +500 A gives -50 to +500 mV at the output.
+It amplifies the shunt voltage into a differential output around a 0.6 V common mode and drives the 2 pF sampling capacitors of the chip's telemetry ADC.
+In range A (gsel low) the gain is 10, and a rail current of -50 to +500 A gives -50 to +500 mV at the output.
+In range B (gsel high) the gain is 32 over -15.6 to +156 A.
+This datasheet gives range A's figures. Range B's rows are met in the same full run and are listed in the README, and range B's column of this datasheet is not written yet.
 The channel is built on IHP SG13G2 with the 1.2 V sg13_lv devices and needs no trim.
 
 Description
 -----------
 
 The channel is a fully differential inverting stage around a two-stage Miller OTA.
-The shunt is reached through its Kelvin traces, and the feedback network's input resistors Rin and feedback resistors Rf set the gain Rf/Rin = 10.
+The shunt is reached through its Kelvin traces. Each side of the feedback network is one string of 33 identical rppd units from its Kelvin input to the opposite output, and a PMOS switch joins the OTA input to the tap after three units, so the gain is 30/3 = 10 (after one unit in range B, 32/1).
 The OTA inputs therefore sit at (10 Vs + vocm)/11, between about 0.70 and 0.89 V over the rail range, the full scale and the ripple.
 
 The OTA has an NMOS input pair in a common-centroid array, a folded-cascode first stage and an NMOS common-source second stage fed by a PMOS current source, compensated by 4 pF cap_cmim Miller capacitors with rppd nulling resistors.
@@ -51,7 +53,7 @@ Block diagram
      - Output common-mode loop, rppd sense resistors and five-transistor error amplifier
    * - vitsa_fbnet
      - schematic
-     - Rin and Rf of rppd units, Rf = 10 Rin
+     - Two tapped strings of 33 rppd units, PMOS tap switches in wells on the Kelvin inputs, and two inverters on gsel
 
 Pins
 ----
@@ -80,7 +82,10 @@ Pins
      - Output common-mode reference, 0.6 V
    * - outp, outn
      - output
-     - Differential output to the ADC, 10 times the shunt voltage
+     - Differential output to the ADC, 10 times the shunt voltage (32 times in range B)
+   * - gsel
+     - input
+     - Range select, low for range A and high for range B, a static 1.2 V CMOS input
 
 Operating conditions
 --------------------
@@ -136,8 +141,9 @@ Electrical characteristics
 The figures below come from the full run, ``signoff run signoff/vitsa.toml`` (signoff 1.6c), over the five locked corners tt, ss_cold, ss_hot, ff_hot and fs_hot, each at rail voltages of 0.75 and 0.9 V.
 In the full run vitsa_ota and vitsa_cmfb are the netlists extracted from their layout ("extracted core"), while vitsa_bias, vitsa_fbnet and the wires between blocks are schematic.
 The typical value is tt with the rail at 0.9 V.
+Every figure is range A's, with gsel low.
 Rows whose conditions name samples come from fixed-seed mismatch samples at tt and give the extremes over the samples, or the 3-sigma band for the offset.
-The specification sets the offset from a schematic run, which gives -3.62 to +3.75 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
+The specification sets the offset from a schematic run, which gives -3.91 to +4.11 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
 The supply current is given over every locked corner, while its limit of 1.1 mA applies at tt.
 The start-up rows depend on vitsa_bias alone, which is schematic.
 The model row compares the fitted model with the extracted core at the same corner.
@@ -192,7 +198,7 @@ The model bench (``signoff sim signoff/vitsa.toml model``) fits a0, the poles an
 It then closes the model in the channel with the kit's feedback network and the 2 pF loads and compares the closed-loop -3 dB bandwidth with the transistors'.
 The model is linear, with no slew or swing limit.
 The second pole and the zero are effective values, fitted up to four times the closed-loop bandwidth.
-Its bandwidth comes out 1.5 to 2.8 % below the transistors' (model row of the table above), probably because the model leaves out the OTA's input capacitance.
+Its bandwidth comes out 2.5 to 4.0 % below the transistors' (model row of the table above), probably because the model leaves out the OTA's input capacitance.
 That cause has not been measured.
 
 Layout
@@ -212,6 +218,6 @@ Status
 ------
 
 Every locked row and every own row is met at the locked corners in the full run.
-The stretch row of 12 nV/rtHz is missed, with 14.63 nV/rtHz at ss_hot in the same run.
-Outside the locked corners, the own row saturation_margin is missed at three crossing corners (32.6 to 36.4 mV, Crossing corners).
+The stretch row of 12 nV/rtHz is missed, with 14.36 nV/rtHz at ss_hot in the same run.
+Outside the locked corners, the own row saturation_margin is missed at some crossing corners (Crossing corners).
 Every open item is listed in signoff/pending.

@@ -62,12 +62,13 @@ def read_values(folder):
 
 def read_printed(folder, bench, log_name):
     """{figure: [(where, value)]} from what a bench printed in each of its run folders."""
-    runs = sorted((folder / "spec" / bench).glob(f"*/{log_name}"))
+    # These tables are range A's, so the runs with gsel high are left out.
+    runs = sorted(log for log in (folder / "spec" / bench).glob(f"*/{log_name}") if "_gsel_1" not in log.parent.name)
     if not runs:
         raise TableError(f"{folder}/spec/{bench}: no {log_name}")
     figures = {}
     for log in runs:
-        where = log.parent.name.replace("_vrail_", " vrail=")
+        where = log.parent.name.replace("_gsel_0", "").replace("_vrail_", " vrail=")
         found = [FIGURE.match(line.strip()) for line in log.read_text().splitlines()]
         found = [match for match in found if match]
         if not found:

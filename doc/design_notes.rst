@@ -449,3 +449,44 @@ The startup row itself, at each corner's own rail, is met (9.34 us at worst, fs_
 The full run (``signoff run signoff/vitsa.toml -j 3``) ends in SIGNOFF PASS with the figures above and catches its three planted faults; miller_cap_as_load still fails cm_pm at five of the ten corner and rail pairs (42.24 degrees at worst, ff_hot with the 0.75 V rail).
 ``signoff run signoff/vitsa_core.toml`` passes DRC, LVS, pex and its fault miller_via_missing, and stays open only for the 'tool:' row of core_loop_pm.
 ``make rc-record`` on the new drawing gives a systematic input offset within 3.7 uV and the two halves' fold-source supplies within 6.8 uV of each other at tt, ss_cold and ff_hot (6.6 and 7.3 uV before, section "Supply feed with wire resistance").
+
+Tapped feedback network
+-----------------------
+
+Each side of vitsa_fbnet is one string of 33 rppd units of 4 by 10 um from its Kelvin input to the opposite output, tapped after the first and the third unit.
+A PMOS switch of 32 by 0.13 um joins the selected tap to the OTA input, in an NWell on that side's Kelvin input, and two inverters on gsel drive the switch gates.
+The switch size comes from a single device at ss_hot with 0.705 V on its source and its gate at 0 V, the lowest tap of range A: 884, 447 and 300 Ohm at 8, 16 and 24 um, so 32 um leaves room under the 300 Ohm budget.
+The switches bench (own rows switch_on_resistance, switch_capacitance and switch_leakage) holds the three budgets in the network itself.
+Four failures were met while it was brought into the channel.
+
+String with a singular first iteration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 66-unit network in place, the loop bench at ss_hot with the rail at 0.9 V and sample 31 of the transfer mismatch run at tt stopped on "source stepping failed".
+The first iteration of the operating point was singular at an inner node of a string (xfbnet.p20), gmin and source stepping both failed, and ngspice fell back to a transient operating point, which the run-log check refuses.
+A nodeset on xp and xn at the expected 0.873 V cured the loop run, but 0.80 and 0.84 V moved the singular node elsewhere, so a nodeset would only hide the fault at one corner.
+Every configuration now runs with ``rshunt=1e12`` in its ngspice options, which puts 1 TOhm from every node to ground.
+That is 0.9 pA at the rail's level, a thousandth of the off-switch leakage budget, and the same runs then solve by dynamic gmin stepping (``signoff sim signoff/vitsa.toml loop --corner ss_hot --at vrail=0.9``, and ``transfer --corner tt --samples 50``, every sample within the gain rows).
+
+Range gain read from an AC analysis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench checks the gain at 1 MHz against the range's own gain before it prints a figure.
+Its first version read that gain from a DC source during the AC analysis, where a DC source is zero, so every run refused its point.
+The bench now reads the range's gain from an operating point before the AC analysis, and refuses a gain outside half to twice that of the range.
+
+Switches taken for inverters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The margins check leaves out the tap switches, found as devices with both ends on the OTA inputs and the taps, and the inverters, found by a gate on gsel or its complement.
+A range B switch moved off its tap was therefore still left out, because its gate is on selb, so a switch wired to a wrong net could not be seen.
+An inverter must now also drive gsel's complement or a switch gate, and the deck's tests move a switch off the taps in both ranges and expect it to be checked.
+
+Power-up from a rail step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-up bench first started its transient with every node at 0 V.
+That is a step of the rail into a network at rest, not a rail that is already up while the supply ramps, and the first point read about 0.4 mA out of each Kelvin input.
+The bench now starts from the operating point with the supply at 0 V and the rail up, where the outputs rest at 0.2 to 0.3 V, and the string's own current out of each input is then 18 to 38 uA over the corners.
+With the switch wells moved to vdd on a copy of the network, the same bench reads 122 uA at tt and 74 uA at ss_cold with the rail at 0.9 V, so the row powerup_input_current sees a well that forward-biases.
+With the rail at 0.75 V the same copy reads only 27 uA, under the limit, with the taps 0.15 V lower. The row is judged at both rail ends, so the runs at 0.9 V catch such a well.

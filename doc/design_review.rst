@@ -30,17 +30,17 @@ They worked by reading and arithmetic on the kit's model files and process speci
      - The error amplifier's high-impedance output drove the load gates, a pole at 0.3 to 2.6 MHz, inside a loop that already held the Miller integrator. The common-mode loop crossed over near -180 degrees and would oscillate at every corner.
      - fatal
      - cmfb is the error amplifier's diode-connected PMOS, a low-impedance node, and controls only part of each fold load while pbias sets the rest. Each sense resistor is bypassed by 0.41 pF of cap_cmim.
-     - cm_pm at every corner (57.73 degrees worst, fs_hot with the rail at 0.75 V), and the 10 mV vocm step in the cmloop bench, which must settle to 1% of the step.
+     - cm_pm at every corner (56.71 degrees worst, fs_hot with the rail at 0.75 V, and cm_pm_b 56.84 degrees in range B), and the 10 mV vocm step in the cmloop bench, which must settle to 1% of the step.
    * - R2
      - With the error amplifier inside the OTA cell, no net of an extracted netlist is left at which to break the common-mode loop.
      - serious
      - vitsa_cmfb is a leaf cell of its own and the cmfb net is joined at the channel level. The cmloop bench breaks the loop at both OTA outputs in common mode, because a break at cmfb alone leaves the inner path through Rf and the input pair's tail closed (see the design notes). The loop bench injects with opposite signs at the OTA inputs.
-     - The loop and cmloop benches on the extracted core at every corner (loop_pm 82.60 and cm_pm 57.73 degrees worst).
+     - The loop and cmloop benches on the extracted core at every corner (loop_pm 79.48 and cm_pm 56.71 degrees worst).
    * - R3
      - The loads' VSD equals VSG6, which falls to 0.23 V at ff_hot, so strong-inversion loads leave saturation and the gain collapses.
      - serious
      - The fold sources and cascodes run in moderate and weak inversion, and the cascode bias legs use density-ratio diodes with a small rppd so that the extra VSD follows VDSsat. The margins bench reads VDS - VDSsat of every device at -50, 0 and 500 A.
-     - The own row saturation_margin and the gain row at ff_hot. With the PMOS driver saturation_margin stayed at -1.22 mV (fs_hot, 0.9 V rail, 500 A) after three recorded attempts. With the NMOS driver of P1 it is met at every corner, 52.78 mV at worst (ff_hot, 0.75 V rail, 500 A, one finger of the driver xm7n).
+     - The own row saturation_margin and the gain row at ff_hot. With the PMOS driver saturation_margin stayed at -1.22 mV (fs_hot, 0.9 V rail, 500 A) after three recorded attempts. With the NMOS driver of P1 it is met at every corner in both ranges, 53.06 mV at worst (ff_hot, 0.75 V rail, 500 A, one finger of the sink cascode xm9p).
    * - R4
      - At fs, 105 C, 1.08 V and a 0.9 V rail the input pair's drain has no headroom left, and no CI corner was fs.
      - serious
@@ -85,7 +85,7 @@ They worked by reading and arithmetic on the kit's model files and process speci
      - Smaller slips in the rail-to-virtual-ground offset, the input pair's beta mismatch, the settling estimate and the noise of a constant-gm bias at ss_hot.
      - minor
      - Budgets corrected in the plan.
-     - noise_density, noise_density_stretch and settling at ss_hot. The stretch row is missed at ss_hot (14.63 nV/rtHz with the rail at 0.75 V) and gates nothing.
+     - noise_density, noise_density_stretch and settling at ss_hot. The stretch row is missed at ss_hot (14.36 nV/rtHz with the rail at 0.75 V) and gates nothing.
 
 Second review
 -------------
@@ -105,7 +105,7 @@ The second review read the sized error amplifier of vitsa_cmfb.
      - In a five-transistor error amplifier tapped at its diode, the mirror drain feeds only the vocm-side NMOS, so the amplifier cannot pull its split past 20/20 uA. With the OTA tail a few percent low, the controlled loads cannot shed current and both outputs sink far below vocm, while the mismatch rows judge only gain and offset.
      - serious
      - Both PMOS loads of vitsa_cmfb are diode-connected, and cmfb is taken at the sense side.
-     - The own row common_mode_mismatch, which holds the output common mode of every fixed-seed sample within 30 mV of vocm at zero and full-scale current (18.23 mV worst, sample 48 with the rail at 0.75 V).
+     - The own row common_mode_mismatch, which holds the output common mode of every fixed-seed sample within 30 mV of vocm at zero and full-scale current (21.85 mV worst, sample 25 with the rail at 0.9 V).
 
 Changes to the plan
 -------------------
@@ -166,7 +166,7 @@ It was read against the kit's PCells and rule decks and the sign-off tool's help
      - The offset row is judged on the extracted units once the core is drawn, no longer on the schematic that the specification names.
      - minor
      - The offset figure is labelled with its source, and a schematic mismatch run is recorded beside it in the design notes.
-     - The schematic run of ``make offset`` (``signoff sim signoff/vitsa.toml transfer --schematic --samples 50 -j 2``), recorded in Design notes, section "Offset on the extracted core": -3.62 to +3.75 mV against -3.49 to +3.29 mV on the extracted core, at the 0.9 V rail.
+     - The schematic run of ``make offset`` (``signoff sim signoff/vitsa.toml transfer --schematic --samples 50 -j 2``), recorded in Design notes, section "Offset on the extracted core": -3.91 to +4.11 mV against -3.58 to +4.04 mV on the extracted core.
 
 Model and planted faults
 ------------------------
@@ -245,7 +245,7 @@ Second range, output stage and whole channel drawn
 
 The plan for the second gain range, the new output stage and the drawing of the reference and the feedback network was given, with the specification and the circuits as they stood, to a reviewer who had no part in it.
 It was worked by reading and arithmetic on the kit's model files, with no simulation, for faults in ordinary operation, at limits and mode changes, and against the budgets.
-P2 and P5 belong to the second gain range and P3 to the drawing of the reference, and none of these parts is built yet.
+P2, P4 and P5 belong to the second gain range, which is built, and P3 to the drawing of the reference, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -260,12 +260,12 @@ P2 and P5 belong to the second gain range and P3 to the drawing of the reference
      - A PMOS current source mirrored from pbias copies the pbias unit's density (0.60 uA per square, against 0.74 for the PMOS driver at a VDSsat of 0.227 V at fs_hot). Its VDSsat falls only to about 0.21 V, so at 0.85 V out and 1.08 V the margin stays near 15 to 20 mV, under 50.
      - serious
      - The NMOS xm7p and xm7n becomes the common-source driver on the first-stage output d1, and the PMOS xm6p and xm6n becomes a current source. Its gate is a new output of vitsa_bias, a PMOS diode at about a quarter of the pbias unit's density, for a VDSsat of about 0.14 to 0.15 V at fs_hot. The 0.5 to 1 pF of added drain capacitance on each output is budgeted against the second pole and the common-mode loop.
-     - saturation_margin at every corner, both rail ends and full scale: 52.78 mV at worst (ff_hot, 0.75 V rail), where the PMOS driver gave -1.22 mV. The output source keeps 75.6 mV at fs_hot with the rail at 0.9 V in the schematic margins sweep. The fitted second pole falls from 187 to 83 MHz at tt and cm_pm on the extracted core keeps 57.73 degrees. The sink stack under d1 also needed a sink bias of its own (Design notes, section "Output stage with an NMOS driver").
+     - saturation_margin at every corner, both rail ends and full scale: 52.78 mV at worst (ff_hot, 0.75 V rail) when the stage landed, where the PMOS driver gave -1.22 mV, and 53.06 mV since the first stage was resized for range B. The output source keeps 75.6 mV at fs_hot with the rail at 0.9 V in the schematic margins sweep. The fitted second pole fell from 187 to 83 MHz at tt and cm_pm on the extracted core kept 57.73 degrees (56.71 degrees now). The sink stack under d1 also needed a sink bias of its own (Design notes, section "Output stage with an NMOS driver").
    * - P2
      - An on tap switch carries no current and an inverter's conducting device sits at VDS = 0, so every corner reads a margin of -0.2 to -0.4 V. While vdd ramps with the rail up, the switches' P+ junctions to an NWell on vdd are forward-biased by up to 0.87 V, and unit 1 (667 Ohm) lets about 0.3 mA a side into the substrate beside the input pair.
      - serious
      - The margin check leaves the switches and inverters out, found by their terminal nets, and fails if it finds none. Each side's switches sit in an NWell of their own, tied to that side's Kelvin input, which no tap exceeds by more than about 10 mV (50 mV in overload).
-     - Not built yet. It belongs to the second gain range, whose switches, inverters and rows do not exist in this release.
+     - saturation_margin in both ranges, whose margins check leaves out 4 tap switches and 4 inverter devices by their terminal nets and fails when it finds none (tests of the margins deck move a switch off its taps and expect it to be checked). powerup_input_current at every corner, both rail ends and both ranges: 37.88 uA at worst (ff_hot, 0.9 V rail), the string's own current. A copy of the network with its wells on vdd reads 122 uA at tt with the rail at 0.9 V (Design notes, section "Power-up from a rail step").
    * - P3
      - The startup bench probes @n.xdut.xbias.xm1[ids] and the start-up device's current, and the margins check leaves out xm9 to xm11 by name. A drawn reference renumbers them, so startup, startup_off and saturation_margin would fail. The planted fault startup_drain_open patches only the schematic, while signoff would simulate the netlist extracted from the unchanged GDS, so the fault would go uncaught.
      - serious
@@ -275,9 +275,40 @@ P2 and P5 belong to the second gain range and P3 to the drawing of the reference
      - Range B's gain error is -33/A0, three times range A's. At a 69 dB floor that alone is -1.19 % and gain_b fails, and with the A0 of the present fit the mismatch row keeps only about 0.1 % of room. The transfer sweep to 500 A also rails the outputs in range B, the settling step of 50 to 250 A is 640 mV, and the noise bench refuses a gain outside 5 to 20.
      - serious
      - A0 floors of 11,000 at tt and 4,000 at every corner, as own rows on the model bench's fitted a0. Each deck takes its stimulus and checks from the range (0 to 150 A, a 62.5 A step, a gain window around 32, the staircase to 150 A).
-     - The own rows open_loop_gain_typical and open_loop_gain on the a0 of the model bench's fit. With the NMOS driver the full run fits a0 = 11,629 at tt with the rail at 0.9 V and 5,453 at worst (fs_hot, 0.9 V), where the PMOS driver gave 14,820 and 8,129. The benches in range B are not built yet and belong to the second gain range.
+     - The own rows open_loop_gain_typical and open_loop_gain on the a0 of the model bench's fit. With the NMOS driver the full run fits a0 = 11,629 at tt with the rail at 0.9 V and 5,453 at worst (fs_hot, 0.9 V), where the PMOS driver gave 14,820 and 8,129. After the first stage was resized for range B the full run fits 13,582 at tt and 6,210 at worst. Every deck takes its stimulus and checks from gsel, and gain_b holds 31.773 V/V at worst (fs_hot, 0.9 V rail) and gain_b_mismatch 31.747 V/V (sample 13).
    * - P5
      - The plan gave range B 1 us where the specification's settling limit is 500 ns. At ss_cold range B's closed-loop bandwidth is about 1.53 MHz, and a 200 mV step takes about 0.57 us.
      - serious
      - settling_b stays at 500 ns. About 25 % more gain-bandwidth at the slow corners comes from gm1 (tail and pair about 35 % larger, about 1.0 mA at tt), not from Cc, which is the common-mode loop's integrator. If settling_b is still missed after three recorded attempts, it stays printed as unmet.
-     - Not built yet. It belongs to the second gain range.
+     - settling_b: 439 ns at worst (ss_cold, 0.75 V rail), where the first stage before the change gave 582 ns. The tail went from 200 to 300 uA with a pair of 72 by 0.4 um in 16 fingers, Cc stayed at 4 pF, range B's loop now crosses over at 1.89 MHz at ss_cold (1.43 MHz before), and the supply current at tt is 0.784 mA (Design notes, section "Input-pair headroom and gain-bandwidth for range B").
+
+Reworked core
+-------------
+
+The landed channel with its reworked output stage and redrawn core was run in a clean clone and read as at a design review: the OTA's netlist, the margins of every device at every corner, the settling and staircase waveforms, and the pending list.
+One probe run of the loop bench put the feedback network at range B's ratio around the extracted core, to work the second range's plan on the real circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Range B puts the OTA inputs 18 mV higher. The input pair kept 65.6 mV of drain margin at fs_hot with the rail at 0.9 V and the fold sources 53.0 mV at ss_cold, and the probe run at range B's ratio left the pair 50.0 mV at fs_hot, so the loop bench refused the point. At the crossing ff_low range A already left the pair 34.2 mV.
+     - serious
+     - The pair is shorter (72 by 0.4 um in 16 fingers), so its VGS is higher at little cost in gm1, and the cascode bias is a diode on vdd with no resistor, whose extra VSG alone follows the fold sources' VDSsat over the corners. Five other levers were tried and weighed against the noise rows (Design notes, section "Input-pair headroom and gain-bandwidth for range B"). The 50 mV check stays.
+     - The loop and cmloop benches in range B at every corner (loop_pm_b, cm_pm_b) and saturation_margin in both ranges. The pair keeps 83.7 mV in range B and 98.9 mV in range A at fs_hot with the rail at 0.9 V (loop bench at 0 A), and the fold sources 56.0 mV at ss_cold. At ff_low the pair keeps 63.3 mV in range B (``make crossings``, Crossing corners).
+   * - B2
+     - The kit's back-end DRC deck, run as signoff runs it, reports nothing for two 1 um wide Metal2 lines 0.22 um apart over a 5 um run, and reports M2.e for a 1 um line beside a 0.2 um line at the same space, while the pending row kit_wide_line_check called that find unconfirmed. The kit's LU.b flags only an N+ region that does not touch the 20 um zone around a ptap, so a long row tied at one end passes however far its other end lies, and no pending row said so.
+     - minor
+     - kit_wide_line_check states the case as seen, and the 'tool:' row kit_latchup_check joins it. The own rule script stands in for both.
+     - ``make rules`` on the drawn core (LU.b 12.10 um in vitsa_ota, every space beside a wide line met), printed by CI with signoff/pending.
+   * - B3
+     - The same probe run gave range B's loop a crossover of 1.43 MHz at ss_cold and a DC loop gain of 45.3 dB at fs_hot with the rail at 0.75 V, a loop-gain error of -0.54 %. This confirms P5 and the A0 floors of P4.
+     - note
+     - The gain-bandwidth of P5 and the A0 floors of P4.
+     - loop_pm_b, settling_b, gain_b and the open-loop gain rows, as in P4 and P5.

@@ -31,34 +31,34 @@ The model has no nonlinearity and no output limit of its own, so this record doe
      - Linearity, % of 500 mV
    * - tt
      - 0.75 V
-     - 0.99856
-     - -6.74e-07
-     - 3.1e-06
+     - 0.99872
+     - -7.4e-07
+     - 3e-06
    * - tt
      - 0.9 V
-     - 0.99855
-     - 6.22e-06
-     - 3.2e-06
+     - 0.99869
+     - 6.16e-06
+     - 3e-06
    * - ss_cold
      - 0.75 V
-     - 0.99865
-     - -1.34e-06
+     - 0.99878
+     - -1.37e-06
      - 3.1e-06
    * - ss_cold
      - 0.9 V
-     - 0.99863
-     - 4.99e-06
+     - 0.99875
+     - 4.88e-06
      - 3.1e-06
    * - ff_hot
      - 0.75 V
-     - 0.99816
-     - -1.17e-07
-     - 3.1e-06
+     - 0.99840
+     - -2.36e-05
+     - 1.4e-05
    * - ff_hot
      - 0.9 V
-     - 0.99813
-     - 7.49e-06
-     - 3.1e-06
+     - 0.99837
+     - -1.33e-06
+     - 8.2e-06
 
 Command::
 
@@ -87,52 +87,52 @@ Model channel:
      - Total, uVrms
    * - tt
      - 0.75 V
-     - 152.37
-     - 49.32
-     - 18.81
-     - 12.08
-     - 11.19
-     - 20.53
+     - 143.28
+     - 46.49
+     - 18.01
+     - 11.87
+     - 11.07
+     - 19.89
    * - tt
      - 0.9 V
-     - 156.26
-     - 50.50
-     - 19.08
-     - 12.06
-     - 11.11
-     - 20.66
+     - 148.40
+     - 48.02
+     - 18.29
+     - 11.73
+     - 10.85
+     - 19.94
    * - ss_cold
      - 0.75 V
-     - 144.19
-     - 46.82
-     - 18.22
-     - 12.08
-     - 11.29
-     - 20.19
+     - 135.12
+     - 44.03
+     - 17.51
+     - 11.97
+     - 11.27
+     - 19.70
    * - ss_cold
      - 0.9 V
-     - 148.88
-     - 48.24
-     - 18.53
-     - 12.05
-     - 11.19
-     - 20.34
+     - 141.33
+     - 45.86
+     - 17.79
+     - 11.74
+     - 10.95
+     - 19.66
    * - ff_hot
      - 0.75 V
-     - 183.02
-     - 58.95
-     - 21.75
-     - 13.15
-     - 11.96
-     - 23.08
+     - 172.19
+     - 55.55
+     - 20.72
+     - 12.79
+     - 11.71
+     - 22.19
    * - ff_hot
      - 0.9 V
-     - 185.15
-     - 59.60
-     - 21.89
-     - 13.10
-     - 11.87
-     - 23.12
+     - 175.25
+     - 56.47
+     - 20.88
+     - 12.68
+     - 11.54
+     - 22.20
 
 Transistor channel:
 
@@ -149,52 +149,52 @@ Transistor channel:
      - Total, uVrms
    * - tt
      - 0.75 V
-     - 152.37
-     - 49.32
-     - 18.81
-     - 12.09
-     - 11.36
-     - 20.53
+     - 143.26
+     - 46.48
+     - 18.01
+     - 11.87
+     - 11.17
+     - 19.90
    * - tt
      - 0.9 V
-     - 156.29
-     - 50.51
-     - 19.08
-     - 12.06
-     - 11.28
-     - 20.66
+     - 148.44
+     - 48.04
+     - 18.30
+     - 11.73
+     - 10.95
+     - 19.94
    * - ss_cold
      - 0.75 V
-     - 144.19
-     - 46.82
-     - 18.22
-     - 12.09
-     - 11.58
-     - 20.19
-   * - ss_cold
-     - 0.9 V
-     - 148.91
-     - 48.25
-     - 18.53
-     - 12.05
-     - 11.46
-     - 20.34
-   * - ff_hot
-     - 0.75 V
-     - 183.01
-     - 58.95
-     - 21.75
-     - 13.16
-     - 12.07
-     - 23.08
-   * - ff_hot
-     - 0.9 V
-     - 185.17
-     - 59.60
-     - 21.89
-     - 13.11
+     - 135.10
+     - 44.02
+     - 17.51
      - 11.98
-     - 23.12
+     - 11.44
+     - 19.71
+   * - ss_cold
+     - 0.9 V
+     - 141.37
+     - 45.87
+     - 17.79
+     - 11.74
+     - 11.11
+     - 19.67
+   * - ff_hot
+     - 0.75 V
+     - 172.18
+     - 55.55
+     - 20.72
+     - 12.79
+     - 11.77
+     - 22.19
+   * - ff_hot
+     - 0.9 V
+     - 175.27
+     - 56.47
+     - 20.88
+     - 12.68
+     - 11.61
+     - 22.20
 
 Command::
 
@@ -224,82 +224,82 @@ Note that the feedback network of the model channel takes its mismatch from the 
      - 0.75 V
      - 1
      - 1
-     - 36.3
-     - 0.535
-     - 0.108
-     - 0.008
+     - -2456.8
+     - -27.055
+     - 5.413
+     - 0.020
    * - tt
      - 0.75 V
      - 2
      - 2
-     - 285.8
-     - 3.272
-     - 0.679
-     - 0.246
+     - -141.9
+     - -1.394
+     - 0.488
+     - 0.209
    * - tt
      - 0.75 V
      - 3
      - 3
-     - 615.7
-     - 7.107
-     - 1.429
-     - 0.075
-   * - tt
-     - 0.75 V
-     - 4
-     - 4
-     - 155.5
-     - 1.380
-     - 0.289
+     - -1214.5
+     - -13.523
+     - 2.832
      - 0.128
    * - tt
      - 0.75 V
+     - 4
+     - 4
+     - 820.1
+     - 8.599
+     - 1.724
+     - 0.043
+   * - tt
+     - 0.75 V
      - 5
      - 5
-     - -240.8
-     - -2.487
-     - 0.545
-     - 0.048
+     - -688.3
+     - -7.338
+     - 1.512
+     - 0.044
    * - tt
      - 0.9 V
      - 1
      - 1
-     - 30.4
-     - 0.604
-     - 0.122
-     - 0.008
+     - -2448.8
+     - -26.995
+     - 5.401
+     - 0.017
    * - tt
      - 0.9 V
      - 2
      - 2
-     - 288.0
-     - 3.431
-     - 0.711
-     - 0.248
+     - -152.1
+     - -1.342
+     - 0.479
+     - 0.210
    * - tt
      - 0.9 V
      - 3
      - 3
-     - 610.5
-     - 7.387
-     - 1.485
-     - 0.077
+     - -1230.2
+     - -13.875
+     - 2.905
+     - 0.130
    * - tt
      - 0.9 V
      - 4
      - 4
-     - 139.2
-     - 0.872
-     - 0.187
-     - 0.128
+     - 812.0
+     - 8.096
+     - 1.624
+     - 0.045
    * - tt
      - 0.9 V
      - 5
      - 5
-     - -238.3
-     - -2.298
-     - 0.510
-     - 0.051
+     - -692.1
+     - -7.147
+     - 1.477
+     - 0.047
 
 Command::
 

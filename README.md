@@ -1,27 +1,35 @@
 # VITSA
 
 VITSA is a low-noise current-sense front end for the core rail of an AI accelerator, on IHP SG13G2 with the 1.2 V sg13_lv devices.
-The rail current flows through a 0.1 mOhm shunt, and the channel amplifies the shunt voltage tenfold into a differential output that drives the 2 pF sampling capacitors of the telemetry ADC.
-The full scale of -50 to +500 A gives -50 to +500 mV at the output, around a 0.6 V common mode.
+The rail current flows through a 0.1 mOhm shunt, and the channel amplifies the shunt voltage into a differential output that drives the 2 pF sampling capacitors of the telemetry ADC.
+The pin gsel selects the gain.
+In range A (gsel low) the gain is 10 and the full scale of -50 to +500 A gives -50 to +500 mV at the output, around a 0.6 V common mode.
+In range B (gsel high) the gain is 32 and -15.6 to +156 A give the same output span, for light loads where range A's resolution is coarse.
 
 The channel is a fully differential inverting stage around a two-stage Miller OTA.
 The first stage is a folded cascode with an NMOS input pair, because the kit's low-voltage NMOS has an intrinsic gain of only 20 to 45 and a plain two-stage amplifier reaches about 28 dB of loop gain.
 The second stage is an NMOS common-source driver on the first-stage output, fed by a PMOS current source on a bias of its own, so every device keeps its saturation margin at full scale.
 A separate five-transistor error amplifier holds the output common mode at vocm by steering part of the first-stage loads.
+Each side of the feedback network is one string of 33 identical rppd units from its Kelvin input to the opposite output.
+A PMOS switch joins the OTA input to the tap after three units in range A (30/3 = 10) or after one unit in range B (32/1), so the gain is a count of units in both ranges and no switch carries signal current.
 
 ```
-                         vitsa_bias ---- nbias, pbias, obias to the OTA and the error amplifier   (schematic)
+                   vitsa_bias ---- nbias, pbias, obias to the OTA and the error amplifier   (schematic)
 
- inp --- Rin ---+-- xp --[+ vitsa_ota +]-- outp --+-------------- 2 pF
-                |        [           ]            |
- inn --- Rin ---|-+ xn --[-    cmfb  -]-- outn ---|-+------------ 2 pF
-                | |            ^                  | |
-                | |            +-- vitsa_cmfb ----+-+  (senses outp, outn against vocm)
-                | |                               | |
-                | +-------------- Rf -------------+ |   Rf from outp to xn
-                +---------------- Rf ---------------+   Rf from outn to xp
+ inp --[1]-- tp1 --[2]--[3]-- tp3 --[4] ... [33]-- outn     string p, 33 units
+              |                |
+              B                A                             tap switches, gates from gsel through two inverters
+              +------ xp ------+
+                       |
+                 [+ vitsa_ota +]-- outp ----------- 2 pF
+                 [-    cmfb  -]-- outn ----------- 2 pF
+                       |             ^
+              +------ xn ------+     +-- vitsa_cmfb (senses outp, outn against vocm)
+              B                A
+              |                |
+ inn --[1]-- tn1 --[2]--[3]-- tn3 --[4] ... [33]-- outp     string n, 33 units
 
- drawn and extracted: vitsa_ota, vitsa_cmfb        schematic: vitsa_bias, vitsa_fbnet (Rin, Rf)
+ drawn and extracted: vitsa_ota, vitsa_cmfb        schematic: vitsa_bias, vitsa_fbnet
 ```
 
 ## Blocks
@@ -31,8 +39,8 @@ A separate five-transistor error amplifier holds the output common mode at vocm 
 | vitsa_bias | circuits/vitsa_bias.sp | schematic | beta multiplier on an rppd resistor, 9.6 uA at tt, start-up that turns off by a current ratio, and obias, a PMOS diode at a quarter of the pbias unit's density for the output sources |
 | vitsa_ota | circuits/vitsa_ota.sp | drawn | NMOS pair and folded cascode with low-density sinks on a sink bias of their own, NMOS common-source second stage with a 130 uA PMOS source on obias, rppd nulling resistors and 4 pF cap_cmim Miller capacitors |
 | vitsa_cmfb | circuits/vitsa_cmfb.sp | drawn | 200 kOhm rppd sense resistors of 14 segments each, bypassed by cap_cmim with the bottom plates on the outputs, five-transistor error amplifier with both PMOS loads diode-connected |
-| vitsa_fbnet | circuits/vitsa_fbnet.sp | schematic | Rin of one rppd unit (4 um by 30 um), Rf of ten units in series, end dummies |
-| vitsa | circuits/vitsa.sp | schematic | the channel, with the cmfb net between vitsa_cmfb and vitsa_ota and the estimated wire loads of the nets between blocks |
+| vitsa_fbnet | circuits/vitsa_fbnet.sp | schematic | one string a side of 33 rppd units of 4 by 10 um with end dummies, taps after units 1 and 3, PMOS tap switches of 32 by 0.13 um in an NWell on each side's Kelvin input, two inverters on gsel for the switch gates |
+| vitsa | circuits/vitsa.sp | schematic | the channel, with the cmfb net between vitsa_cmfb and vitsa_ota, the range pin gsel and the estimated wire loads of the nets between blocks |
 
 Each drawn cell has a short KLayout script of its own, layout/vitsa_ota.py and layout/vitsa_cmfb.py, beside the shared helpers in layout/drawing.py.
 The scripts place the kit's PCells and draw their wiring into build/gds.
@@ -63,7 +71,8 @@ The own rule script (``make rules``) measures the farthest N+ from a substrate t
 | vdd, vss | supply | 1.2 V supply (1.08 to 1.32 V) and ground |
 | inp, inn | input | Kelvin taps of the shunt, rail side and load side, 0.75 to 0.9 V |
 | vocm | input | output common-mode reference, 0.6 V |
-| outp, outn | output | differential output to the ADC, 10 times the shunt voltage |
+| outp, outn | output | differential output to the ADC, 10 times the shunt voltage in range A and 32 times in range B |
+| gsel | input | range select, low for range A and high for range B, a static 1.2 V CMOS input that drives one small gate |
 
 ## Results
 
@@ -71,6 +80,7 @@ Every figure below except the schematic offset line comes from the full run, `si
 The schematic offset line is recorded by `make offset`, which runs `signoff sim signoff/vitsa.toml transfer --schematic --samples 50 -j 2`.
 The worst figure covers the five locked corners (tt, ss_cold, ss_hot, ff_hot, fs_hot) at both rail ends, or the fixed-seed mismatch samples at tt where the row says so.
 signoff labels these rows "met on the schematic", because the reference and the feedback network are not drawn.
+The rows of the first table are range A's (gsel low), except saturation_margin, which holds in both ranges.
 
 | Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -92,18 +102,48 @@ signoff labels these rows "met on the schematic", because the reference and the 
 | psrr_stretch at 100 kHz | at least 40 dB | | 77.2 | tt, 0.9 V, sample 19 | extracted core | met |
 | model_bandwidth | within 15 % | -3.05 (8.77 against 9.05 MHz) | -3.98 | ff_hot, 0.9 V | model against extracted core | met |
 | common_mode_mismatch (own row) | at most 30 mV | | 21.85 | tt, 0.9 V, sample 25 | extracted core | met |
-| saturation_margin (own row) | at least 50 mV | 60.1 | 53.1 | ff_hot, 0.75 V, 500 A | extracted core | met |
+| saturation_margin (own row, both ranges) | at least 50 mV | 60.1 | 53.1 | ff_hot, range A, 0.75 V, 500 A | extracted core | met |
 | open_loop_gain_typical (own row) | at least 11,000 | 13,582 | 13,582 | tt, 0.9 V | model fit to the extracted core | met |
 | open_loop_gain (own row) | at least 4,000 | 13,582 | 6,210 | fs_hot, 0.9 V | model fit to the extracted core | met |
+
+Range B has rows of its own in signoff/vitsa.toml, at the specification's limits, each run with gsel high.
+
+| Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| gain_b | 31.68 to 32.32 V/V | 31.875 | 31.773 | fs_hot, 0.9 V | extracted core | met |
+| gain_b_mismatch | 31.68 to 32.32 V/V | | 31.747 | tt, 0.9 V, sample 13 | extracted core | met |
+| noise_density_b at 1 MHz | at most 20 nV/rtHz | 8.91 | 11.08 | ss_hot, 0.75 V | extracted core | met |
+| loop_pm_b | at least 55 deg | 87.4 (2.5 MHz, T0 53 dB) | 87.1 | fs_hot, 0.75 V | extracted core | met |
+| cm_pm_b | at least 45 deg | 60.2 (14 MHz) | 56.8 | fs_hot, 0.75 V | extracted core | met |
+| settling_b, 200 mV to 0.5% | at most 500 ns | 331 | 439 | ss_cold, 0.75 V | extracted core | met |
+| function_b, -15 to 150 A | at most 1.5 % | 0.380 | 0.686 | fs_hot, 0.9 V | extracted core | met |
+| range_switch, both edges at 100 A | at most 2 us | 0.275 | 0.368 | ss_cold, 0.75 V | extracted core | met |
+
+The transfer bench takes range B's gain from 0 to 150 A, the settling step is 50 to 112.5 A (200 mV at gain 32), and the staircase steps through -15, 0, 30, 75, 120 and 150 A with the rail's ripple.
+The range switch bench holds the rail at 100 A and drives gsel through 1 kOhm with 10 ns edges, and the slower edge is always the one into range B.
+The input pair keeps 83.7 mV of drain margin in range B at fs_hot with the rail at 0.9 V, and 98.9 mV in range A (loop bench at 0 A), where the OTA before this release kept 50.0 and 65.6 mV (Design review, B1).
+
+The feedback network's switches and the power-up have own rows in both ranges.
+
+| Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| powerup_input_current | at most 50 uA | 29.96 | 37.88 | ff_hot, 0.9 V | extracted core | met |
+| switch_on_resistance | at most 300 Ohm | 102.4 (range A) | 214.8 | ss_cold, range A, 0.75 V | feedback network alone | met |
+| switch_capacitance | at most 0.3 pF | 0.127 (range A) | 0.130 | ff_hot, range B, 0.9 V | feedback network alone | met |
+| switch_leakage | at most 1 nA | | 0.075 | ff_hot, 0.9 V | feedback network alone | met |
+
+powerup_input_current is the largest current out of either Kelvin input while vdd ramps over 10 us under a rail that is already up, the string's own current included.
+A switch well on vdd would forward-bias during that ramp, and a copy of the network with its wells moved to vdd reads 122 uA at tt (Design notes, section "Power-up from a rail step").
+switch_leakage is judged at the three corners at 105 C.
 
 The second offset line is the schematic mismatch run, which the specification names as the offset's source (Design notes, section "Offset on the extracted core").
 The worst saturation margin belongs to one finger of the NMOS cascode xm9p at the high output, which the margins check lists as xdut.xota.x2 (drain xdut.xota.d1p, gate xdut.xota.ncas, source xdut.xota.sinkp), because the extracted netlist renumbers the devices.
 The two open-loop gain rows hold the OTA's DC gain, which the model bench fits with the feedback network and the ADC load in place, for the second gain range's gain budget.
-The supply current row holds at tt only, and the channel bench gives 0.540 mA at ss_cold to 1.370 mA at ff_hot over the locked corners.
+The supply current row holds at tt only, and the channel bench gives 0.540 mA at ss_cold to 1.370 mA at ff_hot over the locked corners in range A, and the same within 2 uA in range B.
 The drawn core has its own configuration, signoff/vitsa_core.toml, with the locked row core_loop_pm.
 In `signoff run signoff/vitsa_core.toml` the differential loop phase margin of the extracted core, closed by the feedback network with 2 pF of cap_cmim on each output, is 79.48 degrees at worst (fs_hot, 0.75 V rail) and at least 55 at every corner.
 The same run passes DRC and LVS of both cells and catches the planted layout fault miller_via_missing (the Miller capacitor's via stack left out) by LVS.
-The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and the two planted circuit faults, startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup at ss_cold) and miller_cap_as_load (the Miller capacitors given the 2 pF ADC load's size in the schematic and the layout script, which doubles the model's fitted first pole and is caught by cm_pm).
+The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and the three planted circuit faults, startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup at ss_cold), miller_cap_as_load (the Miller capacitors given the 2 pF ADC load's size in the schematic and the layout script, which doubles the model's fitted first pole and is caught by cm_pm) and tap_copied_across (the range B switch of one side joined to the range A tap, caught by gain_b).
 The crossings of the corners are recorded in doc/crossings.rst.
 
 The full run of signoff/vitsa.toml ends in SIGNOFF PASS, and the run of signoff/vitsa_core.toml in SIGNOFF OPEN, for the one 'tool:' row of core_loop_pm.
