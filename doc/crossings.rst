@@ -41,12 +41,14 @@ All runs use the drawn core, extracted (vitsa_ota and vitsa_cmfb), with the refe
 
 The corners are defined in crossings/vitsa_crossings.toml, which includes signoff/vitsa.toml, so the benches, the netlists and the locked rows are the sign-off's own.
 The file lies outside signoff/ so that CI does not run it.
-Each figure below was made by ``make crossings``, which runs ``signoff sim crossings/vitsa_crossings.toml BENCH --corner CORNER --samples 0`` for the benches startup (vitsa_bias), loop (vitsa_ota), cmloop (vitsa_cmfb), transfer (vitsa_fbnet) and margins (every transistor).
+Each figure below was made by ``make crossings``, which runs ``signoff sim crossings/vitsa_crossings.toml BENCH --corner CORNER --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 4`` for the benches startup (vitsa_bias), loop (vitsa_ota), cmloop (vitsa_cmfb), transfer (vitsa_fbnet) and margins (every transistor), in both gain ranges.
+The run was made on the OTA whose first stage was resized for range B (300 uA tail, a 72 by 0.4 um pair and the cascode bias with no resistor).
 
 Results
 -------
 
-Figures are the worse of the two rail ends, except where both are given.
+Figures are the worse of the two rail ends, except where both are given, as range A / range B.
+The start-up rows do not depend on the range and gave the same figures in both.
 
 .. list-table::
    :header-rows: 1
@@ -60,11 +62,11 @@ Figures are the worse of the two rail ends, except where both are given.
      - ff_wcs
    * - startup, us
      - at most 20
+     - 9.28
      - 9.30
      - 9.29
-     - 9.28
-     - 9.49
-     - 9.04
+     - 9.50
+     - 9.07
    * - startup_off, %
      - at most 1
      - 0.065
@@ -74,75 +76,81 @@ Figures are the worse of the two rail ends, except where both are given.
      - 0.124
    * - loop_pm, deg
      - at least 55
-     - 82.6 (0.75 V only)
-     - 83.4
-     - 83.2
-     - 82.7
-     - 84.1
-   * - loop crossover, MHz
+     - 79.6 / 87.1
+     - 80.6 / 87.3
+     - 80.3 / 87.2
+     - 79.6 / 87.2
+     - 81.6 / 87.7
+   * - loop crossover at 0.75 V, MHz
      -
-     - 7.15
-     - 5.35
-     - 5.42
-     - 6.71
-     - 5.03
+     - 9.37 / 3.15
+     - 7.01 / 2.35
+     - 7.09 / 2.38
+     - 8.84 / 2.97
+     - 6.65 / 2.23
    * - loop T0, dB
      -
-     - 55.1
-     - 60.7
-     - 61.0
-     - 52.2
-     - 58.8
+     - 55.8 / 46.1
+     - 61.8 / 52.2
+     - 62.2 / 52.6
+     - 53.2 / 43.5
+     - 60.5 / 50.9
    * - cm_pm, deg
      - at least 45
-     - 57.8 (0.75 V only)
-     - 59.4
-     - 59.8
-     - 57.3
-     - 61.9
+     - 56.9 / 57.0
+     - 58.3 / 58.4
+     - 58.7 / 58.9
+     - 56.2 / 56.3
+     - 61.1 / 61.3
    * - vocm step followed, mV of 10
      - within 6 %
-     - 9.60
-     - 9.56
-     - 9.57
-     - 9.48
-     - 9.60
+     - 9.60 / 9.55
+     - 9.59 / 9.52
+     - 9.58 / 9.51
+     - 9.51 / 9.45
+     - 9.62 / 9.56
    * - gain, V/V
-     - 9.9 to 10.1
-     - 9.974
-     - 9.985
-     - 9.986
-     - 9.968
-     - 9.983
+     - 9.9 to 10.1 / 31.68 to 32.32
+     - 9.978 / 31.782
+     - 9.986 / 31.871
+     - 9.987 / 31.874
+     - 9.971 / 31.721
+     - 9.986 / 31.863
    * - output common-mode error, mV
      -
-     - 11.57
-     - 9.08
-     - 9.61
-     - 15.52
-     - 10.36
-   * - saturation margin, mV (0.75 / 0.9 V rail)
+     - 9.28 / 9.89
+     - 12.75 / 8.99
+     - 15.71 / 17.42
+     - 21.86 / 16.79
+     - 9.72 / 11.28
+   * - saturation margin, mV, range A (0.75 / 0.9 V rail)
      - at least 50 (own row)
-     - 44.9 / 34.2
-     - 63.6 / 63.6
+     - 44.7 / 48.5
+     - 62.7 / 62.7
      - 52.5 / 52.6
-     - 36.4 / 36.4
-     - 32.6 / 36.9
+     - 36.3 / 36.3
+     - 32.4 / 36.3
+   * - saturation margin, mV, range B (0.75 / 0.9 V rail)
+     - at least 50 (own row)
+     - 46.2 / 50.0
+     - 62.7 / 62.7
+     - 52.5 / 52.6
+     - 36.3 / 36.3
+     - 33.9 / 37.7
 
-Every block works at every crossing.
-The loop and cmloop benches refuse ff_low with the rail at 0.9 V, because the input pair keeps only 38.2 mV of saturation margin there at 0 A, under the 50 mV that their operating-point check asserts, so loop_pm and cm_pm have no figure at that one point.
-Every other figure of a locked row that these benches measure is met.
-The crossing with the lowest loop gain is ss_bcs (52.2 dB), still far above what the gain row needs.
+Every block works at every crossing in both ranges, and every figure of a locked row or of range B's rows that these benches measure is met.
+The loop and cmloop benches now give figures at ff_low with the rail at 0.9 V, where they refused the point before, because the input pair keeps 79.9 mV (range A) and 64.6 mV (range B) at 0 A, against 38.2 mV in range A before the first stage was resized.
+In the margins bench the pair keeps 75.9 and 63.3 mV there at -10 % of full scale.
+The crossing with the lowest loop gain is ss_bcs, 53.2 dB in range A and 43.5 dB in range B, where range B's loop-gain error is about -0.67 % and its gain 31.721 V/V.
 
 The own row saturation_margin is met at sf_cold and fs_cold and missed at three crossings.
 
-- At ff_low with the rail at 0.9 V, the input pair xm1n keeps 34.2 mV (at -50 A).
-  The fold-source cascode bias drops more across its resistor at the fast corner's high bias current, which lowers the fold nodes at 1.08 V, and the high rail raises the pair's common mode.
-- At ff_wcs, the NMOS cascode xm9p keeps 32.6 mV at 500 A with the rail at 0.75 V.
+- At ff_low the sink cascode xm9p keeps 44.7 mV at full scale with the rail at 0.75 V (46.2 mV in range B) and 48.5 mV with the rail at 0.9 V (49.99 mV in range B).
+  The pair is no longer the least device there. The d1 window over the sink stack is what the output stage left, as at ff_wcs.
+- At ff_wcs, xm9p keeps 32.4 mV at full scale with the rail at 0.75 V (33.9 mV in range B).
   The high-resistance passives lower the reference current, so the driver's VGS and with it d1 sit lower over the sink stack.
-- At ss_bcs, xm2 of the reference keeps 36.4 mV and the tail 41.4 mV, at both rail ends.
-  The low-resistance passives raise the reference current against slow transistors, and neither block was changed with the output stage.
+- At ss_bcs, xm2 of the reference keeps 36.3 mV at both rail ends and in both ranges.
+  The low-resistance passives raise the reference current against slow transistors, and the reference was not changed.
 
-The figures of the extracted core equal those of the schematic margins sweep at the same crossings (``signoff sim crossings/vitsa_crossings.toml margins --schematic``) to 0.1 mV.
 These misses are listed in signoff/pending (crossings_saturation_margin).
-Before the output stage was changed, the same crossings gave 1.4 to 27.4 mV, with the PMOS driver xm6p the worst device at ss_bcs and ff_low.
+Before the first stage was resized, the same crossings gave 34.2 mV at ff_low (the input pair), 32.6 mV at ff_wcs (xm9p) and 36.4 mV at ss_bcs (xm2) in range A.
