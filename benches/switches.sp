@@ -20,8 +20,8 @@ routp outsource outp 100
 routn outsource outn 100
 
 * OTA INPUT GATES
-* xm1p at tt has about 130 fF of intrinsic gate capacitance and 60 fF of overlap at its
-* operating point, so each input carries 200 fF. The deck subtracts it again by its value.
+* Each input carries 200 fF, an estimate of the input pair's gate at tt. The deck subtracts
+* it again by its value, so the figure holds only the switches and the taps.
 cgatep xp 0 200f
 cgaten xn 0 200f
 

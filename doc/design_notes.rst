@@ -430,7 +430,7 @@ The drawn core, extracted, gives these figures (``signoff sim signoff/vitsa.toml
      - 18.23 mV
      - 21.85 mV (0.9 V, sample 25)
 
-The "before" column is the brief's and the full run's extracted figures, and noise, loop and cm margins of the committed core rerun at ss_hot and fs_hot with the 0.75 V rail.
+The "before" column holds the figures of the last full run before this change and of the review of the reworked core (Design review, B1), with noise, loop and cm margins of the core before this change rerun at ss_hot and fs_hot with the 0.75 V rail.
 Range B's gain is 31.77 V/V at worst (fs_hot, 0.9 V) and its 100 mismatch samples at tt lie between 31.75 and 32.03 V/V.
 core_loop_pm of ``signoff run signoff/vitsa_core.toml`` is 79.48 degrees at worst (fs_hot, 0.75 V).
 

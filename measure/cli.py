@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -53,3 +54,11 @@ def run(parser, measure, argv=None, logs=True):
         text = f"{value:.{digits}f}" if isinstance(digits, int) else f"{value:{digits}}"
         print(f"{name} = {text}")
     return 0
+
+
+def number_list(text):
+    """A comma-separated list of numbers, for argparse."""
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a comma list of numbers: {text!r}") from None

@@ -47,12 +47,6 @@ def switch_times(time, vod, vshunt, edges, gains, reach=0.03, band_volts=2.5e-3,
     return results, step
 
 
-def number_list(text):
-    try:
-        return [float(field) for field in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a comma list of numbers: {text!r}") from None
-
 
 def parser():
     result = argparse.ArgumentParser(
@@ -62,9 +56,9 @@ def parser():
                     "(wrdata columns: time vod time vshunt). Times are in seconds.")
     result.add_argument("file", metavar="FILE", help="wrdata of vod and vshunt, "
                                                      "relative to SIGNOFF_DIR if set")
-    result.add_argument("--edges", type=number_list, required=True, metavar="UP,DOWN",
+    result.add_argument("--edges", type=cli.number_list, required=True, metavar="UP,DOWN",
                         help="times of the gsel edges to the high range and back")
-    result.add_argument("--gains", type=number_list, required=True, metavar="LOW,HIGH",
+    result.add_argument("--gains", type=cli.number_list, required=True, metavar="LOW,HIGH",
                         help="gains of the two ranges")
     result.add_argument("--reach", type=float, default=0.03,
                         help="allowed error of each measured step, a fraction of the expected "

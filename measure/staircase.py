@@ -98,12 +98,6 @@ def range_gain(path):
     return gain
 
 
-def time_list(text):
-    try:
-        return [float(field) for field in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a comma list of times: {text!r}") from None
-
 
 def parser():
     result = argparse.ArgumentParser(
@@ -114,7 +108,7 @@ def parser():
     result.add_argument("file", metavar="FILE", help="wrdata of vod and vshunt, "
                                                      "relative to SIGNOFF_DIR if set")
     result.add_argument("idd_file", metavar="IDD_FILE", help="wrdata of idd")
-    result.add_argument("--edges", type=time_list, required=True,
+    result.add_argument("--edges", type=cli.number_list, required=True,
                         help="start of each rail-current step, comma separated")
     result.add_argument("--settle", type=float, required=True,
                         help="time after each edge before the error is judged")
@@ -125,7 +119,7 @@ def parser():
                            "relative to SIGNOFF_DIR if set")
     result.add_argument("--full-scale", type=float, default=0.5,
                         help="output full scale in V (default 0.5)")
-    result.add_argument("--idd-window", type=time_list, required=True, metavar="T1,T2",
+    result.add_argument("--idd-window", type=cli.number_list, required=True, metavar="T1,T2",
                         help="window after start-up and before the first edge for idd")
     cli.add_log_option(result)
     return result

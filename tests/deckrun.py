@@ -1,7 +1,9 @@
 import os
 import re
 import shutil
+import shlex
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -9,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE_LINES = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # TT MODELS, AS THE SIGN-OFF CORNER tt SELECTS THEM
 KIT_LIBRARIES = [
@@ -86,3 +89,16 @@ def compile_model(folder):
                               capture_output=True, text=True)
     assert compiled.returncode == 0 and osdi.exists(), compiled.stdout + compiled.stderr
     return osdi
+
+
+def run_post(folder, post, run):
+    """Run a bench's post as signoff runs it, on FOLDER, and add its figures to run.figures.
+
+    Returns the post's exit status and its output.
+    """
+    argv = shlex.split(post)
+    argv[0] = sys.executable
+    result = subprocess.run(argv, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True)
+    run.figures.update((name, float(value)) for name, value in FIGURE_LINES.findall(result.stdout))
+    return result.returncode, result.stdout + result.stderr

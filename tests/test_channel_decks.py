@@ -1,15 +1,10 @@
 import math
-import os
-import re
-import shlex
-import subprocess
-import sys
 import tomllib
 
 import numpy as np
 import pytest
 
-from deckrun import CASES, ROOT, run_deck
+from deckrun import CASES, ROOT, run_deck, run_post
 from measure import wrdata
 
 LINEAR = {"vitsa": CASES / "linear_channel.sp"}
@@ -103,13 +98,8 @@ def run_with_post(folder, bench, params):
     (folder / "run.log").write_text(run.output)
     if run.returncode:
         return run, None, ""
-    argv = shlex.split(POSTS[bench])
-    argv[0] = sys.executable
-    result = subprocess.run(argv, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    run.figures.update((name, float(value)) for name, value in
-                       re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return run, result.returncode, result.stdout + result.stderr
+    status, output = run_post(folder, POSTS[bench], run)
+    return run, status, output
 
 
 @pytest.mark.parametrize("gsel, gain", [(0, 10), (1, 32)])

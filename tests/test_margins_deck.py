@@ -1,13 +1,9 @@
-import os
 import re
-import shlex
-import subprocess
-import sys
 import tomllib
 
 import pytest
 
-from deckrun import ROOT, run_deck
+from deckrun import ROOT, run_deck, run_post
 
 POST = next(bench["post"] for bench in tomllib.loads((ROOT / "signoff" / "vitsa.toml").read_text())["bench"]
             if bench["name"] == "margins")
@@ -121,13 +117,8 @@ def margins(folder, params=None, **options):
     (folder / "run.log").write_text(run.output)
     if run.returncode:
         return run, None, ""
-    argv = shlex.split(POST)
-    argv[0] = sys.executable
-    result = subprocess.run(argv, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    run.figures.update((name, float(value)) for name, value in
-                       re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return run, result.returncode, result.stdout + result.stderr
+    status, output = run_post(folder, POST, run)
+    return run, status, output
 
 
 def least(output):

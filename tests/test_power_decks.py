@@ -1,13 +1,8 @@
-import os
-import re
-import shlex
-import subprocess
-import sys
 import tomllib
 
 import pytest
 
-from deckrun import CASES, ROOT, run_deck
+from deckrun import CASES, ROOT, run_deck, run_post
 
 BENCHES = {bench["name"]: bench for bench in
            tomllib.loads((ROOT / "signoff" / "vitsa.toml").read_text())["bench"]}
@@ -19,13 +14,8 @@ def deck_and_post(folder, bench, cells, params, kit):
     run = run_deck(folder, bench, cells, params, kit=kit)
     (folder / "run.log").write_text(run.output)
     assert run.returncode == 0, run.output[-2000:]
-    argv = shlex.split(BENCHES[bench]["post"])
-    argv[0] = sys.executable
-    result = subprocess.run(argv, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    run.figures.update((name, float(value)) for name, value in
-                       re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return run, result.returncode, result.stdout + result.stderr
+    status, output = run_post(folder, BENCHES[bench]["post"], run)
+    return run, status, output
 
 
 # POWER-UP
