@@ -150,12 +150,9 @@ def pair(devices, common, others):
             and ({device.drain, device.source} - {common}) & set(others)]
 
 
-def worst(devices, skip=()):
-    """Least margin over the devices, leaving out those under a skipped name and shorted dummies."""
-    counted = [device for device in devices
-               if device.drain != device.source
-               and not any(device.label() == name or device.label().startswith(name + ".")
-                           for name in skip)]
+def worst(devices):
+    """Least margin over the devices, leaving out shorted dummies."""
+    counted = [device for device in devices if device.drain != device.source]
     if not counted:
         raise MeasureError("no transistor to check")
     return min(counted, key=Transistor.margin), len(counted)
@@ -198,6 +195,19 @@ def range_devices(devices, signal_nets, drive_nets):
     return switches, drivers
 
 
+def start_up_devices(devices, ngate, pgate, sense, ground):
+    """The reference branch, the device that pulls pgate at start-up, and every device on the sense net.
+
+    The reference is an NMOS with drain and gate on ngate and its source on ground, the start-up
+    device is gated by sense between pgate and ground. Fingers drawn either way round count.
+    """
+    reference = [device for device in devices
+                 if device.kind == "nmos" and device.gate == ngate and {device.drain, device.source} == {ngate, ground}]
+    injectors = [device for device in devices if device.gate == sense and {device.drain, device.source} == {pgate, ground}]
+    watching = [device for device in devices if sense in (device.drain, device.gate, device.source)]
+    return reference, injectors, watching
+
+
 def measure_margins(args):
     least, count, at = None, 0, None
     for show in args.runs:
@@ -209,11 +219,21 @@ def measure_margins(args):
                                    f"{len(drivers)} drive devices on {', '.join(args.drive_nets)}, "
                                    "the range devices are not where the check looks")
             devices = [device for device in devices if device not in switches + drivers]
-        device, count = worst(devices, args.skip)
+        if args.start_up:
+            reference, injectors, watching = start_up_devices(devices, *args.start_up)
+            if not reference or not injectors:
+                raise MeasureError(f"{len(reference)} reference devices on {args.start_up[0]} and "
+                                   f"{len(injectors)} start-up devices from {args.start_up[1]}, "
+                                   "the start-up circuit is not where the check looks")
+            devices = [device for device in devices if device not in watching]
+        device, count = worst(devices)
         if least is None or device.margin() < least.margin():
             least, at = device, show
     if args.switch_nets or args.drive_nets:
         print(f"left out {len(switches)} tap switches and {len(drivers)} switch-drive devices")
+    if args.start_up:
+        print(f"left out {len(watching)} start-up devices on {args.start_up[2]}, beside a reference "
+              f"branch of {len(reference)} pieces")
     print(f"checked {count} transistors in each of {len(args.runs)} operating points")
     print(f"least margin: {least.label()} at {at}, VDS {least.vds:.4f} V, VDSsat {least.vdss:.4f} V, "
           f"drain {least.drain}, gate {least.gate}, source {least.source}")
@@ -235,7 +255,9 @@ def main(argv=None):
     sweep = commands.add_parser("margins", help="least margin over every transistor")
     sweep.add_argument("listing")
     sweep.add_argument("runs", nargs="+", help="one show output for each operating point")
-    sweep.add_argument("--skip", nargs="*", default=[], help="devices or blocks left out, such as xdut.xbias.xm9")
+    sweep.add_argument("--start-up", nargs=4, metavar=("NGATE", "PGATE", "SENSE", "GROUND"),
+                       help="the reference's nets; every device on SENSE is left out, and the check fails "
+                            "without a reference branch on NGATE or a start-up device from PGATE")
     sweep.add_argument("--switch-nets", nargs="+", default=[],
                        help="OTA inputs and taps; a device with both ends on them is a tap switch, left out")
     sweep.add_argument("--drive-nets", nargs="+", default=[],

@@ -26,11 +26,13 @@ LISTING = """\
    26 : cw0 foldp vss 1f
    27 : .ends ota
    28 : .subckt bias vdd vss out
-   29 : xm9 out out vss vss sg13_lv_nmos 2u 8u 1
-   30 : .ends bias
-   31 : xdut vdd 0 xp xn out ota
-   32 : xbias vdd 0 bias bias
-   33 : vsupply vdd 0 1.2
+   29 : xm1 ngate ngate vss vss sg13_lv_nmos 4u 8u 1
+   30 : xm9 sense ngate vss vss sg13_lv_nmos 2u 8u 1
+   31 : xm11 vss sense pgate vss sg13_lv_nmos 0.5u 2u 1
+   32 : .ends bias
+   33 : xdut vdd 0 xp xn out ota
+   34 : xbias vdd 0 bias bias
+   35 : vsupply vdd 0 1.2
 """
 
 NAMES = {
@@ -39,7 +41,9 @@ NAMES = {
     "tail": "n.xdut.x2.nsg13_lv_nmos",
     "dummy": "n.xdut.x3.nsg13_lv_nmos",
     "second": "n.xdut.x4.nsg13_lv_pmos",
+    "reference": "n.xbias.xm1.nsg13_lv_nmos",
     "startup": "n.xbias.xm9.nsg13_lv_nmos",
+    "injector": "n.xbias.xm11.nsg13_lv_nmos",
 }
 
 # VDS, VDSSAT, IDS
@@ -49,14 +53,16 @@ NOMINAL = {
     "tail": (0.30, 0.15, 200e-6),
     "dummy": (0.0, 0.10, 0.0),
     "second": (0.50, 0.20, 260e-6),
+    "reference": (0.55, 0.12, 10e-6),
     "startup": (0.02, 0.30, 1e-9),
+    "injector": (0.0, 0.25, 0.0),  # drawn with pgate as its source
 }
 
 
-def show_text(values):
+def show_text(values, names=NAMES):
     lines = ["c.xdut.cw0:", "    model              = C", "        vds             ?????????"]
     for key, (vds, vdss, ids) in values.items():
-        lines += [f"{NAMES[key]}:", "    model              = psp",
+        lines += [f"{names[key]}:", "    model              = psp",
                   f"        vds {vds:>20.6g}", f"       vdss {vdss:>20.6g}", f"        ids {ids:>20.6g}"]
     return "\n".join(lines) + "\n"
 
@@ -80,7 +86,7 @@ def test_terminals_follow_the_hierarchy(tmp_path):
     assert (pair_n.drain, pair_n.gate, pair_n.source) == ("xdut.tail", "xn", "xdut.foldn")
     assert found[NAMES["second"]].kind == "pmos"
     assert found[NAMES["startup"]].source == "0"
-    assert found[NAMES["startup"]].drain == "bias"
+    assert found[NAMES["startup"]].drain == "xbias.sense"
 
 
 # PAIR GUARD
@@ -124,12 +130,15 @@ def test_pair_missing_fails(tmp_path, capsys):
 
 # MARGINS OVER EVERY DEVICE
 
-def margins(folder, *runs, skip=("xbias",)):
+START_UP = ["xbias.ngate", "xbias.pgate", "xbias.sense", "0"]
+
+
+def margins(folder, *runs, listing=LISTING, start_up=START_UP):
     files = []
     for number, values in enumerate(runs):
-        netlist, show = write(folder, values, name=f"devices_{number}.txt")
+        netlist, show = write(folder, values, listing, name=f"devices_{number}.txt")
         files.append(show)
-    return devices.main(["margins", netlist, *files, "--skip", *skip])
+    return devices.main(["margins", netlist, *files, "--start-up", *start_up])
 
 
 def figure(out):
@@ -139,7 +148,8 @@ def figure(out):
 def test_least_margin_and_the_device(tmp_path, capsys):
     assert margins(tmp_path, NOMINAL) == 0
     out = capsys.readouterr().out
-    assert "checked 4 transistors" in out  # the dummy and the skipped bias are left out
+    assert "left out 2 start-up devices on xbias.sense, beside a reference branch of 1 pieces" in out
+    assert "checked 5 transistors" in out  # the dummy and the start-up devices are left out
     assert "least margin: xdut.x2" in out
     assert figure(out) == pytest.approx(150.0, abs=0.01)  # the tail, against 0.28 and 0.23 for the pair and 0.30 for x4
 
@@ -158,11 +168,42 @@ def test_swapped_finger_counts_its_size(tmp_path, capsys):
     assert figure(capsys.readouterr().out) == pytest.approx(80.0, abs=0.01)
 
 
-def test_skip_names_whole_devices_only(tmp_path, capsys):
-    assert margins(tmp_path, NOMINAL, skip=("xbias.xm",)) == 0
+# START-UP DEVICES BY THEIR NETS
+
+def test_start_up_device_moved_off_sense_is_counted(tmp_path, capsys):
+    listing = LISTING.replace("xm9 sense ngate vss", "xm9 other ngate vss")
+    assert margins(tmp_path, NOMINAL, listing=listing) == 0
     out = capsys.readouterr().out
-    assert "checked 5 transistors" in out
-    assert figure(out) == pytest.approx(-280.0, abs=0.01)  # the start-up device, 0.02 - 0.30
+    assert "left out 1 start-up devices" in out
+    assert "checked 6 transistors" in out
+    assert figure(out) == pytest.approx(-280.0, abs=0.01)  # xm9, 0.02 - 0.30
+
+
+def test_reference_pieces_either_way_round(tmp_path, capsys):
+    listing = LISTING.replace("   32 : .ends bias", "   32 : xm1b vss ngate ngate vss sg13_lv_nmos 4u 8u 1\n   33 : .ends bias")
+    names = {**NAMES, "reference_b": "n.xbias.xm1b.nsg13_lv_nmos"}
+    (tmp_path / "netlist.txt").write_text(listing)
+    (tmp_path / "devices.txt").write_text(show_text({**NOMINAL, "reference_b": (-0.55, 0.12, -10e-6)}, names))
+    assert devices.main(["margins", str(tmp_path / "netlist.txt"), str(tmp_path / "devices.txt"),
+                         "--start-up", *START_UP]) == 0
+    assert "beside a reference branch of 2 pieces" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xm1 ngate ngate vss vss", "xm1 ngate ngate other vss", "0 reference devices on xbias.ngate"),
+    ("xm1 ngate ngate vss vss", "xm1 ngate other vss vss", "0 reference devices on xbias.ngate"),
+    ("xm11 vss sense pgate vss", "xm11 vss sense other vss", "0 start-up devices from xbias.pgate"),
+    ("xm11 vss sense pgate vss", "xm11 vss other pgate vss", "0 start-up devices from xbias.pgate"),
+])
+def test_missing_start_up_circuit_fails(tmp_path, capsys, old, new, message):
+    assert margins(tmp_path, NOMINAL, listing=LISTING.replace(old, new)) == 1
+    error = capsys.readouterr().err
+    assert message in error and "the start-up circuit is not where the check looks" in error
+
+
+def test_start_up_nets_of_another_block_fail(tmp_path, capsys):
+    assert margins(tmp_path, NOMINAL, start_up=["xdut.ngate", "xdut.pgate", "xdut.sense", "0"]) == 1
+    assert "the start-up circuit is not where the check looks" in capsys.readouterr().err
 
 
 # BROKEN INPUTS

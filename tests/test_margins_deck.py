@@ -15,8 +15,8 @@ DUMMIES = {"xbias": ["ngate", "pgate", "rsrc", "sense"], "xota": ["d1p", "d1n"]}
 
 
 # DEVICE LISTS
-# The post leaves out the start-up devices by name and the range devices by their nets,
-# see the bench's comment.
+# The post finds the start-up devices and the range devices by their nets, see the bench's comment.
+REFERENCE = {"xbias.xm1"}
 STARTUP = {"xbias.xm9", "xbias.xm10", "xbias.xm11"}
 SWITCHES = {"xfbnet.xswap", "xfbnet.xswbp", "xfbnet.xswan", "xfbnet.xswbn"}
 DRIVERS = {"xfbnet.xinvbn", "xfbnet.xinvbp", "xfbnet.xinvan", "xfbnet.xinvap"}
@@ -39,39 +39,44 @@ def channel_transistors(kind):
     return found
 
 
-def network_lines(names):
-    """The lines of vitsa_fbnet that place the named devices, as xfbnet.device to its words."""
+def block_lines(block, cell, names):
+    """The lines of a block's cell that place the named devices, as block.device to its words."""
     found = {}
-    for line in (ROOT / "circuits" / "vitsa_fbnet.sp").read_text().splitlines():
+    for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
         words = line.split(";")[0].split()
-        if words and f"xfbnet.{words[0]}" in names:
-            found[f"xfbnet.{words[0]}"] = words
+        if words and f"{block}.{words[0]}" in names:
+            found[f"{block}.{words[0]}"] = words
     return found
 
 
 NMOS = sorted(channel_transistors("nmos") - LEFT_OUT)
 PMOS = sorted(channel_transistors("pmos") - LEFT_OUT)
-NPROBE = NMOS[len(NMOS) // 2]
+RANGE_LINES = block_lines("xfbnet", "vitsa_fbnet", SWITCHES | DRIVERS)
+START_UP_LINES = block_lines("xbias", "vitsa_bias", REFERENCE | STARTUP)
+NPROBE = [device for device in NMOS if device not in REFERENCE][len(NMOS) // 2]
 PPROBE = PMOS[len(PMOS) // 2]
-RANGE_LINES = network_lines(SWITCHES | DRIVERS)
 
 # The taps and the OTA inputs of the stand-in's network, each held through a resistor.
 NETWORK = ["rtp1 tp1 inp 1k", "rtp3 tp3 inp 3k", "rtn1 tn1 inn 1k", "rtn3 tn3 inn 3k",
            "rxp xp vss 1meg", "rxn xn vss 1meg", "rsela sela vss 1meg", "rselb selb vss 1meg"]
 
+# The reference's nets, held so that the reference branch runs at VGS and the sense device in triode.
+REFERENCE_NETS = [f"vngate ngate vss {VGS}", f"vpgate pgate vss {1.2 - VGS:g}", "vsense sense vss 0.05"]
+
 
 def stand_in(folder, drains=(), missing=(), common="0.6", moved=()):
     """Write a channel holding every listed device at VGS and at VDS, or at drains[device] (V, an expression).
 
-    The tap switches and inverters are placed as in vitsa_fbnet, with the nets of moved[device]
-    ({net: other net}) changed; a device in missing is left out.
+    The reference branch and start-up devices are placed as in vitsa_bias and the tap switches and
+    inverters as in vitsa_fbnet, with the nets of moved[device] ({net: other net}) changed; a device
+    in missing is left out.
     """
     drains, moved = dict(drains), dict(moved)
     groups = {}
     for device in NMOS + PMOS:
         group, name = device.split(".")
         devices = groups.setdefault(group, [])
-        if device in missing:
+        if device in missing or device in START_UP_LINES:
             continue
         vds = drains.get(device, VDS)
         if device in NMOS:
@@ -81,15 +86,16 @@ def stand_in(folder, drains=(), missing=(), common="0.6", moved=()):
             devices += [f"b{name} d{name} vss v = 1.2 - ({vds})",
                         f"{name} d{name} gp sp sp sg13_lv_pmos w=4u l=1u ng=1"]
 
-    network, others = groups.setdefault("xfbnet", []), set()
-    for device, words in RANGE_LINES.items():
-        if device in missing:
-            continue
-        changes = moved.get(device, {})
-        nets = [changes.get(net, net) for net in words[1:5]]
-        others |= set(changes.values())
-        network.append(" ".join([words[0], *nets, *words[5:]]))
-    network += NETWORK + [f"r{net} {net} vss 1meg" for net in sorted(others)]
+    for group, lines, nets in (("xfbnet", RANGE_LINES, NETWORK), ("xbias", START_UP_LINES, REFERENCE_NETS)):
+        block, others = groups.setdefault(group, []), set()
+        for device, words in lines.items():
+            if device in missing:
+                continue
+            changes = moved.get(device, {})
+            terminals = [changes.get(net, net) for net in words[1:5]]
+            others |= set(changes.values())
+            block.append(" ".join([words[0], *terminals, *words[5:]]))
+        block += nets + [f"r{net} {net} vss 1meg" for net in sorted(others)]
 
     netlist = ["* Saturation margin stand-in for the vitsa channel, from the device lists of margins.sp"]
     for group, devices in groups.items():
@@ -133,11 +139,14 @@ def test_every_transistor_but_the_start_up_is_checked(tmp_path):
     assert status == 0, output
     assert len(NMOS) > 10 and len(PMOS) > 10
     assert "left out 4 tap switches and 4 switch-drive devices" in output
+    assert "left out 3 start-up devices on xdut.xbias.sense, beside a reference branch of 1 pieces" in output
     assert f"checked {len(NMOS) + len(PMOS)} transistors in each of 3 operating points" in output
 
 
 def test_start_up_devices_are_in_the_bias():
     assert STARTUP <= channel_transistors("nmos") | channel_transistors("pmos")
+    assert REFERENCE <= set(NMOS)
+    assert set(START_UP_LINES) == REFERENCE | STARTUP
 
 
 def test_range_devices_are_in_the_network():
@@ -147,7 +156,7 @@ def test_range_devices_are_in_the_network():
 
 
 def test_missing_device_is_not_counted(tmp_path):
-    run, status, output = margins(tmp_path, missing=[NMOS[0]])
+    run, status, output = margins(tmp_path, missing=[next(device for device in NMOS if device not in REFERENCE)])
     assert status == 0, output
     assert f"checked {len(NMOS) + len(PMOS) - 1} transistors" in output
 
@@ -221,6 +230,30 @@ def test_range_devices_not_found_fail(tmp_path, missing, moved):
     assert run.returncode == 0, run.output[-2000:]
     assert status == 1
     assert "the range devices are not where the check looks" in output
+    assert "worst_mv" not in run.figures
+
+
+# START-UP DEVICES
+# A start-up device off the sense net is an ordinary device to the post.
+
+def test_start_up_device_moved_off_sense_is_checked(tmp_path):
+    run, status, output = margins(tmp_path, moved={"xbias.xm10": {"sense": "other"}})
+    assert status == 0, output
+    assert "left out 2 start-up devices" in output
+    assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
+
+
+@pytest.mark.parametrize("missing, moved", [
+    (REFERENCE, {}),
+    ((), {"xbias.xm1": {"vss": "other"}}),
+    (("xbias.xm11",), {}),
+    ((), {"xbias.xm11": {"pgate": "pgte"}}),
+])
+def test_start_up_circuit_not_found_fails(tmp_path, missing, moved):
+    run, status, output = margins(tmp_path, missing=missing, moved=moved)
+    assert run.returncode == 0, run.output[-2000:]
+    assert status == 1
+    assert "the start-up circuit is not where the check looks" in output
     assert "worst_mv" not in run.figures
 
 
