@@ -8,26 +8,28 @@ TYPICAL = ("tt vrail=0.9", "tt")  # the rail at 0.9 V, or a row with no rail
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # ELECTRICAL CHARACTERISTICS
-# row or model figure, parameter, conditions, unit, digits, netlist
+# row or model figure, parameter, conditions, unit, digits, the row whose netlist the figure stands on
 CHARACTERISTICS = [
-    ("gain", "Closed-loop gain", "0 to 50 mV of shunt voltage", "V/V", 4, "extracted core"),
-    ("gain_mismatch", "Closed-loop gain, mismatch", "50 samples at tt", "V/V", 4, "extracted core"),
-    ("offset", "Input offset, 3 sigma", "50 samples at tt, before calibration", "mV", 2, "extracted core"),
-    ("bw_transistor_mhz", "Closed-loop -3 dB bandwidth", "2 pF on each output", "MHz", 2, "extracted core"),
-    ("noise_density", "Input noise density", "at 1 MHz", "nV/rtHz", 2, "extracted core"),
-    ("noise_total", "Input noise", "1 kHz to 2 MHz", "uVrms", 2, "extracted core"),
-    ("loop_pm", "Differential loop phase margin", "", "deg", 1, "extracted core"),
-    ("cm_pm", "Common-mode loop phase margin", "", "deg", 1, "extracted core"),
-    ("settling", "Settling time", "200 mV output step to 0.5 %", "ns", 0, "extracted core"),
-    ("linearity_pct", "Linearity", "staircase -50 to 500 A, six steps, % of 500 mV", "%", 4, "extracted core"),
-    ("function", "Output error", "staircase -50 to 500 A with ripple, % of 500 mV", "%", 3, "extracted core"),
-    ("common_mode_mismatch", "Output common-mode error", "50 samples at tt, 0 and 500 A", "mV", 2, "extracted core"),
-    ("psrr_stretch", "Differential PSRR", "at 100 kHz, 30 samples at tt", "dB", 1, "extracted core"),
-    ("idd_ma", "Supply current", "five locked corners, limit 1.1 mA at tt", "mA", 3, "extracted core"),
-    ("startup", "Start-up time", "after a 10 us supply ramp", "us", 2, "schematic bias"),
-    ("startup_off", "Start-up device current", "% of the reference branch", "%", 4, "schematic bias"),
-    ("model_bandwidth", "Model bandwidth error", "model against transistors", "%", 2, "model"),
+    ("gain", "Closed-loop gain", "0 to 50 mV of shunt voltage", "V/V", 4, "gain"),
+    ("gain_mismatch", "Closed-loop gain, mismatch", "50 samples at tt", "V/V", 4, "gain_mismatch"),
+    ("offset", "Input offset, 3 sigma", "50 samples at tt, before calibration", "mV", 2, "offset"),
+    ("bw_transistor_mhz", "Closed-loop -3 dB bandwidth", "2 pF on each output", "MHz", 2, "model_bandwidth"),
+    ("noise_density", "Input noise density", "at 1 MHz", "nV/rtHz", 2, "noise_density"),
+    ("noise_total", "Input noise", "1 kHz to 2 MHz", "uVrms", 2, "noise_total"),
+    ("loop_pm", "Differential loop phase margin", "", "deg", 1, "loop_pm"),
+    ("cm_pm", "Common-mode loop phase margin", "", "deg", 1, "cm_pm"),
+    ("settling", "Settling time", "200 mV output step to 0.5 %", "ns", 0, "settling"),
+    ("linearity_pct", "Linearity", "staircase -50 to 500 A, six steps, % of 500 mV", "%", 4, "function"),
+    ("function", "Output error", "staircase -50 to 500 A with ripple, % of 500 mV", "%", 3, "function"),
+    ("common_mode_mismatch", "Output common-mode error", "50 samples at tt, 0 and 500 A", "mV", 2,
+     "common_mode_mismatch"),
+    ("psrr_stretch", "Differential PSRR", "at 100 kHz, 30 samples at tt", "dB", 1, "psrr_stretch"),
+    ("idd_ma", "Supply current", "five locked corners, limit 1.1 mA at tt", "mA", 3, "function"),
+    ("startup", "Start-up time", "after a 10 us supply ramp", "us", 2, "startup"),
+    ("startup_off", "Start-up device current", "% of the reference branch", "%", 4, "startup_off"),
+    ("model_bandwidth", "Model bandwidth error", "model against transistors", "%", 2, "model_bandwidth"),
 ]
+MODEL_ROWS = ("model_bandwidth",)  # the model against the transistors of the netlist named
 
 # FITTED MODEL PARAMETERS
 PARAMETERS = [
@@ -45,19 +47,33 @@ class TableError(Exception):
 
 
 def read_values(folder):
-    """{row: [(where, value)]} from the run's values.csv."""
+    """{row: [(where, value)]} and {row: netlist} from the run's values.csv."""
     path = folder / "spec" / "values.csv"
     try:
         rows = list(csv.DictReader(path.open()))
     except OSError as error:
         raise TableError(f"{path}: cannot read ({error.strerror})") from None
-    values = {}
+    values, netlists = {}, {}
     for number, row in enumerate(rows, 2):
         try:
             values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
-        except (KeyError, TypeError, ValueError):
-            raise TableError(f"{path}:{number}: not a row, where and value") from None
-    return values
+            netlist = row["netlist"].strip()
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise TableError(f"{path}:{number}: not a row, where, value and netlist") from None
+        if not netlist:
+            raise TableError(f"{path}:{number}: no netlist")
+        netlists.setdefault(row["row"], set()).add(netlist)
+    return values, netlists
+
+
+def netlist_of(netlists, row):
+    """The one netlist that every run of a row stood on, as signoff labelled it."""
+    found = netlists.get(row)
+    if not found:
+        raise TableError(f"no netlist for {row}")
+    if len(found) > 1:
+        raise TableError(f"{row} stood on {' and '.join(sorted(found))} netlists in one run")
+    return next(iter(found))
 
 
 def read_printed(folder, bench, log_name):
@@ -104,14 +120,17 @@ def main(argv):
                         help="run folder (default build/signoff/vitsa)")
     folder = Path(parser.parse_args(argv[1:]).folder)
     try:
-        values = read_values(folder)
+        values, netlists = read_values(folder)
         values.update(read_printed(folder, "model", "command.log"))
         values.update(read_printed(folder, "channel", "post.log"))
         rows = []
-        for key, parameter, conditions, unit, digits, netlist in CHARACTERISTICS:
+        for key, parameter, conditions, unit, digits, source in CHARACTERISTICS:
             if key not in values:
                 raise TableError(f"{folder}: no figure {key}")
             least, typical, greatest = span(values[key], digits)
+            netlist = netlist_of(netlists, source)
+            if key in MODEL_ROWS:
+                netlist = f"model against {netlist}"
             rows.append([parameter, conditions, least, typical, greatest, unit, netlist])
         parameters = []
         for key, name, unit, digits in PARAMETERS:

@@ -56,6 +56,29 @@ def test_garbled_values_fail(tmp_path):
     assert result.returncode == 1 and "values.csv:2" in result.stderr and not result.stdout
 
 
+@pytest.mark.parametrize("netlists, message", [
+    (("extracted", "schematic"), "gain stood on extracted and schematic netlists"),
+    (("", ""), "values.csv:2: no netlist"),
+])
+def test_netlist_of_a_row_must_be_one(tmp_path, netlists, message):
+    rows = "".join(f"gain,{where},9.98,V/V,{netlist}\n" for where, netlist in zip(("tt vrail=0.9", "tt vrail=0.75"), netlists))
+    (tmp_path / "case").mkdir()
+    write_run(tmp_path / "case", "row,where,value,unit,netlist\n" + rows)
+    with pytest.raises(datasheet_tables.TableError, match=message):
+        datasheet_tables.netlist_of(datasheet_tables.read_values(tmp_path / "case")[1], "gain")
+
+
+def test_netlist_follows_the_run(tmp_path):
+    (tmp_path / "case").mkdir()
+    write_run(tmp_path / "case", "row,where,value,unit,netlist\nmodel_bandwidth,tt vrail=0.9,-2,%,schematic\n"
+                                 "gain,tt vrail=0.9,9.98,V/V,extracted\n")
+    values, netlists = datasheet_tables.read_values(tmp_path / "case")
+    assert datasheet_tables.netlist_of(netlists, "gain") == "extracted"
+    assert datasheet_tables.netlist_of(netlists, "model_bandwidth") == "schematic"
+    with pytest.raises(datasheet_tables.TableError, match="no netlist for startup"):
+        datasheet_tables.netlist_of(netlists, "startup")
+
+
 def test_missing_figure_fails(tmp_path):
     write_run(tmp_path)
     result = run_script(tmp_path)
@@ -87,119 +110,119 @@ TABLES = """\
      - 9.9874
      - 9.9885
      - V/V
-     - extracted core
+     - extracted
    * - Closed-loop gain, mismatch
      - 50 samples at tt
      - 9.9648
      -
      - 9.9997
      - V/V
-     - extracted core
+     - extracted
    * - Input offset, 3 sigma
      - 50 samples at tt, before calibration
      - -3.63
      -
      - 3.86
      - mV
-     - extracted core
+     - extracted
    * - Closed-loop -3 dB bandwidth
      - 2 pF on each output
      - 6.22
      - 6.22
      - 8.46
      - MHz
-     - extracted core
+     - extracted
    * - Input noise density
      - at 1 MHz
      - 12.02
      - 12.02
      - 13.06
      - nV/rtHz
-     - extracted core
+     - extracted
    * - Input noise
      - 1 kHz to 2 MHz
      - 20.26
      - 20.66
      - 23.11
      - uVrms
-     - extracted core
+     - extracted
    * - Differential loop phase margin
      -
      - 84.9
      - 85.3
      - 85.9
      - deg
-     - extracted core
+     - extracted
    * - Common-mode loop phase margin
      -
      - 60.3
      - 61.6
      - 63.4
      - deg
-     - extracted core
+     - extracted
    * - Settling time
      - 200 mV output step to 0.5 %
      - 112
      - 148
      - 198
      - ns
-     - extracted core
+     - extracted
    * - Linearity
      - staircase -50 to 500 A, six steps, % of 500 mV
      - 0.0003
      - 0.0003
      - 0.0006
      - %
-     - extracted core
+     - extracted
    * - Output error
      - staircase -50 to 500 A with ripple, % of 500 mV
      - 0.117
      - 0.127
      - 0.191
      - %
-     - extracted core
+     - extracted
    * - Output common-mode error
      - 50 samples at tt, 0 and 500 A
      - 10.08
      -
      - 15.09
      - mV
-     - extracted core
+     - extracted
    * - Differential PSRR
      - at 100 kHz, 30 samples at tt
      - 79.2
      -
      - 106.5
      - dB
-     - extracted core
+     - extracted
    * - Supply current
      - five locked corners, limit 1.1 mA at tt
      - 0.667
      - 0.931
      - 1.608
      - mA
-     - extracted core
+     - extracted
    * - Start-up time
      - after a 10 us supply ramp
      - 9.09
      - 9.17
      - 9.29
      - us
-     - schematic bias
+     - schematic
    * - Start-up device current
      - % of the reference branch
      - 0.0001
      - 0.0018
      - 0.0800
      - %
-     - schematic bias
+     - schematic
    * - Model bandwidth error
      - model against transistors
      - -2.62
      - -1.96
      - -1.43
      - %
-     - model
+     - model against extracted
 
 .. list-table:: Fitted model parameters
    :header-rows: 1
