@@ -490,3 +490,43 @@ That is a step of the rail into a network at rest, not a rail that is already up
 The bench now starts from the operating point with the supply at 0 V and the rail up, where the outputs rest at 0.2 to 0.3 V, and the string's own current out of each input is then 18 to 38 uA over the corners.
 With the switch wells moved to vdd on a copy of the network, the same bench reads 122 uA at tt and 74 uA at ss_cold with the rail at 0.9 V, so the row powerup_input_current sees a well that forward-biases.
 With the rail at 0.75 V the same copy reads only 27 uA, under the limit, with the taps 0.15 V lower. The row is judged at both rail ends, so the runs at 0.9 V catch such a well.
+
+Drawing the feedback network
+----------------------------
+
+vitsa_fbnet is drawn as one row of 68 rppd units at a 4.6 um pitch under one SalBlock, pSD and EXTBlock cover, with a dummy at each end.
+Side p takes the odd places from left to right and side n the even ones from right to left, so side n is the mirror image of side p and every link spans two places.
+Each unit has a Metal1 stub and a two-cut via at each end, one to a near track 0.8 um beyond its contact strip and one to a far track 1.6 um beyond it, because a link on one side's track passes over the other side's links.
+The tap switches and the inverters sit along the top edge, 4 um clear of the resistor bodies, and xp and xn leave that edge on Metal4 near the centre line.
+``signoff run signoff/vitsa_fbnet.toml`` gives 9615 um² (320 by 30 um) and 561.6 fF of wiring, and ``make rules`` measures the farthest N+ at 5.40 um from a substrate tie.
+
+Contacts on the 0.13 um gate bars
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing failed Cnt.g (contact within Activ or GatPoly) at 16 places (``signoff run signoff/vitsa_fbnet.toml --only drc,lvs,pex``).
+The shared Transistor helper draws its poly bar only as wide as the gates, and a 0.16 um contact on a 0.13 um gate stands out of the poly at each end of a bar.
+The script now widens the poly round the gate contacts of the switches and the inverters to 0.3 um.
+
+Range B ratio on one side
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked row fbnet_ratio reads side p alone, and the planted fault tap_copied_across moves a switch of side n, so a range B row on the same figure would never see it.
+The bench also prints side n's ratio (ratio_n_vv) and the ratio of the side farther from the range's count ratio (ratio_worst_vv), and fbnet_ratio_b is judged on the latter.
+In ``signoff run signoff/vitsa_fbnet.toml`` the fault reads 9.9987 V/V at worst in range B (ff_hot, 0.9 V rail), against 31.995 to 32.015 on the drawn network over the five corners.
+The same patch now makes its slip in the layout script too, since the channel simulates the extracted network, and gain_b then reads 14.51 V/V at worst (fs_hot, 0.9 V rail) in ``signoff run signoff/vitsa.toml --only faults``.
+
+Switch capacitance on the drawn network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the network's layout key set, switch_capacitance rose from 0.130 to 0.159 pF at worst (ff_hot, range A, 0.9 V rail) and from 0.127 to 0.157 pF at tt, still well under its limit of 0.3 pF (``signoff sim signoff/vitsa.toml switches --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0``, against the full run).
+The extracted xp carries 22.1 fF of wiring (9.9 fF to vss, along its Metal4 run from the switches to the pin near the centre line, 4.0 fF to each of tp1 and tp3, and the rest to the gate lines and inp), and each tap carries 7.9 fF.
+The on-resistance is unchanged at 214.8 Ohm at worst (ss_cold, range A, 0.75 V rail), and the leakage reads 0.064 nA at worst (fs_hot, range A, 0.9 V rail) against 0.075 nA on the schematic.
+
+Channel figures on the drawn network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The faults check of ``signoff run signoff/vitsa.toml --only faults`` runs every row on the unpatched channel first, here with the extracted network, and all 30 rows are met.
+The differential loop lost the most against the full run, from 79.5 to 77.87 degrees at worst for loop_pm (fs_hot, 0.75 V rail) and from 87.1 to 86.53 degrees for loop_pm_b (now at ff_hot, 0.75 V rail), and ``signoff run signoff/vitsa_core.toml`` gives core_loop_pm 77.87 degrees at worst against 79.48.
+The extracted network is the only change between the two runs, and it adds about 30 fF to each OTA input (section above).
+The DC figures hold, with gain at 9.976 and gain_b at 31.773 V/V at worst (fs_hot, 0.9 V rail), as on the schematic network.
+Settling, the range switch and the mismatch rows moved little (settling 134.6 against 138 ns, settling_b 435.7 against 439 ns, range_switch 0.366 against 0.368 us, gain_mismatch 9.964 against 9.965 V/V and gain_b_mismatch 31.741 against 31.747 V/V).

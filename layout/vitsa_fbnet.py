@@ -31,6 +31,7 @@ TOP = RAIL_TOP + 1.0
 WELL_BOTTOM = 14.0  # 4 um clear of the resistor bodies
 WELL_TIE = 14.3
 SWITCH = (32, 0.13, 8)
+SWITCH_CENTRE = 2.19  # middle source column from the diffusion edge
 SWITCH_ROW = 16.2
 SWITCH_WELL_TOP = 21.0
 SELB_LINE, SELA_LINE = 22.0, 22.8  # Metal3
@@ -106,7 +107,7 @@ def draw_switches(drawing, sign, kelvin, taps, output):
     top = TRACKS[sign][1]
     switches = []
     for x in taps:
-        device = short_gate(side, "pmos", x - 2.19, SWITCH_ROW, *SWITCH)
+        device = short_gate(side, "pmos", x - SWITCH_CENTRE, SWITCH_ROW, *SWITCH)
         centre = device.sources[len(device.sources) // 2]
         drain = bus(side, device.drains, SWITCH_ROW + 0.3, SWITCH_ROW + 1.5)
         source = bus(side, device.sources, SWITCH_ROW + 2.5, SWITCH_ROW + 3.7)
@@ -118,8 +119,8 @@ def draw_switches(drawing, sign, kelvin, taps, output):
         switches.append(device)
 
     # Well and its tie on the Kelvin input
-    left = min(taps) - 2.19 - 1.0
-    right = max(taps) + 2.19 + 1.0
+    left = min(taps) - SWITCH_CENTRE - 1.0
+    right = max(taps) + SWITCH_CENTRE + 1.0
     side.rect(NWELL, left, WELL_BOTTOM, right, SWITCH_WELL_TOP)
     side.place("ntap1", left + 0.5, WELL_TIE, w=um(right - left - 1.0), l="1u")
     side.rect(METAL[1], right - 1.0, WELL_TIE + 0.35, TRUNK, WELL_TIE + 0.65)
@@ -144,7 +145,7 @@ def draw_switches(drawing, sign, kelvin, taps, output):
 
 def draw_inverters(drawing):
     """gsel to selb on the left, selb to sela on the right, mirrored so that the drains face outwards."""
-    for sign, output, line in ((-1, "selb", SELB_LINE), (1, "sela", SELA_LINE)):
+    for sign, line in ((-1, SELB_LINE), (1, SELA_LINE)):
         side = Side(drawing, sign)
         pmos = short_gate(side, "pmos", INVERTER, INVERTER_PMOS, 2, 0.13, 1, bar="top")
         nmos = short_gate(side, "nmos", INVERTER, INVERTER_NMOS, 1, 0.13, 1, bar="bottom")
