@@ -530,3 +530,4 @@ The differential loop lost the most against the full run, from 79.5 to 77.87 deg
 The extracted network is the only change between the two runs, and it adds about 30 fF to each OTA input (section above).
 The DC figures hold, with gain at 9.976 and gain_b at 31.773 V/V at worst (fs_hot, 0.9 V rail), as on the schematic network.
 Settling, the range switch and the mismatch rows moved little (settling 134.6 against 138 ns, settling_b 435.7 against 439 ns, range_switch 0.366 against 0.368 us, gain_mismatch 9.964 against 9.965 V/V and gain_b_mismatch 31.741 against 31.747 V/V).
+``signoff run signoff/vitsa.toml`` with the network's layout key ends in SIGNOFF PASS with these figures, 30 of 30 rows met and its four planted faults caught.
