@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS := vitsa_ota vitsa_cmfb
+CELLS := vitsa_ota vitsa_cmfb vitsa_bias
 GDS := $(CELLS:%=build/gds/%.gds)
 
 # CROSSINGS, run once outside CI

@@ -30,7 +30,7 @@ xadc outp outn 0 adc_load
 * transient begins. In the ramp run these levels are all 0 V, like the supply.
 .nodeset v(xdut.xbias.ngate)=0.45 v(xdut.xbias.pgate)=0.7 v(xdut.nbias)=0.35 v(xdut.pbias)=0.75
 .ic v(xdut.xbias.ngate)=0 v(xdut.xbias.rsrc)=0 v(xdut.xbias.sense)=0 v(xdut.nbias)=0
-+ v(xdut.xbias.pgate)={held*vdd} v(xdut.pbias)={held*vdd}
++ v(xdut.xbias.pgate)={held*vdd} v(xdut.pbias)={held*vdd} v(xdut.obias)={held*vdd}
 
 .control
 set num_threads=1
@@ -41,7 +41,7 @@ set tstop = 40u
 * Turn off the transient fallback so a failed operating point stops the run.
 optran 1 1 1 0 1u 0
 op
-let iop = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+let iop = {reference}
 set iop = "$&iop"
 echo "reference branch at the operating point: $iop A"
 
@@ -56,11 +56,11 @@ else
   foreach state 0 1
     alterparam held=$state
     reset
-    save @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @n.xdut.xbias.xm11.nsg13_lv_nmos[ids]
+    save {probes}
     tran 20n $tstop 0 50n
 
-    let iref = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
-    let istart = @n.xdut.xbias.xm11.nsg13_lv_nmos[ids]
+    let iref = {reference}
+    let istart = {start}
     let last = length(time) - 1
     let outside = abs(iref/$iop - 1) gt 0.02
     let ready = 1e6*vecmax(time*outside)

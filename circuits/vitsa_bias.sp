@@ -20,11 +20,4 @@ xm9 sense ngate vss vss sg13_lv_nmos w=2u l=8u ng=1       ; half of xm1, at leas
 xm10 sense vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1     ; weak pull-up, 0.3 to 0.8 uA over the corners
 xm11 pgate sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1    ; narrow and long for little leakage when off
 
-* WIRE LOADS (ESTIMATES)
-cw1 ngate vss 5f
-cw2 pgate vss 5f
-cw3 rsrc vss 3f
-cw4 sense vss 3f
-cw5 obias vss 3f
-
 .ends

@@ -1,17 +1,15 @@
 import argparse
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, cli, modelfit, runlog, wrdata
+from measure import MeasureError, cli, modelfit, spicerun, wrdata
+from measure.spicerun import signoff_run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-NGSPICE_MINUTES = 20
 
 # FIT BANDS
 RESPONSE_SPAN = 4.0        # the gain is fitted up to this multiple of the channel's bandwidth
@@ -67,21 +65,7 @@ def model_card(name, figures):
 
 def run_deck(name, folder, header, netlist):
     """Run benches/NAME.sp in FOLDER behind the corner's header and netlist, and check its log."""
-    lines = (BENCHES / f"{name}.sp").read_text().splitlines()
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n")
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=60 * NGSPICE_MINUTES)
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name} ran past {NGSPICE_MINUTES} minutes") from None
-    if done.returncode:
-        raise MeasureError(f"{name}: ngspice exited with {done.returncode}; see {log}")
-    runlog.check(log)
+    spicerun.run((BENCHES / f"{name}.sp").read_text().splitlines(), name, folder, header, netlist)
 
 
 def fit_model(folder, header, netlist):
@@ -137,15 +121,6 @@ def write_curves(path, transistor_freq, transistors, model_freq, model):
         raise MeasureError("the transistor and model sweeps differ")
     rows = np.stack([transistor_freq, 20 * np.log10(np.abs(transistors)), 20 * np.log10(np.abs(model))], axis=1)
     np.savetxt(path, rows, delimiter=",", header="frequency_hz,transistor_db,model_db", comments="", fmt="%.6g")
-
-
-def signoff_run():
-    """Run folder, header and netlist that signoff hands a command bench."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set; run under signoff")
-    return tuple(Path(os.environ[name]) for name in names)
 
 
 def main(argv=None):
