@@ -26,12 +26,15 @@ class Piece(NamedTuple):
 class Rule(NamedTuple):
     what: str
     gate: str
-    ends: tuple  # the first end is the drain of a piece in its forward orientation
+    drain: str  # None for any net but the source's
+    source: str
     models: tuple
 
 
-REFERENCE = Rule("reference branch", "ngate", ("ngate", "vss"), (NMOS,))
-START = Rule("start-up device", "sense", ("pgate", "vss"), (NMOS, PMOS))
+# The start-up device is found whatever its drain is on, so that a slip in its drain net is
+# measured as a reference that fails to start rather than stopping the bench.
+REFERENCE = Rule("reference branch", "ngate", "ngate", "vss", (NMOS,))
+START = Rule("start-up device", "sense", None, "vss", (NMOS, PMOS))
 
 
 # NETLIST
@@ -91,30 +94,41 @@ def mos_pieces(body):
 
 
 def find(pieces, rule):
-    """The pieces that a rule selects, each with +1 where its drain is the rule's first end and -1 where swapped."""
+    """The pieces that a rule selects, each with +1 in its forward orientation and -1 where drain and source are swapped."""
+    def fits(drain, source):
+        return source == rule.source and drain != source and rule.drain in (None, drain)
+
     found = []
-    first, second = rule.ends
     for piece in pieces:
         if piece.model not in rule.models or piece.gate != rule.gate:
             continue
-        if (piece.drain, piece.source) == (first, second):
+        if fits(piece.drain, piece.source):
             found.append((piece, 1))
-        elif (piece.drain, piece.source) == (second, first):
+        elif fits(piece.source, piece.drain):
             found.append((piece, -1))
     if not found:
+        ends = f"{rule.drain} and {rule.source}" if rule.drain else f"{rule.source} and another net"
         raise MeasureError(f"no {rule.what} in {BIAS}: no {'/'.join(rule.models)} with its gate on "
-                           f"{rule.gate} between {first} and {second}")
+                           f"{rule.gate} between {ends}")
     return found
 
 
+def drain_net(piece, sign):
+    return piece.drain if sign > 0 else piece.source
+
+
 # DECK
-def probe(path, piece):
-    return f"@n.{path}.{piece.name}.n{piece.model}[ids]"
+def probe(path, piece, quantity="ids"):
+    return f"@n.{path}.{piece.name}.n{piece.model}[{quantity}]"
 
 
+# PSP reports ids in the direction that the device conducts, whichever terminal is its drain, and
+# sdint as -1 where that direction runs from the source terminal to the drain terminal. A piece's
+# current from the rule's drain net to its source net is therefore sign * sdint * ids.
 def current(path, found):
-    """An ngspice expression for the summed drain current of the pieces found, in their forward direction."""
-    terms = "".join(f" {'+' if sign > 0 else '-'} {probe(path, piece)}" for piece, sign in found)
+    """An ngspice expression for the summed current of the pieces found, from the rule's drain net to its source net."""
+    terms = "".join(f" {'+' if sign > 0 else '-'} {probe(path, piece)}*{probe(path, piece, 'sdint')}"
+                    for piece, sign in found)
     return f"(0{terms})"
 
 
@@ -124,7 +138,7 @@ def fill(lines, path, reference, start):
     missing = [place for place in PLACES if place not in text]
     if missing:
         raise MeasureError(f"the deck has no {', '.join(missing)}")
-    probes = " ".join(probe(path, piece) for piece, _ in reference + start)
+    probes = " ".join(probe(path, piece, quantity) for piece, _ in reference + start for quantity in ("ids", "sdint"))
     for place, value in zip(PLACES, (current(path, reference), current(path, start), probes)):
         text = text.replace(place, value)
     return text.splitlines()
@@ -153,7 +167,8 @@ def measure(args):
     pieces = mos_pieces(subcircuit(text)[1])
     reference, start = find(pieces, REFERENCE), find(pieces, START)
     for rule, found in ((REFERENCE, reference), (START, start)):
-        names = ", ".join(f"{piece.name}{'' if sign > 0 else ' (swapped)'}" for piece, sign in found)
+        names = ", ".join(f"{piece.name} (drain {drain_net(piece, sign)}{'' if sign > 0 else ', swapped'})"
+                          for piece, sign in found)
         print(f"{rule.what}: {names}", file=sys.stderr)
 
     deck = fill(lines, args.bias.lower(), reference, start)

@@ -1,39 +1,45 @@
-* Start-up stand-in for the vitsa channel, a kit NMOS reference fed a known current profile
+* Start-up stand-in for vitsa_bias, kit NMOS pieces fed a known current profile
 
-.subckt startup_bias vdd vss nbias pbias
+.subckt vitsa_bias vdd vss nbias pbias obias
 
 * CURRENT PROFILE
-* ibranch is the operating-point current of xm1, and the ramp run reaches it at knee volts of
-* vdd. drift shifts the branch while pbias sits at vdd, and xm11 carries inject_ramp or
-* inject_held of the branch with pbias at 0 or at vdd. pgate and pbias rest at 0 V and start at vdd only in the held run. pgate decays with tau,
-* pbias is held for far longer than the run, so it sets the held run's final state.
+* ibranch is the operating-point current of the reference branch, and the ramp run reaches it at
+* knee volts of vdd. drift shifts the branch while pbias sits at vdd, and the start-up device
+* carries inject_ramp or inject_held of the branch with pbias at 0 or at vdd. pgate and pbias rest
+* at 0 V and start at vdd only in the held run. pgate decays with tau, pbias is held for far
+* longer than the run, so it sets the held run's final state.
 rpgate pgate vss 1meg
 cpgate pgate vss {tau/1meg}
 rpbias pbias vss 1g
-cpbias pbias vss 1n
+cpbias pbias vss 100n               ; holds pbias against the ramp that the gate loads couple in
 bshape shape vss v = min(1, v(vdd)/{knee})*(1 + v(pgate)/{vdd} + {drift}*v(pbias)/{vdd})
 bfraction fraction vss v = {inject_ramp} + ({inject_held} - {inject_ramp})*v(pbias)/{vdd}
 
-* REFERENCE BRANCH AND START-UP DEVICE
+* REFERENCE BRANCH
+* Two equal pieces in opposite orientations share the branch current, so each carries half.
 bref vss ngate i = {ibranch}*v(shape)
-xm1 ngate ngate vss vss sg13_lv_nmos w=4u l=8u ng=1
-binject vss start i = {ibranch}*v(shape)*v(fraction)
-xm11 start start vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+X4 ngate ngate vss vss sg13_lv_nmos w=2u l=8u ng=1
+X9 vss ngate ngate vss sg13_lv_nmos w=2u l=8u ng=1
 
-* NODES NAMED BY THE BENCH
+* START-UP DEVICE
+* Diodes on sense, which the bench takes for the start-up device whatever its drain is on.
+binject vss sense i = {ibranch}*v(shape)*v(fraction)
+X2 sense sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+X7 vss sense sense vss sg13_lv_nmos w=0.5u l=2u ng=1
+
+* DEVICES THAT ARE NEITHER
+X5 rsrc ngate vss vss sg13_lv_nmos w=4u l=8u ng=1
+X6 nbias ngate vss vss sg13_lv_nmos w=4u l=8u ng=1
+X8 vss vss vss vss sg13_lv_nmos w=4u l=8u ng=1
+
+* NODES NAMED BY THE BENCHES
 rrsrc rsrc vss 1meg
-rsense sense vss 1meg
 rnbias nbias vss 1meg
-.ends startup_bias
-
-.subckt startup_ota vss
-rd1p d1p vss 1meg
-rd1n d1n vss 1meg
-.ends startup_ota
+robias obias vss 1meg
+.ends vitsa_bias
 
 .subckt vitsa vdd vss inp inn vocm outp outn gsel
-xbias vdd vss nbias pbias startup_bias
-xota vss startup_ota
+xbias vdd vss nbias pbias obias vitsa_bias
 rcmfb cmfb vss 1meg
 routp outp vocm 1meg
 routn outn vocm 1meg
