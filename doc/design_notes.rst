@@ -490,3 +490,72 @@ That is a step of the rail into a network at rest, not a rail that is already up
 The bench now starts from the operating point with the supply at 0 V and the rail up, where the outputs rest at 0.2 to 0.3 V, and the string's own current out of each input is then 18 to 38 uA over the corners.
 With the switch wells moved to vdd on a copy of the network, the same bench reads 122 uA at tt and 74 uA at ss_cold with the rail at 0.9 V, so the row powerup_input_current sees a well that forward-biases.
 With the rail at 0.75 V the same copy reads only 27 uA, under the limit, with the taps 0.15 V lower. The row is judged at both rail ends, so the runs at 0.9 V catch such a well.
+
+Drawing the reference
+---------------------
+
+layout/vitsa_bias.py draws vitsa_bias in two rows about its centre line.
+The NMOS row holds thirteen 4 by 8 um units, xm1 at the centre with xm6 and xm12 beside it, four units of xm2 on each side and a dummy at each end, and the nbias diode xm7 beyond the right-hand dummy.
+The PMOS row holds the twelve fingers of xm3, xm4 and xm5 in the order ABCCBA ABCCBA with a dummy at each end, and xm8 and xm13 at its two ends in the same well.
+xm9 stands on xm1 and shares its gate bar, xm11 sits beside it under the centre of the PMOS row, and the pull-up xm10 lies in the well above them.
+xr1 lies along the bottom edge under the NMOS row's tie strip, outside every well, under its own SalBlock, pSD and EXTBlock cover.
+nbias, pbias and obias leave at the top edge on Metal3, and vdd and vss have pins on both sides.
+The schematic keeps every size, and xr1 keeps l=42u b=1, which is the PCell's length per leg as well.
+
+The cell met these on the way to a clean ``signoff run signoff/vitsa_bias.toml --only drc,lvs``.
+
+- NW.b1, NBL.c, NBL.d and LU.a at the first DRC, because the well's rectangle was passed in the wrong coordinate order.
+  Only each PCell's own NWell was drawn, so every PMOS unit and tie strip stood in a well of its own.
+- Metal2 off the 5 nm grid at the NMOS row's buses, where three bands over a 4 um finger come out 0.867 um wide.
+  The band edges are now snapped to the grid.
+- LVS refused the schematic's estimated wire loads cw1 to cw5 as ideal elements.
+  They are gone, since the extraction now gives the wiring (209.9 fF).
+
+Start-up on the drawn reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up bench now finds its probes in the run's netlist (measure.startbench), because the extraction renumbers the devices.
+Three failures were met while it was brought up.
+
+- On the extracted reference the held run had no initial solution at tt ("Transient solution failed", then "doAnalyses: Too many iterations without convergence"), while the schematic reference solved.
+  obias was the one node of the block left free in the held state.
+  The held state now also sets obias to vdd, its zero-current level behind the PMOS diode xm13, and the held run solves at every corner.
+  Note that the old deck then printed the ramp run's 9.15 us as ready_us, and the bench now checks the run log before it prints a figure.
+- PSP reports ids positive in a piece whose drain and source are swapped, and gives the swap as sdint = -1.
+  The first bench summed the two pieces of the stand-in's split reference with their orientation's sign and read 0 A (tests/test_startup_deck.py).
+  Each piece now counts as its orientation's sign times sdint times ids.
+- With the start-up device found by its drain on pgate, the planted fault startup_drain_open left the bench with no start-up device, so it stopped without a figure, which the fault check does not count as a catch.
+  The start-up device is now any MOS with its gate on sense and its source on vss, and the bench logs the net that its drain is on.
+
+The two start-up rows on the drawn reference give these figures (``signoff sim signoff/vitsa.toml startup --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2`` and ``signoff run signoff/vitsa_bias.toml -j 2``).
+On the schematic reference the startup row read 9.34 us at worst (fs_hot) and startup_off 0.080 % (ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup, channel
+     - startup_off, channel
+     - bias_startup, reference alone
+   * - tt
+     - 9.154 us
+     - 0.0018 %
+     - 9.128 us
+   * - ss_cold
+     - 9.247 us
+     - 0.00008 %
+     - 9.249 us
+   * - ss_hot
+     - 9.266 us
+     - 0.0063 %
+     - 9.283 us
+   * - ff_hot
+     - 9.098 us
+     - 0.080 %
+     - 9.101 us
+   * - fs_hot
+     - 9.341 us
+     - 0.032 %
+     - 9.301 us
+
+With startup_drain_open planted, the extracted reference starts at tt only from the held zero state after 22.8 us, and at ss_cold it stays at zero current (1000 us), in both the channel (``signoff sim signoff/vitsa.toml startup --corner ss_cold,tt`` on a patched copy) and the reference alone (faults check of ``signoff run signoff/vitsa_bias.toml``).
