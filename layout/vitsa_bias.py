@@ -43,7 +43,7 @@ GATE_LINE_P = ROW_P - 0.52
 RAIL_N1 = ROW_P + MIRROR_FINGER[0] + 1.0
 WELL = (-33.0, RAIL_N0 - 0.5, 34.5, RAIL_N1 + 1.5)
 TOP = WELL[3] + 1.0  # the bias ports leave at the top edge
-RESISTOR_Y = RAIL_T0 - 3.6  # lower leg, 1.2 um clear of the tie strip's active area
+RESISTOR_Y = RAIL_T0 - 3.6  # lower leg, so that the cover stays 1.2 um clear of the tie strip
 
 # Vertical trunks on Metal3
 NGATE = -1.5
@@ -175,7 +175,7 @@ def draw_pmos(side, nbias):
     side.via(PGATE, GATE_LINE_P, 2, 3)
 
     # pbias diode at the left end, obias diode at the right
-    width, length, fingers = PBIAS_DIODE
+    _, length, fingers = PBIAS_DIODE
     diodes = [(Transistor(side, "pmos", left - BIAS_GAP - active_width(length, fingers), ROW_P, *PBIAS_DIODE,
                           bar="bottom"), PBIAS),
               (Transistor(side, "pmos", right + BIAS_GAP, ROW_P, *OBIAS_DIODE, bar="bottom"), OBIAS)]
@@ -190,7 +190,7 @@ def draw_resistor(side):
     """xr1 along x below the tie strip, both heads at its right end, rsrc on the lower leg."""
     x = RSRC - 0.7
     side.drawing.place("rppd", x, RESISTOR_Y, rotation=1, **RESISTOR)
-    length = 43.2
+    length = 43.2  # both legs and the bend
     side.rect(PSD, x - length - 0.02, RESISTOR_Y - 0.2, x + 0.63, RESISTOR_Y + 2.38)
     side.rect(EXTBLOCK, x - length - 0.02, RESISTOR_Y - 0.2, x + 0.63, RESISTOR_Y + 2.38)
     side.rect(SALBLOCK, x - length, RESISTOR_Y - 0.2, x, RESISTOR_Y + 2.38)
@@ -225,16 +225,14 @@ def draw_supplies(side, nbias):
         wire(side, x, bottom, TOP)
         side.pin(name, 3, x - 0.2, TOP - 1.0, x + 0.2, TOP)
 
-    # Mirror gates
-    wire(side, NGATE, GATE_LINE_N, centre(PMOS_BANDS[0]))
-    wire(side, PGATE, centre(NMOS_BANDS[1]), centre(PMOS_BANDS[1]))
-
 
 def draw_bias(drawing):
     side = Side(drawing, 1)
     reference, _, nbias = draw_nmos(side)
     draw_startup(side, reference)
     draw_pmos(side, nbias)
+    wire(side, NGATE, GATE_LINE_N, centre(PMOS_BANDS[0]))
+    wire(side, PGATE, centre(NMOS_BANDS[1]), centre(PMOS_BANDS[1]))
     draw_resistor(side)
     draw_supplies(side, nbias)
 
