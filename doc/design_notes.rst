@@ -520,6 +520,7 @@ Three failures were met while it was brought up.
 - On the extracted reference the held run had no initial solution at tt ("Transient solution failed", then "doAnalyses: Too many iterations without convergence"), while the schematic reference solved.
   obias was the one node of the block left free in the held state.
   The held state now also sets obias to vdd, its zero-current level behind the PMOS diode xm13, and the held run solves at every corner.
+  The same cures the run at ss_cold with the rail at 0.9 V, which the startup row does not ask for and which gave no figure before (section "Input-pair headroom and gain-bandwidth for range B"), and which now starts in 9.26 us (``signoff sim signoff/vitsa.toml startup --corner ss_cold --at vrail=0.9``).
   Note that the old deck then printed the ramp run's 9.15 us as ready_us, and the bench now checks the run log before it prints a figure.
 - PSP reports ids positive in a piece whose drain and source are swapped, and gives the swap as sdint = -1.
   The first bench summed the two pieces of the stand-in's split reference with their orientation's sign and read 0 A (tests/test_startup_deck.py).
