@@ -37,6 +37,9 @@ set num_threads=1
 option method=gear reltol=1e-4
 set tstop = 40u
 
+* The currents in braces are written in by measure.startbench, which finds the reference
+* branch and the start-up device in the netlist of the run.
+
 * OPERATING POINT
 * Turn off the transient fallback so a failed operating point stops the run.
 optran 1 1 1 0 1u 0
