@@ -527,6 +527,8 @@ Three failures were met while it was brought up.
   Each piece now counts as its orientation's sign times sdint times ids.
 - With the start-up device found by its drain on pgate, the planted fault startup_drain_open left the bench with no start-up device, so it stopped without a figure, which the fault check does not count as a catch.
   The start-up device is now any MOS with its gate on sense and its source on vss, and the bench logs the net that its drain is on.
+- The reference-alone deck first read the stand-in's ramp-run injection as 7.97 % against 8 %, because its PMOS gate loads coupled the supply ramp into the stand-in's 1 nF hold on pbias, which sets the injection.
+  The hold is now 100 nF, and both decks meet the same known answers.
 
 The two start-up rows on the drawn reference give these figures (``signoff sim signoff/vitsa.toml startup --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0 -j 2`` and ``signoff run signoff/vitsa_bias.toml -j 2``).
 On the schematic reference the startup row read 9.34 us at worst (fs_hot) and startup_off 0.080 % (ff_hot).
