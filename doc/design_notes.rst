@@ -562,3 +562,8 @@ On the schematic reference the startup row read 9.34 us at worst (fs_hot) and st
      - 9.301 us
 
 With startup_drain_open planted, the extracted reference starts at tt only from the held zero state after 22.8 us, and at ss_cold it stays at zero current (1000 us), in both the channel (``signoff sim signoff/vitsa.toml startup --corner ss_cold,tt`` on a patched copy) and the reference alone (faults check of ``signoff run signoff/vitsa_bias.toml``).
+The faults check of signoff/vitsa.toml, run on a copy of the configuration that plants this fault alone, catches it by startup at ss_cold and tt.
+
+Every other row of signoff/vitsa.toml holds on the extracted reference in that check's clean run, except saturation_margin, which reads -422.49 mV at fs_hot with the 0.75 V rail.
+The margins check still leaves out the start-up devices by their schematic names, so it now counts the sense device xm9, extracted as x19, which runs in triode by design.
+With x19, x10 and x1 left out by hand on the same runs (measure.devices on the saved operating points), the worst device is again the OTA's sink cascode at 53.06 mV (ff_hot, range A, 0.75 V rail).
