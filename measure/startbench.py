@@ -10,7 +10,8 @@ from measure.spicerun import signoff_run
 BIAS = "vitsa_bias"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 FIGURES = ("ready_us", "injection_pct")
-PLACES = ("{reference}", "{start}", "{probes}")  # filled in the run's copy of the deck
+MEASUREMENT = Path(__file__).resolve().parent.parent / "benches" / "startup_measure.sp"
+PLACES = ("{reference}", "{start}", "{probes}")  # filled in the run's copy of the measurement
 FIGURE_LINE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 
 
@@ -31,10 +32,8 @@ class Rule(NamedTuple):
     models: tuple
 
 
-# The start-up device is found whatever its drain is on, so that a slip in its drain net is
-# measured as a reference that fails to start rather than stopping the bench.
 REFERENCE = Rule("reference branch", "ngate", "ngate", "vss", (NMOS,))
-START = Rule("start-up device", "sense", None, "vss", (NMOS, PMOS))
+START = Rule("start-up device", "sense", "pgate", "vss", (NMOS, PMOS))
 
 
 # NETLIST
@@ -113,10 +112,6 @@ def find(pieces, rule):
     return found
 
 
-def drain_net(piece, sign):
-    return piece.drain if sign > 0 else piece.source
-
-
 # DECK
 def probe(path, piece, quantity="ids"):
     return f"@n.{path}.{piece.name}.n{piece.model}[{quantity}]"
@@ -132,26 +127,37 @@ def current(path, found):
     return f"(0{terms})"
 
 
-def fill(lines, path, reference, start):
-    """The deck's lines with the probes of both devices under the instance path of the reference."""
-    text = "\n".join(lines)
+def fill(deck, measurement, path, reference, start):
+    """The deck's lines with the measurement placed before .end and the probes of both devices written in.
+
+    Without a start-up device its current is written as 0, and the log says so.
+    """
+    ends = [number for number, line in enumerate(deck) if line.strip().lower() == ".end"]
+    if not ends:
+        raise MeasureError("the deck has no .end")
+    if any(line.strip().lower() == ".control" for line in deck):
+        raise MeasureError("the deck has a .control block of its own")
+    text = "\n".join(measurement)
     missing = [place for place in PLACES if place not in text]
     if missing:
-        raise MeasureError(f"the deck has no {', '.join(missing)}")
+        raise MeasureError(f"the measurement has no {', '.join(missing)}")
     probes = " ".join(probe(path, piece, quantity) for piece, _ in reference + start for quantity in ("ids", "sdint"))
-    for place, value in zip(PLACES, (current(path, reference), current(path, start), probes)):
+    for place, value in zip(PLACES, (current(path, reference), current(path, start) if start else "0*time", probes)):
         text = text.replace(place, value)
-    return text.splitlines()
+    lines = text.splitlines()
+    if not start:
+        lines[1:1] = ['echo "no start-up device in the netlist: its current is written as 0"']
+    return deck[:ends[-1]] + lines + deck[ends[-1]:]
 
 
-def figures(log):
+def figures(log, names=FIGURES):
     text = Path(log).read_text(errors="replace")
     values = dict(FIGURE_LINE.findall(text))
-    missing = [name for name in FIGURES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{log}: no {', '.join(missing)} printed")
     try:
-        return [(name, float(values[name]), ".6g") for name in FIGURES]
+        return [(name, float(values[name]), ".6g") for name in names]
     except ValueError:
         raise MeasureError(f"{log}: a figure is not a number") from None
 
@@ -160,19 +166,28 @@ def measure(args):
     folder, header, netlist = signoff_run()
     try:
         text = netlist.read_text()
-        lines = Path(args.deck).read_text().splitlines()
+        deck = Path(args.deck).read_text().splitlines()
+        measurement = MEASUREMENT.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{error.filename}: {error.strerror}") from None
 
+    # The start-up time is measured without a start-up device too, so that a slip in its nets
+    # shows as a reference that fails to start. Its own figure is then not printed, so its row fails.
     pieces = mos_pieces(subcircuit(text)[1])
-    reference, start = find(pieces, REFERENCE), find(pieces, START)
+    reference = find(pieces, REFERENCE)
+    try:
+        start = find(pieces, START)
+    except MeasureError as error:
+        print(f"{error}; injection_pct is not printed", file=sys.stderr)
+        start = []
     for rule, found in ((REFERENCE, reference), (START, start)):
-        names = ", ".join(f"{piece.name} (drain {drain_net(piece, sign)}{'' if sign > 0 else ', swapped'})"
-                          for piece, sign in found)
-        print(f"{rule.what}: {names}", file=sys.stderr)
+        names = ", ".join(f"{piece.name}{'' if sign > 0 else ' (swapped)'}" for piece, sign in found)
+        if found:
+            print(f"{rule.what}: {names}", file=sys.stderr)
 
-    deck = fill(lines, args.bias.lower(), reference, start)
-    return figures(spicerun.run(deck, Path(args.deck).stem, folder, header, netlist))
+    lines = fill(deck, measurement, args.bias.lower(), reference, start)
+    log = spicerun.run(lines, Path(args.deck).stem, folder, header, netlist)
+    return figures(log, FIGURES if start else FIGURES[:1])
 
 
 def main(argv=None):
@@ -180,7 +195,7 @@ def main(argv=None):
         prog="measure.startbench",
         description="Run a start-up deck with the reference branch and the start-up device of vitsa_bias "
                     "found in the run's netlist by their terminal nets, and print ready_us and injection_pct.")
-    parser.add_argument("deck", help="start-up deck, with {reference}, {start} and {probes} where the probes go")
+    parser.add_argument("deck", help="start-up deck, which takes the measurement before its .end")
     parser.add_argument("--bias", required=True, help="instance path of vitsa_bias in the deck, such as xdut.xbias")
     return cli.run(parser, measure, argv, logs=False)
 

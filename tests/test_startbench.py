@@ -28,14 +28,12 @@ def test_reference_branch():
 def test_start_up_device():
     found = startbench.find(pieces(PIECES.read_text()), startbench.START)
     assert found_names(found) == [("x1", 1), ("x23", -1)]
-    assert [startbench.drain_net(piece, sign) for piece, sign in found] == ["pgate", "pgate"]
 
 
 def test_start_up_device_with_its_drain_elsewhere():
-    # A drain mistyped in the schematic and drawn apart is still measured, so the slip shows as a start-up failure.
     text = PIECES.read_text().replace("X1 pgate sense", "X1 pgte sense").replace("VSS SENSE PGATE", "VSS SENSE PGTE")
-    found = startbench.find(pieces(text), startbench.START)
-    assert [startbench.drain_net(piece, sign) for piece, sign in found] == ["pgte", "pgte"]
+    with pytest.raises(MeasureError, match="no start-up device in vitsa_bias"):
+        startbench.find(pieces(text), startbench.START)
 
 
 def test_ports():
@@ -50,16 +48,28 @@ def test_current_expression():
                           " - @n.xdut.xbias.x17.nsg13_lv_nmos[ids]*@n.xdut.xbias.x17.nsg13_lv_nmos[sdint])")
 
 
+DECK = ["title", "v1 a 0 1", ".end"]
+MEASUREMENT = [".control", "let iop = {reference}", "save {probes}", "let istart = {start}", ".endc"]
+
+
 def test_fill():
     text = PIECES.read_text()
     reference = startbench.find(pieces(text), startbench.REFERENCE)
     start = startbench.find(pieces(text), startbench.START)
-    deck = ["title", "let iop = {reference}", "save {probes}", "let istart = {start}"]
-    filled = startbench.fill(deck, "xdut", reference, start)
-    assert filled[1] == f"let iop = {startbench.current('xdut', reference)}"
-    assert filled[2].split()[1:] == [startbench.probe("xdut", piece, quantity) for piece, _ in reference + start
+    filled = startbench.fill(DECK, MEASUREMENT, "xdut", reference, start)
+    assert filled[:2] == DECK[:2] and filled[-1] == ".end"
+    assert filled[3] == f"let iop = {startbench.current('xdut', reference)}"
+    assert filled[4].split()[1:] == [startbench.probe("xdut", piece, quantity) for piece, _ in reference + start
                                      for quantity in ("ids", "sdint")]
-    assert filled[3] == f"let istart = {startbench.current('xdut', start)}"
+    assert filled[5] == f"let istart = {startbench.current('xdut', start)}"
+
+
+def test_fill_without_a_start_up_device():
+    reference = startbench.find(pieces(PIECES.read_text()), startbench.REFERENCE)
+    filled = startbench.fill(DECK, MEASUREMENT, "xdut", reference, [])
+    assert filled[3].startswith('echo "no start-up device')
+    assert "let istart = 0*time" in filled
+    assert len(filled[5].split()) == 1 + 2 * len(reference)
 
 
 # FAILURES
@@ -91,9 +101,14 @@ def test_two_definitions():
         pieces(text + text)
 
 
-def test_deck_without_a_probe_place():
-    with pytest.raises(MeasureError, match=r"no \{start\}"):
-        startbench.fill(["title", "let iop = {reference}", "save {probes}"], "xdut", [], [])
+@pytest.mark.parametrize("deck, measurement, message", [
+    (DECK, MEASUREMENT[:3] + MEASUREMENT[4:], r"no \{start\}"),
+    (DECK[:2], MEASUREMENT, "no .end"),
+    (DECK[:2] + [".control", ".endc", ".end"], MEASUREMENT, "a .control block of its own"),
+], ids=["no_place", "no_end", "own_control"])
+def test_deck_and_measurement_that_do_not_fit(deck, measurement, message):
+    with pytest.raises(MeasureError, match=message):
+        startbench.fill(deck, measurement, "xdut", [], [])
 
 
 @pytest.mark.parametrize("log, message", [
@@ -111,6 +126,7 @@ def test_figures(tmp_path):
     path = tmp_path / "startup.log"
     path.write_text("state 0: ready after 9.2 us\nready_us = 9.2\ninjection_pct = 0.0018\n")
     assert startbench.figures(path) == [("ready_us", 9.2, ".6g"), ("injection_pct", 0.0018, ".6g")]
+    assert startbench.figures(path, ("ready_us",)) == [("ready_us", 9.2, ".6g")]
 
 
 def test_without_signoff(tmp_path):

@@ -122,10 +122,23 @@ def test_branch_that_ends_off_its_operating_point(tmp_path, drift):
     assert run.figures["ready_us"] == 1000
 
 
-@pytest.mark.parametrize("pieces, what", [(("X4 ", "X9 "), "reference branch"), (("X2 ", "X7 "), "start-up device")])
-def test_missing_device_gives_no_figure(tmp_path, pieces, what):
-    text = "\n".join(line for line in STAND_IN.read_text().splitlines() if not line.startswith(pieces))
-    run = run_bench(tmp_path, "startup", text)
+def without(*pieces):
+    return "\n".join(line for line in STAND_IN.read_text().splitlines() if not line.startswith(pieces))
+
+
+def test_missing_reference_gives_no_figure(tmp_path):
+    run = run_bench(tmp_path, "startup", without("X4 ", "X9 "))
     assert run.returncode != 0
-    assert f"no {what} in vitsa_bias" in run.output
+    assert "no reference branch in vitsa_bias" in run.output
     assert not run.figures
+
+
+# Without a start-up device the reference is still timed, and the start-up device's own row
+# gets no figure, so it fails.
+def test_missing_start_up_device_gives_no_injection(tmp_path):
+    text = without("X2 ", "X7 ").replace(".ends vitsa_bias", "rstart pgate vss 1meg\n.ends vitsa_bias")
+    run = run_bench(tmp_path, "startup", text)
+    assert run.returncode == 0, run.output
+    assert "no start-up device in vitsa_bias" in run.output
+    assert "no start-up device in the netlist" in run.log
+    assert set(run.figures) == {"ready_us"}
