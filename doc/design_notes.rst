@@ -567,7 +567,8 @@ Three failures were met while it was brought up.
   The first bench summed the two pieces of the stand-in's split reference with their orientation's sign and read 0 A (tests/test_startup_deck.py).
   Each piece now counts as its orientation's sign times sdint times ids.
 - With the start-up device found by its drain on pgate, the planted fault startup_drain_open left the bench with no start-up device, so it stopped without a figure, which the fault check does not count as a catch.
-  The start-up device is now any MOS with its gate on sense and its source on vss, and the bench logs the net that its drain is on.
+  The bench still finds the start-up device only between pgate and vss, but without one it now times the reference alone, writes the missing device's current as 0 in the log and prints no injection_pct, so startup_off fails for want of a figure while startup is judged on how the reference starts.
+  A missing reference branch still stops the bench without a figure.
 - The reference-alone deck first read the stand-in's ramp-run injection as 7.97 % against 8 %, because its PMOS gate loads coupled the supply ramp into the stand-in's 1 nF hold on pbias, which sets the injection.
   The hold is now 100 nF, and both decks meet the same known answers.
 
