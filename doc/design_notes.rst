@@ -552,6 +552,13 @@ The cell met these on the way to a clean ``signoff run signoff/vitsa_bias.toml -
 - LVS refused the schematic's estimated wire loads cw1 to cw5 as ideal elements.
   They are gone, since the extraction now gives the wiring (209.9 fF).
 
+Layout scripts started together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With three drawn blocks carrying planted faults, the faults check of ``signoff run signoff/vitsa.toml -j 8`` built two patched copies at once, and the build of startup_drain_open stopped in the kit's PCell library ("No such file or directory: '/tmp/pnpMPA_code_pre.py'"), which the check counts as no catch.
+The library writes a preprocessed module to a fixed name in the temporary folder while it loads and removes it afterwards, so one script removed the other's file.
+layout/drawing.py now loads the library in a temporary folder of its own for each script, and eight builds started together ran clean.
+
 Start-up on the drawn reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

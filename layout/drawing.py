@@ -1,11 +1,20 @@
 import os
+import shutil
 import sys
+import tempfile
 
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes a module to a fixed name in the temporary folder while it loads and
+# then removes it, so two layout scripts that start together (the planted faults are built in
+# parallel) break each other. Each script loads it in a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="vitsa-pycells-")
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 # LAYERS (GDS layer, datatype)
 ACTIV = (1, 0)
