@@ -43,7 +43,7 @@ Block diagram
      - View
      - Function
    * - vitsa_bias
-     - schematic
+     - drawn
      - Beta-multiplier current reference on an rppd resistor, with a start-up that turns off once the reference runs, and the gate of the OTA's output sources
    * - vitsa_ota
      - drawn
@@ -52,7 +52,7 @@ Block diagram
      - drawn
      - Output common-mode loop, rppd sense resistors and five-transistor error amplifier
    * - vitsa_fbnet
-     - schematic
+     - drawn
      - Two tapped strings of 33 rppd units, PMOS tap switches in wells on the Kelvin inputs, and two inverters on gsel
 
 Pins
@@ -139,14 +139,14 @@ Electrical characteristics
 --------------------------
 
 The figures below come from the full run, ``signoff run signoff/vitsa.toml`` (signoff 1.6c), over the five locked corners tt, ss_cold, ss_hot, ff_hot and fs_hot, each at rail voltages of 0.75 and 0.9 V.
-In the full run vitsa_ota and vitsa_cmfb are the netlists extracted from their layout ("extracted core"), while vitsa_bias, vitsa_fbnet and the wires between blocks are schematic.
+In the full run all four blocks are the netlists extracted from their layout, and the wires between blocks keep the estimates of circuits/vitsa.sp. The netlist column gives the netlist that signoff names for each row in that run.
 The typical value is tt with the rail at 0.9 V.
 Every figure is range A's, with gsel low.
 Rows whose conditions name samples come from fixed-seed mismatch samples at tt and give the extremes over the samples, or the 3-sigma band for the offset.
 The specification sets the offset from a schematic run, which gives -3.91 to +4.11 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
 The supply current is given over every locked corner, while its limit of 1.1 mA applies at tt.
-The start-up rows depend on vitsa_bias alone, which is schematic.
-The model row compares the fitted model with the extracted core at the same corner.
+The start-up rows depend on vitsa_bias alone.
+The model row compares the fitted model with the extracted channel at the same corner.
 The tables are generated from the run's folder by ``python3 doc/datasheet_tables.py build/signoff/vitsa > doc/datasheet_tables.rst``.
 
 .. include:: datasheet_tables.rst
@@ -204,15 +204,19 @@ That cause has not been measured.
 Layout
 ------
 
-vitsa_ota (left) and vitsa_cmfb (right), drawn by layout/vitsa_ota.py and layout/vitsa_cmfb.py with the shared helpers in layout/drawing.py.
+The pictures below show vitsa_ota, vitsa_cmfb, vitsa_bias and vitsa_fbnet, each drawn by its own script in layout/ with the shared helpers in layout/drawing.py.
 The input pair is a common-centroid array of four units a side with dummies, and the fold sources, cascodes, sinks and output sources are split into halves in ABBA order across the centre line with dummies at the row ends.
 The sense resistors of vitsa_cmfb are interleaved segment by segment, and its bypass capacitors sit beside the error amplifier with their bottom plates on the outputs.
-Every port of both cells is a pin at the cell's edge, with vdd and vss on both sides.
-Both cells pass DRC and LVS in the sign-off run of the core's configuration (``signoff run signoff/vitsa_core.toml``).
-That run checks no antenna rules, and it judges density only on a finished tile (a cell marked density = true), which neither cell is.
+vitsa_bias holds its NMOS mirror units in one row with xm1 at the centre and dummies at the ends, the PMOS mirror fingers in ABCCBA order in one well, the start-up devices beside the reference branch, and the rppd resistor outside the wells along the bottom edge.
+vitsa_fbnet interleaves the two strings unit by unit in one row of 68 rppd units with a dummy at each end, side n the mirror image of side p, with every unit wired alike and the switches and inverters along the edge that faces the OTA's inputs.
+Every port of every cell is a pin at the cell's edge.
+All four cells pass DRC and LVS in the sign-off runs of the core's configuration (``signoff run signoff/vitsa_core.toml``) and of their own configurations.
+Those runs check no antenna rules, and they judge density only on a finished tile (a cell marked density = true), which none of the cells is.
 
 .. image:: vitsa_ota.png
 .. image:: vitsa_cmfb.png
+.. image:: vitsa_bias.png
+.. image:: vitsa_fbnet.png
 
 Status
 ------

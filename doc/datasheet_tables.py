@@ -31,6 +31,10 @@ CHARACTERISTICS = [
 ]
 MODEL_ROWS = ("model_bandwidth",)  # the model against the transistors of the netlist named
 
+# signoff names a row "configured" in a models configuration once no cell of its bench is schematic,
+# which in signoff/vitsa.toml means every block extracted from its layout.
+NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
+
 # FITTED MODEL PARAMETERS
 PARAMETERS = [
     ("a0", "DC gain a0", "V/V", 0),
@@ -73,7 +77,10 @@ def netlist_of(netlists, row):
         raise TableError(f"no netlist for {row}")
     if len(found) > 1:
         raise TableError(f"{row} stood on {' and '.join(sorted(found))} netlists in one run")
-    return next(iter(found))
+    label = next(iter(found))
+    if label not in NETLISTS:
+        raise TableError(f"{row} stood on an unknown netlist, {label}")
+    return NETLISTS[label]
 
 
 def read_printed(folder, bench, log_name):

@@ -32,33 +32,33 @@ The model has no nonlinearity and no output limit of its own, so this record doe
    * - tt
      - 0.75 V
      - 0.99872
-     - -7.4e-07
-     - 3e-06
+     - 9.06e-08
+     - 4.2e-06
    * - tt
      - 0.9 V
      - 0.99869
-     - 6.16e-06
-     - 3e-06
+     - 7.09e-06
+     - 4.4e-06
    * - ss_cold
      - 0.75 V
      - 0.99878
-     - -1.37e-06
-     - 3.1e-06
+     - -1.57e-06
+     - 3.5e-06
    * - ss_cold
      - 0.9 V
      - 0.99875
-     - 4.88e-06
-     - 3.1e-06
+     - 5.65e-06
+     - 3.4e-06
    * - ff_hot
      - 0.75 V
      - 0.99840
-     - -2.36e-05
+     - -2.37e-05
      - 1.4e-05
    * - ff_hot
      - 0.9 V
      - 0.99837
-     - -1.33e-06
-     - 8.2e-06
+     - -1.28e-06
+     - 8.3e-06
 
 Command::
 
@@ -99,7 +99,7 @@ Model channel:
      - 48.02
      - 18.29
      - 11.73
-     - 10.85
+     - 10.86
      - 19.94
    * - ss_cold
      - 0.75 V
@@ -107,7 +107,7 @@ Model channel:
      - 44.03
      - 17.51
      - 11.97
-     - 11.27
+     - 11.28
      - 19.70
    * - ss_cold
      - 0.9 V
@@ -169,7 +169,7 @@ Transistor channel:
      - 44.02
      - 17.51
      - 11.98
-     - 11.44
+     - 11.45
      - 19.71
    * - ss_cold
      - 0.9 V
@@ -185,7 +185,7 @@ Transistor channel:
      - 55.55
      - 20.72
      - 12.79
-     - 11.77
+     - 11.78
      - 22.19
    * - ff_hot
      - 0.9 V
@@ -224,82 +224,82 @@ Note that the feedback network of the model channel takes its mismatch from the 
      - 0.75 V
      - 1
      - 1
-     - -2456.8
-     - -27.055
-     - 5.413
-     - 0.020
+     - -73.9
+     - -0.995
+     - 0.314
+     - 0.115
    * - tt
      - 0.75 V
      - 2
      - 2
-     - -141.9
-     - -1.394
-     - 0.488
-     - 0.209
+     - -1531.0
+     - -16.828
+     - 3.579
+     - 0.213
    * - tt
      - 0.75 V
      - 3
      - 3
-     - -1214.5
-     - -13.523
-     - 2.832
-     - 0.128
+     - 854.5
+     - 9.623
+     - 1.934
+     - 0.092
    * - tt
      - 0.75 V
      - 4
      - 4
-     - 820.1
-     - 8.599
-     - 1.724
-     - 0.043
+     - -1454.9
+     - -15.748
+     - 3.241
+     - 0.091
    * - tt
      - 0.75 V
      - 5
      - 5
-     - -688.3
-     - -7.338
-     - 1.512
-     - 0.044
+     - -593.7
+     - -6.389
+     - 1.288
+     - 0.102
    * - tt
      - 0.9 V
      - 1
      - 1
-     - -2448.8
-     - -26.995
-     - 5.401
-     - 0.017
+     - -85.3
+     - -1.304
+     - 0.379
+     - 0.118
    * - tt
      - 0.9 V
      - 2
      - 2
-     - -152.1
-     - -1.342
-     - 0.479
-     - 0.210
+     - -1544.2
+     - -16.992
+     - 3.612
+     - 0.214
    * - tt
      - 0.9 V
      - 3
      - 3
-     - -1230.2
-     - -13.875
-     - 2.905
-     - 0.130
+     - 826.7
+     - 9.549
+     - 1.919
+     - 0.092
    * - tt
      - 0.9 V
      - 4
      - 4
-     - 812.0
-     - 8.096
-     - 1.624
-     - 0.045
+     - -1449.5
+     - -15.445
+     - 3.186
+     - 0.097
    * - tt
      - 0.9 V
      - 5
      - 5
-     - -692.1
-     - -7.147
-     - 1.477
-     - 0.047
+     - -597.1
+     - -6.278
+     - 1.266
+     - 0.099
 
 Command::
 

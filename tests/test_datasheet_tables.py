@@ -57,8 +57,9 @@ def test_garbled_values_fail(tmp_path):
 
 
 @pytest.mark.parametrize("netlists, message", [
-    (("extracted", "schematic"), "gain stood on extracted and schematic netlists"),
+    (("configured", "schematic"), "gain stood on configured and schematic netlists"),
     (("", ""), "values.csv:2: no netlist"),
+    (("drawn", "drawn"), "gain stood on an unknown netlist, drawn"),
 ])
 def test_netlist_of_a_row_must_be_one(tmp_path, netlists, message):
     rows = "".join(f"gain,{where},9.98,V/V,{netlist}\n" for where, netlist in zip(("tt vrail=0.9", "tt vrail=0.75"), netlists))
@@ -71,7 +72,7 @@ def test_netlist_of_a_row_must_be_one(tmp_path, netlists, message):
 def test_netlist_follows_the_run(tmp_path):
     (tmp_path / "case").mkdir()
     write_run(tmp_path / "case", "row,where,value,unit,netlist\nmodel_bandwidth,tt vrail=0.9,-2,%,schematic\n"
-                                 "gain,tt vrail=0.9,9.98,V/V,extracted\n")
+                                 "gain,tt vrail=0.9,9.98,V/V,configured\n")
     values, netlists = datasheet_tables.read_values(tmp_path / "case")
     assert datasheet_tables.netlist_of(netlists, "gain") == "extracted"
     assert datasheet_tables.netlist_of(netlists, "model_bandwidth") == "schematic"
