@@ -5,6 +5,7 @@ These notes keep each design failure that we met while sizing the channel, with 
 Every figure names the run and the netlist that made it, in these terms:
 
 - A full run is ``signoff run signoff/vitsa.toml`` with the extracted core, that is vitsa_ota and vitsa_cmfb extracted from their layout and vitsa_bias and vitsa_fbnet schematic.
+- A full run of the drawn channel is the same command once vitsa_bias and vitsa_fbnet had their layout keys too, with every block extracted (sections "Drawing the feedback network" and "Drawing the reference" onwards).
 - A full run on the schematic is the same command before the core had its layout key, when every block was simulated from its schematic.
 - The margins sweep is ``signoff sim signoff/vitsa.toml margins --at vrail=0.75,0.9`` at all five corners, on the schematic before the layout key.
 - A schematic margins sweep is ``signoff sim signoff/vitsa.toml margins --schematic --at vrail=0.75,0.9`` at all five corners, with the core drawn but simulated from its schematic.
@@ -616,3 +617,5 @@ The faults check of signoff/vitsa.toml, run on a copy of the configuration that 
 Every other row of signoff/vitsa.toml holds on the extracted reference in that check's clean run, except saturation_margin, which reads -422.49 mV at fs_hot with the 0.75 V rail.
 The margins check still leaves out the start-up devices by their schematic names, so it now counts the sense device xm9, extracted as x19, which runs in triode by design.
 With x19, x10 and x1 left out by hand on the same runs (measure.devices on the saved operating points), the worst device is again the OTA's sink cascode at 53.06 mV (ff_hot, range A, 0.75 V rail).
+The margins check now leaves out every device on the reference's sense net, found by its terminal nets, and fails without the reference branch or the start-up device.
+In the full run of the drawn channel saturation_margin reads 53.06 mV at worst, at the same device and point, and every row of signoff/vitsa.toml is met with its four planted faults caught.

@@ -7,7 +7,7 @@ We keep each finding here with its failing case, its severity, the fix or the re
 A row name refers to signoff/vitsa.limits.toml or, for the project's own rows, to signoff/vitsa.toml.
 Where the covering part is not built yet, the row says so.
 
-A "full run" is ``signoff run signoff/vitsa.toml`` with the extracted core, that is vitsa_ota and vitsa_cmfb extracted from their layout and vitsa_bias and vitsa_fbnet schematic.
+A "full run" is ``signoff run signoff/vitsa.toml``. Since the reference and the feedback network were drawn, every block in it is extracted from its layout. Figures quoted from earlier full runs had vitsa_ota and vitsa_cmfb extracted and vitsa_bias and vitsa_fbnet schematic, and the rows say which.
 The figures below come from the full run of signoff 1.6c unless the row names another run.
 
 First review
@@ -245,7 +245,7 @@ Second range, output stage and whole channel drawn
 
 The plan for the second gain range, the new output stage and the drawing of the reference and the feedback network was given, with the specification and the circuits as they stood, to a reviewer who had no part in it.
 It was worked by reading and arithmetic on the kit's model files, with no simulation, for faults in ordinary operation, at limits and mode changes, and against the budgets.
-P2, P4 and P5 belong to the second gain range, which is built, and P3 to the drawing of the reference, which is not built yet.
+P2, P4 and P5 belong to the second gain range and P3 to the drawing of the reference, and all of them are built.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ P2, P4 and P5 belong to the second gain range, which is built, and P3 to the dra
      - The startup bench probes @n.xdut.xbias.xm1[ids] and the start-up device's current, and the margins check leaves out xm9 to xm11 by name. A drawn reference renumbers them, so startup, startup_off and saturation_margin would fail. The planted fault startup_drain_open patches only the schematic, while signoff would simulate the netlist extracted from the unchanged GDS, so the fault would go uncaught.
      - serious
      - The bench and the check find the reference branch and the start-up device by their terminal nets and fail when either is missing. Every circuit fault in a drawn block also draws its slip in the layout script (build = "make gds"), which holds from now on for any circuit fault in vitsa_ota or vitsa_cmfb.
-     - Not built yet. It belongs to the drawing of the reference, and vitsa_bias is still schematic.
+     - startup and startup_off run as a command bench (measure.startbench) that finds the reference branch (an NMOS with drain and gate on ngate and its other end on vss) and the start-up device (gate on sense, between pgate and vss) in the run's netlist, pieces of either orientation summed. Without a reference branch it stops without a figure, and without a start-up device it times the reference alone and prints no injection_pct, so startup_off fails (tests/test_startbench.py, tests/test_startup_deck.py). The margins check leaves out every device on the sense net and fails without the reference branch or the start-up device (tests/test_devices.py, tests/test_margins_deck.py). startup_drain_open is drawn in layout/vitsa_bias.py as well, with build = "make gds", and the full run catches it on the extracted reference by startup (1000 us at ss_cold); tap_copied_across is drawn in layout/vitsa_fbnet.py the same way and caught by gain_b (14.51 V/V). On the drawn reference startup reads 9.34 us at worst (fs_hot), startup_off 0.080 % (ff_hot), bias_startup 9.30 us, and saturation_margin 53.06 mV as before.
    * - P4
      - Range B's gain error is -33/A0, three times range A's. At a 69 dB floor that alone is -1.19 % and gain_b fails, and with the A0 of the present fit the mismatch row keeps only about 0.1 % of room. The transfer sweep to 500 A also rails the outputs in range B, the settling step of 50 to 250 A is 640 mV, and the noise bench refuses a gain outside 5 to 20.
      - serious
