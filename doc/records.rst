@@ -6,7 +6,7 @@ Model records
 
 The records run the fitted OTA model (model/vitsa_ota.va) in the channel, with the feedback network vitsa_fbnet and the 2 pF ADC load, for runs that are too long for CI.
 Each run first fits the model to block runs of the transistor channel at its own corner and rail end (measure.modelbench), so no fit is shared between runs.
-The transistor runs use the sign-off netlists, vitsa_ota and vitsa_cmfb extracted and vitsa_bias and vitsa_fbnet as schematic.
+The transistor runs use the sign-off netlists, with every block extracted from its layout.
 The records are defined in records/vitsa_records.toml, which includes signoff/vitsa.toml and lies outside signoff/, so CI does not run them.
 ``make records`` runs the commands given under each record and then writes this page.
 The data of every table is kept as CSV files in build/records/CORNER_vrail_V/.

@@ -401,8 +401,7 @@ def report(copies, places, commands):
         "network vitsa_fbnet and the 2 pF ADC load, for runs that are too long for CI.",
         "Each run first fits the model to block runs of the transistor channel at its own corner and rail "
         "end (measure.modelbench), so no fit is shared between runs.",
-        "The transistor runs use the sign-off netlists, vitsa_ota and vitsa_cmfb extracted and vitsa_bias "
-        "and vitsa_fbnet as schematic.",
+        "The transistor runs use the sign-off netlists, with every block extracted from its layout.",
         f"The records are defined in {CONFIG}, which includes signoff/vitsa.toml and lies outside signoff/, "
         "so CI does not run them.",
         "``make records`` runs the commands given under each record and then writes this page.",
