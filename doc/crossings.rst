@@ -3,7 +3,7 @@ Crossing corners
 
 The five locked corners pair slow transistors with low supply and fast transistors with high supply, and the passives follow the transistors.
 Before we counted the corners as closed, we ran each block's shortest bench once at the crossings that the specification's ranges allow.
-All runs use the drawn core, extracted (vitsa_ota and vitsa_cmfb), with the reference and the feedback network as schematic, at both rail ends.
+All runs use the drawn channel, with every block extracted from its layout, at both rail ends.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ All runs use the drawn core, extracted (vitsa_ota and vitsa_cmfb), with the refe
 The corners are defined in crossings/vitsa_crossings.toml, which includes signoff/vitsa.toml, so the benches, the netlists and the locked rows are the sign-off's own.
 The file lies outside signoff/ so that CI does not run it.
 Each figure below was made by ``make crossings``, which runs ``signoff sim crossings/vitsa_crossings.toml BENCH --corner CORNER --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 4`` for the benches startup (vitsa_bias), loop (vitsa_ota), cmloop (vitsa_cmfb), transfer (vitsa_fbnet) and margins (every transistor), in both gain ranges.
-The run was made on the OTA whose first stage was resized for range B (300 uA tail, a 72 by 0.4 um pair and the cascode bias with no resistor).
+The run was made on the OTA whose first stage was resized for range B (300 uA tail, a 72 by 0.4 um pair and the cascode bias with no resistor), after the reference and the feedback network were drawn.
 
 Results
 -------
@@ -63,10 +63,10 @@ The start-up rows do not depend on the range and gave the same figures in both.
    * - startup, us
      - at most 20
      - 9.28
-     - 9.30
-     - 9.29
-     - 9.50
-     - 9.07
+     - 9.25
+     - 9.25
+     - 9.48
+     - 9.02
    * - startup_off, %
      - at most 1
      - 0.065
@@ -76,11 +76,11 @@ The start-up rows do not depend on the range and gave the same figures in both.
      - 0.124
    * - loop_pm, deg
      - at least 55
-     - 79.6 / 87.1
-     - 80.6 / 87.3
-     - 80.3 / 87.2
-     - 79.6 / 87.2
-     - 81.6 / 87.7
+     - 77.9 / 86.6
+     - 79.2 / 86.8
+     - 79.0 / 86.7
+     - 78.0 / 86.6
+     - 80.2 / 87.2
    * - loop crossover at 0.75 V, MHz
      -
      - 9.37 / 3.15
@@ -97,11 +97,11 @@ The start-up rows do not depend on the range and gave the same figures in both.
      - 60.5 / 50.9
    * - cm_pm, deg
      - at least 45
-     - 56.9 / 57.0
-     - 58.3 / 58.4
-     - 58.7 / 58.9
+     - 56.8 / 57.0
+     - 58.2 / 58.4
+     - 58.7 / 58.8
      - 56.2 / 56.3
-     - 61.1 / 61.3
+     - 61.1 / 61.2
    * - vocm step followed, mV of 10
      - within 6 %
      - 9.60 / 9.55
@@ -128,7 +128,7 @@ The start-up rows do not depend on the range and gave the same figures in both.
      - 44.7 / 48.5
      - 62.7 / 62.7
      - 52.5 / 52.6
-     - 36.3 / 36.3
+     - 36.2 / 36.3
      - 32.4 / 36.3
    * - saturation margin, mV, range B (0.75 / 0.9 V rail)
      - at least 50 (own row)
@@ -149,8 +149,9 @@ The own row saturation_margin is met at sf_cold and fs_cold and missed at three 
   The pair is no longer the least device there. The d1 window over the sink stack is what the output stage left, as at ff_wcs.
 - At ff_wcs, xm9p keeps 32.4 mV at full scale with the rail at 0.75 V (33.9 mV in range B).
   The high-resistance passives lower the reference current, so the driver's VGS and with it d1 sit lower over the sink stack.
-- At ss_bcs, xm2 of the reference keeps 36.3 mV at both rail ends and in both ranges.
+- At ss_bcs, xm2 of the reference (xdut.xbias.x2 in the extracted netlist, between pgate and rsrc) keeps 36.2 to 36.3 mV at both rail ends and in both ranges.
   The low-resistance passives raise the reference current against slow transistors, and the reference was not changed.
 
-These misses are listed in signoff/pending (crossings_saturation_margin).
+These misses are listed in signoff/pending (crossings_saturation_margin), as the specification allows for a row missed at a crossing.
+Drawing the reference and the network moved the loop's phase margin by 1 to 2 degrees and the start-up times by under 0.05 us, and left the margins within 0.1 mV.
 Before the first stage was resized, the same crossings gave 34.2 mV at ff_low (the input pair), 32.6 mV at ff_wcs (xm9p) and 36.4 mV at ss_bcs (xm2) in range A.

@@ -619,3 +619,11 @@ The margins check still leaves out the start-up devices by their schematic names
 With x19, x10 and x1 left out by hand on the same runs (measure.devices on the saved operating points), the worst device is again the OTA's sink cascode at 53.06 mV (ff_hot, range A, 0.75 V rail).
 The margins check now leaves out every device on the reference's sense net, found by its terminal nets, and fails without the reference branch or the start-up device.
 In the full run of the drawn channel saturation_margin reads 53.06 mV at worst, at the same device and point, and every row of signoff/vitsa.toml is met with its four planted faults caught.
+
+Records on the drawn channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs outside CI were repeated once every block was drawn.
+``make rc-record``, now with vitsa_bias and vitsa_fbnet extracted beside the resistive vitsa_ota, gives a systematic input offset within 3.71 uV (ss_cold, 0.75 V rail) and the two halves' fold-source supplies within 6.82 uV of each other (ff_hot, 0.9 V rail).
+``make crossings`` moved the loop's phase margin by 1 to 2 degrees and the start-up times by under 0.05 us, and left every saturation margin within 0.1 mV (Crossing corners).
+``make records`` moved the model records in their third or fourth digit (Model records).

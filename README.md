@@ -64,7 +64,7 @@ Tie strips run along every device row and are fed from both ends.
 These figures come from the sign-off run of the core's configuration (`signoff run signoff/vitsa_core.toml`, signoff 1.6c), which lists all four cells, and the same figures come from the runs of signoff/vitsa_bias.toml and signoff/vitsa_fbnet.toml.
 The sign-off runs no antenna rules, and it judges density only on a finished tile (a cell marked density = true), which none of the cells is.
 The own rule script (``make rules``) measures the farthest N+ from a substrate tie at 4.52 um in vitsa_bias, 12.10 um in vitsa_ota, 6.10 um in vitsa_cmfb and 5.40 um in vitsa_fbnet (LU.b, 20 um), and finds no space beside a wide line under its limit on any metal.
-``make rc-record`` runs the drawn channel once with vitsa_ota extracted with its wire resistance, outside CI: the systematic input offset stays within 3.7 uV and the two halves' fold sources within 6.8 uV of each other at tt, ss_cold and ff_hot (Design notes, sections "Supply feed with wire resistance" and "Input-pair headroom and gain-bandwidth for range B").
+``make rc-record`` runs the drawn channel once with vitsa_ota extracted with its wire resistance, outside CI: the systematic input offset stays within 3.8 uV and the two halves' fold sources within 6.9 uV of each other at tt, ss_cold and ff_hot (last run after the reference and the network were drawn, Design notes, section "Supply feed with wire resistance").
 
 ![vitsa_ota](doc/vitsa_ota.png) ![vitsa_cmfb](doc/vitsa_cmfb.png)
 
