@@ -626,4 +626,5 @@ Records on the drawn channel
 The runs outside CI were repeated once every block was drawn.
 ``make rc-record``, now with vitsa_bias and vitsa_fbnet extracted beside the resistive vitsa_ota, gives a systematic input offset within 3.71 uV (ss_cold, 0.75 V rail) and the two halves' fold-source supplies within 6.82 uV of each other (ff_hot, 0.9 V rail).
 ``make crossings`` moved the loop's phase margin by 1 to 2 degrees and the start-up times by under 0.05 us, and left every saturation margin within 0.1 mV (Crossing corners).
-``make records`` moved the model records in their third or fourth digit (Model records).
+``make records`` gave noise densities within 0.01 nV/rtHz of the earlier records.
+The calibration record changed sample by sample, because the fixed seeds now draw their mismatch over the extracted devices of the reference and the network, so each sample's offset is a new draw (Model records).
