@@ -26,10 +26,10 @@ voutn outnsource 0 {0.6 - gain*current*0.1m/2}
 routn outnsource outn 100
 
 * OTA INPUT PAIR
-* The OTA's input devices load xp and xn with their gates, on a 1 mA tail about 0.5 V below them.
+* The OTA's input devices load xp and xn with their gates, biased by the OTA's 300 uA tail.
 xpairp foldp xp tail 0 sg13_lv_nmos w=72u l=0.4u ng=16
 xpairn foldn xn tail 0 sg13_lv_nmos w=72u l=0.4u ng=16
-itail tail 0 1m
+itail tail 0 300u
 rfoldp vdd foldp 1k
 rfoldn vdd foldn 1k
 

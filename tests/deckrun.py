@@ -102,3 +102,15 @@ def run_post(folder, post, run):
                             capture_output=True, text=True)
     run.figures.update((name, float(value)) for name, value in FIGURE_LINES.findall(result.stdout))
     return result.returncode, result.stdout + result.stderr
+
+
+def command_environment(folder, header, netlist, userinit):
+    """Write the corner's header and netlist in FOLDER and return the environment that signoff gives
+    a command bench, with its run folder FOLDER/run and ngspice's .spiceinit taken from USERINIT."""
+    folder = Path(folder)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    run = folder / "run"
+    run.mkdir()
+    return dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(folder / "header.spice"),
+                SIGNOFF_NETLIST=str(folder / "cells.spice"), SPICE_USERINIT_DIR=str(userinit))

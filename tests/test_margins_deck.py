@@ -215,24 +215,6 @@ def test_moved_inverter_is_checked(tmp_path):
     assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
 
 
-@pytest.mark.parametrize("missing, moved", [
-    (SWITCHES, {}),
-    ((), {"xfbnet.xswap": {"xp": "xq"}, "xfbnet.xswbp": {"xp": "xq"},
-          "xfbnet.xswan": {"xn": "xr"}, "xfbnet.xswbn": {"xn": "xr"}}),
-    ((), {"xfbnet.xswap": {"tp3": "pother"}, "xfbnet.xswbp": {"tp1": "pother"},
-          "xfbnet.xswan": {"tn3": "nother"}, "xfbnet.xswbn": {"tn1": "nother"}}),
-    (DRIVERS, {}),
-    ((), {"xfbnet.xinvbn": {"gsel": "other"}, "xfbnet.xinvbp": {"gsel": "other"},
-          "xfbnet.xinvan": {"selb": "other"}, "xfbnet.xinvap": {"selb": "other"}}),
-])
-def test_range_devices_not_found_fail(tmp_path, missing, moved):
-    run, status, output = margins(tmp_path, missing=missing, moved=moved)
-    assert run.returncode == 0, run.output[-2000:]
-    assert status == 1
-    assert "the range devices are not where the check looks" in output
-    assert "worst_mv" not in run.figures
-
-
 # START-UP DEVICES
 # A start-up device off the sense net is an ordinary device to the post.
 
@@ -243,17 +225,31 @@ def test_start_up_device_moved_off_sense_is_checked(tmp_path):
     assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
 
 
-@pytest.mark.parametrize("missing, moved", [
-    (REFERENCE, {}),
-    ((), {"xbias.xm1": {"vss": "other"}}),
-    (("xbias.xm11",), {}),
-    ((), {"xbias.xm11": {"pgate": "pgte"}}),
+# DEVICES NOT WHERE THE CHECK LOOKS
+
+RANGE_LOST = "the range devices are not where the check looks"
+START_UP_LOST = "the start-up circuit is not where the check looks"
+
+
+@pytest.mark.parametrize("missing, moved, message", [
+    (SWITCHES, {}, RANGE_LOST),
+    ((), {"xfbnet.xswap": {"xp": "xq"}, "xfbnet.xswbp": {"xp": "xq"},
+          "xfbnet.xswan": {"xn": "xr"}, "xfbnet.xswbn": {"xn": "xr"}}, RANGE_LOST),
+    ((), {"xfbnet.xswap": {"tp3": "pother"}, "xfbnet.xswbp": {"tp1": "pother"},
+          "xfbnet.xswan": {"tn3": "nother"}, "xfbnet.xswbn": {"tn1": "nother"}}, RANGE_LOST),
+    (DRIVERS, {}, RANGE_LOST),
+    ((), {"xfbnet.xinvbn": {"gsel": "other"}, "xfbnet.xinvbp": {"gsel": "other"},
+          "xfbnet.xinvan": {"selb": "other"}, "xfbnet.xinvap": {"selb": "other"}}, RANGE_LOST),
+    (REFERENCE, {}, START_UP_LOST),
+    ((), {"xbias.xm1": {"vss": "other"}}, START_UP_LOST),
+    (("xbias.xm11",), {}, START_UP_LOST),
+    ((), {"xbias.xm11": {"pgate": "pgte"}}, START_UP_LOST),
 ])
-def test_start_up_circuit_not_found_fails(tmp_path, missing, moved):
+def test_devices_not_found_fail(tmp_path, missing, moved, message):
     run, status, output = margins(tmp_path, missing=missing, moved=moved)
     assert run.returncode == 0, run.output[-2000:]
     assert status == 1
-    assert "the start-up circuit is not where the check looks" in output
+    assert message in output
     assert "worst_mv" not in run.figures
 
 

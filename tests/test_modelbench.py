@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -7,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from deckrun import CASES, ROOT, compile_model
+from deckrun import CASES, ROOT, command_environment, compile_model
 from measure import MeasureError, modelbench, modelfit
 
 FREQ = np.logspace(2, 9, 281)  # 40 points a decade, as the benches sweep
@@ -160,16 +159,10 @@ def userinit(tmp_path_factory):
 def bench_environment(folder, userinit, channel, **changes):
     """Header and netlist of the stand-in channel in FOLDER, and the environment signoff would give."""
     values = {**channel, **COMMON_MODE_LOOP, "input_feed": INPUT_FEED, "feedback": FEEDBACK, **changes}
-    header = folder / "header.sp"
-    header.write_text(".temp 27\n.option reltol=1e-4\n.param vdd=1.2 vrail=0.9\n"
-                      f".include {CASES / 'ideal_kit.sp'}\n")
-    netlist = folder / "netlist.sp"
-    netlist.write_text("".join(f".param {name}={value!r}\n" for name, value in values.items())
-                       + "".join(f".include {CASES / cell}\n" for cell in CELLS))
-    run = folder / "run"
-    run.mkdir()
-    return dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(header),
-                SIGNOFF_NETLIST=str(netlist), SPICE_USERINIT_DIR=str(userinit))
+    header = f".temp 27\n.option reltol=1e-4\n.param vdd=1.2 vrail=0.9\n.include {CASES / 'ideal_kit.sp'}\n"
+    netlist = ("".join(f".param {name}={value!r}\n" for name, value in values.items())
+               + "".join(f".include {CASES / cell}\n" for cell in CELLS))
+    return command_environment(folder, header, netlist, userinit)
 
 
 def run_bench(environment):

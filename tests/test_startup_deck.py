@@ -1,12 +1,11 @@
 import math
-import os
 import re
 import subprocess
 import sys
 
 import pytest
 
-from deckrun import CASES, KIT, KIT_LIBRARIES, KIT_OSDI, ROOT
+from deckrun import CASES, KIT, KIT_LIBRARIES, KIT_OSDI, ROOT, command_environment
 
 STAND_IN = CASES / "startup_reference.sp"
 RAMP_US = 10  # supply ramp of the benches
@@ -38,23 +37,17 @@ def run_bench(folder, bench, netlist_text, **options):
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     deck.write_text("\n".join(line for line in lines if line.strip() != ".include circuits/vitsa.sp") + "\n")
 
-    header = folder / "header.spice"
     settings = {"vdd": 1.2, "vrail": 0.9, **reference(**options)}
-    header.write_text("".join(f".lib {KIT / 'models' / library} {section}\n" for library, section in KIT_LIBRARIES)
-                      + ".temp 27\n.option reltol=1e-4 method=gear\n"
-                      + "".join(f".param {name}={value!r}\n" for name, value in settings.items()))
-    netlist = folder / "cells.spice"
-    netlist.write_text(netlist_text)
+    header = ("".join(f".lib {KIT / 'models' / library} {section}\n" for library, section in KIT_LIBRARIES)
+              + ".temp 27\n.option reltol=1e-4 method=gear\n"
+              + "".join(f".param {name}={value!r}\n" for name, value in settings.items()))
     (folder / ".spiceinit").write_text("set num_threads=1\n"
                                        + "".join(f"osdi '{KIT / 'osdi' / name}'\n" for name in KIT_OSDI)
                                        + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    run = folder / "run"
-    run.mkdir()
-    environment = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SPICE_USERINIT_DIR=str(folder))
+    environment = command_environment(folder, header, netlist_text, folder)
     result = subprocess.run([sys.executable, "-m", "measure.startbench", str(deck), "--bias", BENCHES[bench]],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    return BenchRun(result, run / f"{bench}.log")
+    return BenchRun(result, folder / "run" / f"{bench}.log")
 
 
 def startup(folder, bench, **options):
