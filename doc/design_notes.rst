@@ -513,7 +513,7 @@ Range B ratio on one side
 
 The locked row fbnet_ratio reads side p alone, and the planted fault tap_copied_across moves a switch of side n, so a range B row on the same figure would never see it.
 The bench also prints side n's ratio (ratio_n_vv) and the ratio of the side farther from the range's count ratio (ratio_worst_vv), and fbnet_ratio_b is judged on the latter.
-In ``signoff run signoff/vitsa_fbnet.toml`` the fault reads 9.9987 V/V at worst in range B (ff_hot, 0.9 V rail), against 31.995 to 32.015 on the drawn network over the five corners.
+In ``signoff run signoff/vitsa_fbnet.toml`` the fault reads 9.9987 V/V at worst in range B (ff_hot, 0.9 V rail), against 31.995 to 32.015 on the drawn network over the five corners (31.996 to 32.011 once the bench's pair fixture ran on the OTA's 300 uA tail instead of 1 mA).
 The same patch now makes its slip in the layout script too, since the channel simulates the extracted network, and gain_b then reads 14.51 V/V at worst (fs_hot, 0.9 V rail) in ``signoff run signoff/vitsa.toml --only faults``.
 
 Switch capacitance on the drawn network

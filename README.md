@@ -156,7 +156,7 @@ The drawn core, the reference and the feedback network also have configurations 
 | signoff/vitsa_core.toml | core_loop_pm | at least 55 deg | 77.87 | fs_hot, 0.75 V | met |
 | signoff/vitsa_bias.toml | bias_startup, the reference alone with the gates that it feeds | at most 20 us | 9.30 | fs_hot | met |
 | signoff/vitsa_fbnet.toml | fbnet_ratio, range A's tap ratio | 9.9 to 10.1 V/V | 9.9997 | ff_hot, 0.9 V | met |
-| signoff/vitsa_fbnet.toml | fbnet_ratio_b (own row), range B's tap ratio of the worse side | 31.68 to 32.32 V/V | 32.015 | ff_hot, 0.75 V | met |
+| signoff/vitsa_fbnet.toml | fbnet_ratio_b (own row), range B's tap ratio of the worse side | 31.68 to 32.32 V/V | 32.011 | ff_hot, 0.75 V | met |
 
 core_loop_pm is the differential loop phase margin of the extracted core, closed by the extracted feedback network with 2 pF of cap_cmim on each output.
 fbnet_ratio loads xp and xn with the OTA's input pair devices.
