@@ -2,6 +2,10 @@
 .include benches/fixture.sp
 .include circuits/vitsa.sp
 
+* RANGE, A UNLESS A ROW SELECTS B
+.param gsel=0
+.param gain={10 + 22*gsel}
+
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -20,7 +24,7 @@ xadc outp outn 0 adc_load
 * input common mode, so the OTA keeps its operating point with any offset. The common mode
 * is not fed back, because that loop would also hold the dead state with both outputs low.
 * Above a millihertz the inputs sit on the capacitors, and the input source drives them.
-vicm middle 0 {(10*vrail + 0.6)/11}
+vicm middle 0 {(gain*vrail + 0.6)/(gain + 1)}
 efbp fbp middle outn outp 0.5
 efbn fbn middle outp outn 0.5
 lfbp fbp xp 1meg
