@@ -628,3 +628,51 @@ The runs outside CI were repeated once every block was drawn.
 ``make crossings`` moved the loop's phase margin by 1 to 2 degrees and the start-up times by under 0.05 us, and left every saturation margin within 0.1 mV (Crossing corners).
 ``make records`` gave noise densities within 0.01 nV/rtHz of the earlier records.
 The calibration record changed sample by sample, because the fixed seeds now draw their mismatch over the extracted devices of the reference and the network, so each sample's offset is a new draw (Model records).
+
+Rail ripple rejection
+---------------------
+
+The shunt sits in the rail, so the rail's ripple reaches both Kelvin inputs as a common mode.
+The ripple bench puts 1 V of AC in the rail source, where it reaches the inputs through the shunt and the traces as the real ripple does, and then 1 V differentially from a source in each Kelvin lead.
+The rejection is the differential gain over the common-mode gain at the differential output, at 10 kHz, 100 kHz and 1 MHz, and the row ripple_rejection takes the worst of the three (at least 60 dB at every one of 50 fixed-seed samples at tt, in both ranges and at both rail ends).
+
+The nominal channel differs between its halves only by the shunt's 0.1 mOhm in the inn lead and the drawn capacitance, so its common-mode gain is small and rises 20 dB a decade.
+The deck stops without a figure when that gain is zero or under 1e-10 of the differential gain, and when the differential gain is more than a factor of two from the range's, rather than print an infinite, NaN or made-up figure.
+
+- The first deck printed the 10 kHz, 100 kHz and 1 MHz figures empty, while rejection_db came out right (``signoff sim signoff/vitsa.toml ripple --corner tt --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 3``).
+  ngspice's echo does not expand an indexed vector such as ``$&rejection[0]``, and it reported the errors, so the run gave no figure.
+  Each point is now copied into a vector of its own before it is printed.
+
+The worst samples are flat over frequency, so their rejection is set by DC mismatch, and sample 43 is the worst of the row in every range and at both rail ends.
+The figures below come from ``signoff sim signoff/vitsa.toml ripple --corner tt --at vrail=0.75,0.9 --at gsel=0,1 --samples 50 -j 3`` (worst of 50 samples) and the same command with ``--samples 0`` (nominal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, rail
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - Nominal, worst of three
+   * - A, 0.75 V
+     - 65.23 dB
+     - 65.23 dB
+     - 65.18 dB
+     - 105.16 dB
+   * - A, 0.9 V
+     - 66.61 dB
+     - 66.61 dB
+     - 66.56 dB
+     - 105.13 dB
+   * - B, 0.75 V
+     - 66.47 dB
+     - 66.47 dB
+     - 66.40 dB
+     - 114.28 dB
+   * - B, 0.9 V
+     - 68.11 dB
+     - 68.11 dB
+     - 68.09 dB
+     - 114.18 dB
+
+Each run takes about 1.4 s of ngspice on one thread, and the 200 runs of the row took 2 min 5 s at -j 3.
