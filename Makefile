@@ -17,7 +17,10 @@ OFFSET_RUN := signoff/vitsa.toml transfer --schematic --samples 50 -j 2
 # RECORDS WITH THE FITTED MODEL, run outside CI
 RECORD_RUNS := "staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
   "spectrum --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
-  "calibration --corner tt --at vrail=0.75,0.9 --samples 5"
+  "calibration --corner tt --at vrail=0.75,0.9 --samples 5" \
+  "staircase_b --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --at gsel=1" \
+  "spectrum_b --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --at gsel=1" \
+  "switch --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9"
 
 .PHONY: all gds model sim test pytest rules signoff pending crossings offset records rc-record pictures datasheet clean
 
@@ -77,15 +80,16 @@ offset: all
 	@cp build/signoff/vitsa.sim.transfer/spec/values.csv build/records/offset.values.csv
 	@grep -E "^(row |Not a sign-off)" build/records/offset.log
 
-# Each command is kept in build/records/commands.txt, from which the report quotes it.
+# Each command is kept in build/records/commands.txt, from which the report quotes it. A failed
+# run does not stop the others: the report lists it, and the target fails after the report.
 records: all
 	@mkdir -p build/records
 	@rm -f build/records/commands.txt
-	@for r in $(RECORD_RUNS); do \
-	  echo "signoff sim records/vitsa_records.toml $$r -j 2" | tee -a build/records/commands.txt; \
-	  $(SIGNOFF) sim records/vitsa_records.toml $$r -j 2 || exit 1; \
-	done
-	$(PYTHON) -m measure.records report
+	@failed=0; for r in $(RECORD_RUNS); do \
+	  echo "signoff sim records/vitsa_records.toml $$r -j 3" | tee -a build/records/commands.txt; \
+	  $(SIGNOFF) sim records/vitsa_records.toml $$r -j 3 || failed=1; \
+	done; \
+	$(PYTHON) -m measure.records report && exit $$failed
 
 # The drawn OTA with its wire resistance in the channel, recorded in the design notes
 RC_RUN := records/vitsa_rc.toml transfer supply --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --samples 0 -j 3

@@ -6,6 +6,7 @@
 
 * RANGE, A UNLESS A ROW SELECTS B
 .param gsel=0
+.csparam range_gain={10 + 22*gsel}
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -44,12 +45,14 @@ set num_threads=1
 
 * SIGNAL GAIN CHECK
 * A dead channel has no output noise and would read as quiet, so both gains from the shunt
-* to the output at 1 MHz must be near 10 first.
+* to the output at 1 MHz must be within a factor of two of the range's gain first.
 ac lin 1 1meg 1meg
 let transistor_gain = abs(v(outp) - v(outn))
 let model_gain = abs(v(moutp) - v(moutn))
-echo "gain at 1 MHz: transistors $&transistor_gain, model $&model_gain"
-if (transistor_gain < 5) | (transistor_gain > 20) | (model_gain < 5) | (model_gain > 20)
+let low = range_gain/2
+let high = 2*range_gain
+echo "gain at 1 MHz: transistors $&transistor_gain, model $&model_gain, range gain $&range_gain"
+if (transistor_gain < low) | (transistor_gain > high) | (model_gain < low) | (model_gain > high)
   echo "error: gain at 1 MHz out of range, no noise written"
   quit 1
 end
