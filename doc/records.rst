@@ -5,11 +5,12 @@ Model records
 =============
 
 The records run the fitted OTA model (model/vitsa_ota.va) in the channel, with the feedback network vitsa_fbnet and the 2 pF ADC load, for runs that are too long for CI.
-Each run first fits the model to block runs of the transistor channel at its own corner and rail end (measure.modelbench), so no fit is shared between runs.
+Each run first fits the model to block runs of the transistor channel at its own corner, rail end and range (measure.modelbench), so no fit is shared between runs.
 The transistor runs use the sign-off netlists, with every block extracted from its layout.
 The records are defined in records/vitsa_records.toml, which includes signoff/vitsa.toml and lies outside signoff/, so CI does not run them.
-``make records`` runs the commands given under each record and then writes this page.
-The data of every table is kept as CSV files in build/records/CORNER_vrail_V/.
+``make records`` runs the commands given under each record and then writes this page, also when a run fails, and exits with an error after it if one did.
+A run that gave no record is listed under its table with the error that stopped it.
+The data of every table is kept as CSV files in build/records/CORNER_vrail_V/ for range A and the range switch, and in build/records/CORNER_gsel_1_vrail_V/ for range B, under the same file names.
 
 Staircase
 ---------
@@ -62,7 +63,7 @@ The model has no nonlinearity and no output limit of its own, so this record doe
 
 Command::
 
-   signoff sim records/vitsa_records.toml staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 -j 2
+   signoff sim records/vitsa_records.toml staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 -j 3
 
 Noise spectrum
 --------------
@@ -196,9 +197,11 @@ Transistor channel:
      - 11.61
      - 22.20
 
+The highest density at 1 MHz is 12.79 nV/rtHz (transistor channel, ff_hot, 0.75 V), within the specification's 20 nV/rtHz.
+
 Command::
 
-   signoff sim records/vitsa_records.toml spectrum --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 -j 2
+   signoff sim records/vitsa_records.toml spectrum --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 -j 3
 
 Calibration
 -----------
@@ -303,4 +306,274 @@ Note that the feedback network of the model channel takes its mismatch from the 
 
 Command::
 
-   signoff sim records/vitsa_records.toml calibration --corner tt --at vrail=0.75,0.9 --samples 5 -j 2
+   signoff sim records/vitsa_records.toml calibration --corner tt --at vrail=0.75,0.9 --samples 5 -j 3
+
+Staircase in range B
+--------------------
+
+With gsel at 1 the same deck steps the rail current through 0.3 times range A's currents, from -15 to +150 A in 3 A steps of 2 us with 20 ns edges, with the same ripple on the rail.
+The model is fitted in range B, and the settled outputs, the line and the linearity are taken as in range A.
+The gain of an ideal channel is 3.2 mV/A, 32 V/V on the 0.1 mOhm shunt.
+A run whose gain is not within 10 % of that fails, because it ran in the wrong range or with a dead or swapped output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail
+     - Gain, mV/A
+     - Line at 0 A, mV
+     - Linearity, % of 500 mV
+   * - tt
+     - 0.75 V
+     - 3.18787
+     - 1.76e-05
+     - 2.8e-06
+   * - tt
+     - 0.9 V
+     - 3.18760
+     - 4.22e-05
+     - 2.9e-06
+   * - ss_cold
+     - 0.75 V
+     - 3.18851
+     - 7.64e-06
+     - 3.4e-06
+   * - ss_cold
+     - 0.9 V
+     - 3.18818
+     - 2.93e-05
+     - 2.9e-06
+   * - ff_hot
+     - 0.75 V
+     - 3.18481
+     - 1.71e-05
+     - 2.9e-06
+   * - ff_hot
+     - 0.9 V
+     - 3.18448
+     - 4.15e-05
+     - 2.6e-06
+
+Command::
+
+   signoff sim records/vitsa_records.toml staircase_b --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --at gsel=1 -j 3
+
+Noise spectrum in range B
+-------------------------
+
+The spectrum record runs again with gsel at 1, with the model fitted in range B.
+Both channels must first show a gain at 1 MHz within a factor of two of 32.
+Densities are in nV/rtHz.
+
+Model channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - Total, uVrms
+   * - tt
+     - 0.75 V
+     - 134.50
+     - 43.21
+     - 15.63
+     - 9.06
+     - 8.12
+     - 16.29
+   * - tt
+     - 0.9 V
+     - 139.58
+     - 44.75
+     - 15.94
+     - 8.91
+     - 7.86
+     - 16.35
+   * - ss_cold
+     - 0.75 V
+     - 126.90
+     - 40.89
+     - 15.12
+     - 9.18
+     - 8.36
+     - 16.08
+   * - ss_cold
+     - 0.9 V
+     - 133.08
+     - 42.74
+     - 15.44
+     - 8.92
+     - 7.98
+     - 16.06
+   * - ff_hot
+     - 0.75 V
+     - 161.49
+     - 51.68
+     - 18.17
+     - 9.80
+     - 8.52
+     - 18.37
+   * - ff_hot
+     - 0.9 V
+     - 164.49
+     - 52.59
+     - 18.34
+     - 9.67
+     - 8.32
+     - 18.39
+
+Transistor channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - Total, uVrms
+   * - tt
+     - 0.75 V
+     - 134.50
+     - 43.21
+     - 15.63
+     - 9.07
+     - 8.24
+     - 16.29
+   * - tt
+     - 0.9 V
+     - 139.60
+     - 44.75
+     - 15.94
+     - 8.91
+     - 7.98
+     - 16.35
+   * - ss_cold
+     - 0.75 V
+     - 126.90
+     - 40.89
+     - 15.12
+     - 9.19
+     - 8.56
+     - 16.08
+   * - ss_cold
+     - 0.9 V
+     - 133.10
+     - 42.75
+     - 15.44
+     - 8.92
+     - 8.18
+     - 16.07
+   * - ff_hot
+     - 0.75 V
+     - 161.49
+     - 51.68
+     - 18.17
+     - 9.80
+     - 8.60
+     - 18.38
+   * - ff_hot
+     - 0.9 V
+     - 164.50
+     - 52.59
+     - 18.34
+     - 9.67
+     - 8.40
+     - 18.39
+
+The highest density at 1 MHz is 9.80 nV/rtHz (transistor channel, ff_hot, 0.75 V), within the specification's 20 nV/rtHz.
+
+Command::
+
+   signoff sim records/vitsa_records.toml spectrum_b --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --at gsel=1 -j 3
+
+Range switch
+------------
+
+gsel switches the model channel to range B and back at a steady rail current of 100 A (benches/records_switch.sp), as the sign-off bench rangeswitch does with the transistor channel.
+gsel is driven through 1 kOhm with 10 ns edges at 5 and 11 us, and the run ends 6 us after the second edge.
+The rail keeps its 20 mVpp of ripple at 1 MHz, because the switch moves the common mode of the OTA inputs and any ripple that the new tap ratio turns differential falls into the band.
+The model is fitted in range A, where the run starts from its operating point, and keeps that fit in range B.
+Each edge is measured by measure.rangeswitch with the sign-off bench's settings: the output must step by (32 - 10) times the shunt voltage within 3 %, and the switch time is when it last enters a band of 2.5 mV (0.5 % of 500 mV) around its final value, the mean of the last 500 ns before the next edge or the end.
+The later edge is held to the 2 us of the sign-off row range_switch.
+Steps are in mV and times in us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail
+     - Expected step
+     - Step to B
+     - Step to A
+     - To B
+     - To A
+     - Later
+     - Status
+   * - tt
+     - 0.75 V
+     - 220.00
+     - 218.90
+     - -218.90
+     - 0.279
+     - 0.085
+     - 0.279
+     - met
+   * - tt
+     - 0.9 V
+     - 220.00
+     - 218.88
+     - -218.88
+     - 0.276
+     - 0.084
+     - 0.276
+     - met
+   * - ss_cold
+     - 0.75 V
+     - 220.00
+     - 218.96
+     - -218.96
+     - 0.368
+     - 0.114
+     - 0.368
+     - met
+   * - ss_cold
+     - 0.9 V
+     - 220.00
+     - 218.93
+     - -218.93
+     - 0.363
+     - 0.113
+     - 0.363
+     - met
+   * - ff_hot
+     - 0.75 V
+     - 220.00
+     - 218.62
+     - -218.62
+     - 0.207
+     - 0.061
+     - 0.207
+     - met
+   * - ff_hot
+     - 0.9 V
+     - 220.00
+     - 218.59
+     - -218.59
+     - 0.205
+     - 0.061
+     - 0.205
+     - met
+
+Command::
+
+   signoff sim records/vitsa_records.toml switch --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 -j 3
