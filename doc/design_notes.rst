@@ -628,3 +628,15 @@ The runs outside CI were repeated once every block was drawn.
 ``make crossings`` moved the loop's phase margin by 1 to 2 degrees and the start-up times by under 0.05 us, and left every saturation margin within 0.1 mV (Crossing corners).
 ``make records`` gave noise densities within 0.01 nV/rtHz of the earlier records.
 The calibration record changed sample by sample, because the fixed seeds now draw their mismatch over the extracted devices of the reference and the network, so each sample's offset is a new draw (Model records).
+
+Range B in the model records
+----------------------------
+
+``make records`` now also runs range B's staircase and noise spectrum with gsel at 1, and the range switch at 100 A, each with the fitted model (Model records).
+One failure was met on the way.
+
+- The spectrum record stopped in range B before it wrote a spectrum (``signoff sim records/vitsa_records.toml spectrum --corner tt --at vrail=0.9 --at gsel=1``, before range B had a bench of its own).
+  Its deck checks the gain from the shunt to the output at 1 MHz before the noise sweeps, so that a dead channel is not read as quiet, and that window was fixed at 5 to 20 V/V for range A.
+  Range B's 29.86 V/V at 1 MHz fell outside it.
+  The window is now half to twice the range's gain (10 + 22 gsel), as in the noise bench.
+  Range B's record (``signoff sim records/vitsa_records.toml spectrum_b --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --at gsel=1 -j 3``) then gives 8.907 nV/rtHz at 1 MHz on the transistors and 8.905 nV/rtHz on the model at tt with the 0.9 V rail.
