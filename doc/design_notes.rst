@@ -676,3 +676,15 @@ The figures below come from ``signoff sim signoff/vitsa.toml ripple --corner tt 
      - 114.18 dB
 
 Each run takes about 1.4 s of ngspice on one thread, and the 200 runs of the row took 2 min 5 s at -j 3.
+
+Range B in the model records
+----------------------------
+
+``make records`` now also runs range B's staircase and noise spectrum with gsel at 1, and the range switch at 100 A, each with the fitted model (Model records).
+One failure was met on the way.
+
+- The spectrum record stopped in range B before it wrote a spectrum (``signoff sim records/vitsa_records.toml spectrum --corner tt --at vrail=0.9 --at gsel=1``, before range B had a bench of its own).
+  Its deck checks the gain from the shunt to the output at 1 MHz before the noise sweeps, so that a dead channel is not read as quiet, and that window was fixed at 5 to 20 V/V for range A.
+  Range B's 29.86 V/V at 1 MHz fell outside it.
+  The window is now half to twice the range's gain (10 + 22 gsel), as in the noise bench.
+  Range B's record (``signoff sim records/vitsa_records.toml spectrum_b --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --at gsel=1 -j 3``) then gives 8.907 nV/rtHz at 1 MHz on the transistors and 8.905 nV/rtHz on the model at tt with the 0.9 V rail.
