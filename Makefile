@@ -26,7 +26,7 @@ RECORD_RUNS := "staircase --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9" \
 
 # BUILD
 all: gds model
-	@for c in $(wildcard signoff/*.toml) records/vitsa_rc.toml; do $(SIGNOFF) validate $$c || exit 1; done
+	@for c in $(wildcard signoff/*.toml) records/vitsa_rc.toml records/vitsa_records.toml; do $(SIGNOFF) validate $$c || exit 1; done
 	$(PYTHON) -m compileall -q measure layout
 
 gds: $(GDS)

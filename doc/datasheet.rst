@@ -4,8 +4,8 @@ VITSA current-sense front end
 VITSA senses the current of an AI accelerator's core rail across a 0.1 mOhm package shunt.
 It amplifies the shunt voltage into a differential output around a 0.6 V common mode and drives the 2 pF sampling capacitors of the chip's telemetry ADC.
 In range A (gsel low) the gain is 10, and a rail current of -50 to +500 A gives -50 to +500 mV at the output.
-In range B (gsel high) the gain is 32 over -15.6 to +156 A.
-This datasheet gives range A's figures. Range B's rows are met in the same full run and are listed in the README, and range B's column of this datasheet is not written yet.
+In range B (gsel high) the gain is 32 over -15.6 to +156 A, for light loads where range A's resolution is coarse.
+The tables give both ranges side by side.
 The channel is built on IHP SG13G2 with the 1.2 V sg13_lv devices and needs no trim.
 
 Description
@@ -114,10 +114,15 @@ Operating conditions
      -
      - 0.9
      - V
-   * - Rail current
+   * - Rail current, range A
      - -50
      -
      - 500
+     - A
+   * - Rail current, range B
+     - -15.6
+     -
+     - 156
      - A
    * - Rail ripple at 1 MHz
      -
@@ -141,12 +146,16 @@ Electrical characteristics
 The figures below come from the full run, ``signoff run signoff/vitsa.toml`` (signoff 1.6c), over the five locked corners tt, ss_cold, ss_hot, ff_hot and fs_hot, each at rail voltages of 0.75 and 0.9 V.
 In the full run all four blocks are the netlists extracted from their layout, and the wires between blocks keep the estimates of circuits/vitsa.sp. The netlist column gives the netlist that signoff names for each row in that run.
 The typical value is tt with the rail at 0.9 V.
-Every figure is range A's, with gsel low.
+Range A's columns come from the runs with gsel low and range B's from the runs of the same full run with gsel high (the rows gain_b, noise_density_b, model_bandwidth_b and the others of range B).
+A row with no range B figures is run in range A alone, as the specification's offset, PSRR and start-up rows and the output common-mode row are.
 Rows whose conditions name samples come from fixed-seed mismatch samples at tt and give the extremes over the samples, or the 3-sigma band for the offset.
 The specification sets the offset from a schematic run, which gives -3.91 to +4.11 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
-The supply current is given over every locked corner, while its limit of 1.1 mA applies at tt.
+The supply current is given over every locked corner in both ranges, while its limit of 1.1 mA applies at tt.
+The rail ripple rejection is the differential gain over the gain from the rail's ripple to the differential output, with the ripple driven in the rail so that it reaches both Kelvin inputs as a common mode (benches/ripple.sp).
+Without mismatch the channel rejects it by over 100 dB (Design notes, section "Rail ripple rejection"), so the figure is set by mismatch and is given over 50 fixed-seed samples at tt, where the row ripple_rejection holds the worst of the three frequencies at 60 dB or more.
 The start-up rows depend on vitsa_bias alone.
-The model row compares the fitted model with the extracted channel at the same corner.
+The model rows compare the fitted model with the extracted channel at the same corner and in the same range.
+The range switch table gives the time for the output to come within 2.5 mV (0.5 % of 500 mV) of its new value after gsel switches to range B and back at a steady 100 A, the later of the two edges (benches/rangeswitch.sp), and the switch figures of the feedback network alone (benches/switches.sp).
 The tables are generated from the run's folder by ``python3 doc/datasheet_tables.py build/signoff/vitsa > doc/datasheet_tables.rst``.
 
 .. include:: datasheet_tables.rst
@@ -154,15 +163,17 @@ The tables are generated from the run's folder by ``python3 doc/datasheet_tables
 Closed-loop response
 --------------------
 
-The closed-loop gain of the transistor channel and of the fitted model, at tt with the rail at 0.9 V, from the model bench of the full run.
+The closed-loop gain of the transistor channel and of the fitted model in both ranges, at tt with the rail at 0.9 V, from the model bench of the full run.
+Range B's feedback factor of 1/33 puts its bandwidth at 2.68 MHz, against 9.37 MHz in range A.
 
 .. image:: datasheet_gain.png
 
 Noise
 -----
 
-The input-referred noise density at the shunt, with the model and with the extracted core, at tt, ss_cold and ff_hot with the rail at 0.9 V, from ``make records`` (Model records, section "Noise spectrum").
+The input-referred noise density at the shunt, with the model and with the extracted channel, at tt, ss_cold and ff_hot with the rail at 0.9 V, in range A (left) and range B (right), from ``make records`` (Model records, sections "Noise spectrum" and "Noise spectrum in range B").
 The flicker noise of the first stage dominates below a few hundred kilohertz.
+In range B the input resistor is one unit of the string rather than three, and the OTA's own noise reaches the shunt through 33/32 rather than 11/10, so the white floor falls from about 11.7 to 8.9 nV/rtHz at tt.
 
 .. image:: datasheet_noise.png
 
@@ -198,8 +209,10 @@ The model bench (``signoff sim signoff/vitsa.toml model``) fits a0, the poles an
 It then closes the model in the channel with the kit's feedback network and the 2 pF loads and compares the closed-loop -3 dB bandwidth with the transistors'.
 The model is linear, with no slew or swing limit.
 The second pole and the zero are effective values, fitted up to four times the closed-loop bandwidth.
-Its bandwidth comes out 2.5 to 4.0 % below the transistors' (model row of the table above), probably because the model leaves out the OTA's input capacitance.
+Its bandwidth comes out 2.6 to 4.2 % below the transistors' in range A and 0.3 to 0.5 % below in range B (model rows of the table above).
+The gap is probably the OTA's input capacitance, which the model leaves out and which matters more near range A's higher crossover.
 That cause has not been measured.
+The model is fitted in the range of the run, and its parameters move by a few percent between the ranges (fitted model parameters above).
 
 Layout
 ------
@@ -221,7 +234,7 @@ Those runs check no antenna rules, and they judge density only on a finished til
 Status
 ------
 
-Every locked row and every own row is met at the locked corners in the full run.
+Every locked row and every own row, range B's included, is met at the locked corners in the full run.
 The stretch row of 12 nV/rtHz is missed, with 14.36 nV/rtHz at ss_hot in the same run.
 Outside the locked corners, the own row saturation_margin is missed at some crossing corners (Crossing corners).
 Every open item is listed in signoff/pending.

@@ -688,3 +688,19 @@ One failure was met on the way.
   Range B's 29.86 V/V at 1 MHz fell outside it.
   The window is now half to twice the range's gain (10 + 22 gsel), as in the noise bench.
   Range B's record (``signoff sim records/vitsa_records.toml spectrum_b --corner tt,ss_cold,ff_hot --at vrail=0.75,0.9 --at gsel=1 -j 3``) then gives 8.907 nV/rtHz at 1 MHz on the transistors and 8.905 nV/rtHz on the model at tt with the 0.9 V rail.
+
+Model bench in range B
+----------------------
+
+The model bench now fits and closes the model in the range of the run, and the row model_bandwidth_b holds range B's bandwidth within 15 %.
+
+- The first range B run of the model bench printed range A's figures (``signoff sim signoff/vitsa.toml model --corner tt --at vrail=0.9 --at gsel=0,1 --samples 0 -j 2`` gave bw_transistor_mhz 9.374 with gsel at 0 and at 1).
+  A command bench writes its decks itself, with signoff's header included after the title line, and each model deck's own ``.param gsel=0`` came after the header, so ngspice kept the deck's value.
+  measure/spicerun.py now takes out of a deck every default that the header sets, so the row's gsel holds, and tests/test_spicerun.py runs a deck whose printed gain is 10 or 32 by gsel.
+  The same run then gave 2.677 MHz on the transistors and -0.35 % on the model in range B.
+- The open-loop noise run held the OTA inputs at range A's common mode, (10 vrail + 0.6)/11, in both ranges.
+  It now takes (32 vrail + 0.6)/33 in range B, which is where range B's OTA works.
+
+The full run (``signoff run signoff/vitsa.toml -j 5``) gives model_bandwidth_b from -0.47 % (fs_hot, 0.75 V) to -0.30 %, against -4.22 % to -2.56 % for range A.
+Range B's crossover near 2.7 MHz lies further below the OTA's second pole and its input capacitance than range A's near 9 MHz, so the two-pole model fits it more closely.
+The planted fault model_pole_in_rad is caught in both ranges, at -87.38 % by model_bandwidth and at -85.01 % by model_bandwidth_b.

@@ -125,10 +125,20 @@ Range B has rows of its own in signoff/vitsa.toml, at the specification's limits
 | settling_b, 200 mV to 0.5% | at most 500 ns | 328 | 436 | ss_cold, 0.75 V | extracted | met |
 | function_b, -15 to 150 A | at most 1.5 % | 0.380 | 0.686 | fs_hot, 0.9 V | extracted | met |
 | range_switch, both edges at 100 A | at most 2 us | 0.273 | 0.366 | ss_cold, 0.75 V | extracted | met |
+| model_bandwidth_b | within 15 % | -0.35 (2.67 against 2.68 MHz) | -0.47 | fs_hot, 0.75 V | model against extracted | met |
 
 The transfer bench takes range B's gain from 0 to 150 A, the settling step is 50 to 112.5 A (200 mV at gain 32), and the staircase steps through -15, 0, 30, 75, 120 and 150 A with the rail's ripple.
 The range switch bench holds the rail at 100 A and drives gsel through 1 kOhm with 10 ns edges, and the slower edge is always the one into range B.
 The input pair keeps 83.7 mV of drain margin in range B at fs_hot with the rail at 0.9 V, and 98.9 mV in range A (loop bench at 0 A), where the OTA before this release kept 50.0 and 65.6 mV (Design review, B1).
+
+The rejection of the rail's ripple has an own row in both ranges.
+The ripple bench drives the ripple in the rail, so that it reaches both Kelvin inputs as a common mode, and then the same amplitude differentially, and takes the differential gain over the common-mode gain at the output at 10 kHz, 100 kHz and 1 MHz.
+
+| Row | Limit | Range A, worst | Range B, worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| ripple_rejection, worst of 10 kHz, 100 kHz and 1 MHz | at least 60 dB | 65.18 | 66.40 | tt, 0.75 V, sample 43 | extracted | met |
+
+Without mismatch the channel rejects the ripple by 105 dB in range A and 114 dB in range B at 1 MHz, 20 dB more a decade lower (`signoff sim signoff/vitsa.toml ripple --corner tt --at vrail=0.75,0.9 --at gsel=0,1 --samples 0`, Design notes, section "Rail ripple rejection"), so the row is judged over 50 fixed-seed samples at tt, where the worst samples are flat over frequency and the feedback network's ratio mismatch sets the figure.
 
 The feedback network's switches and the power-up have own rows in both ranges.
 
@@ -163,7 +173,7 @@ fbnet_ratio loads xp and xn with the OTA's input pair devices.
 The runs of signoff/vitsa_core.toml, signoff/vitsa_bias.toml and signoff/vitsa_fbnet.toml pass DRC, LVS and pex of their cells (signoff/vitsa.toml, of kind models, runs none), and all four runs end in SIGNOFF PASS.
 
 The core's run catches the planted layout fault miller_via_missing (the Miller capacitor's via stack left out) by LVS.
-The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s, caught by model_bandwidth) and the three planted circuit faults, each made in the schematic and in the layout script: startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup, 1000 us at ss_cold), miller_cap_as_load (the Miller capacitors given the 2 pF ADC load's size, which doubles the model's fitted first pole and is caught by cm_pm) and tap_copied_across (the range B switch of one side joined to the range A tap, caught by gain_b at 14.51 V/V).
+The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s) in both ranges, by model_bandwidth at -87.38 % and by model_bandwidth_b at -85.01 % (the entry model_pole_in_rad_b plants the same patch), and the three planted circuit faults, each made in the schematic and in the layout script: startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup, 1000 us at ss_cold), miller_cap_as_load (the Miller capacitors given the 2 pF ADC load's size, which doubles the model's fitted first pole and is caught by cm_pm) and tap_copied_across (the range B switch of one side joined to the range A tap, caught by gain_b at 14.51 V/V).
 The configurations of the reference and the network plant startup_drain_open and tap_copied_across too, caught by bias_startup and fbnet_ratio_b.
 The crossings of the corners are recorded in doc/crossings.rst.
 
@@ -174,8 +184,9 @@ Every open item, and every part of the specification that is not built yet, is l
 model/vitsa_ota.va is a Verilog-A model of the OTA with its common-mode loop: a DC gain and two poles with the nulling zero, the output common mode held at vocm, an input offset, and white and flicker input noise.
 OpenVAF compiles it into build/model, and signoff loads it through [spice] osdi.
 model/vitsa_model.sp is the channel with the model in place of the OTA, its common-mode loop and bias, beside the kit's feedback network and the wire estimates.
-The model bench (measure/modelbench.py) fits it at each corner to block runs of the extracted channel, closes it in the channel with the kit's feedback network and the 2 pF loads, and compares the closed-loop -3 dB bandwidth with the transistors'.
-The records that are too long for CI (the staircase in 10 A steps, the noise spectrum from 100 Hz to 10 MHz and the zero-current calibration of five mismatch samples) run the model through ``make records``.
+The model bench (measure/modelbench.py) fits it at each corner and in the range of the run to block runs of the extracted channel, closes it in the channel with the kit's feedback network and the 2 pF loads, and compares the closed-loop -3 dB bandwidth with the transistors'.
+The rows model_bandwidth and model_bandwidth_b hold that comparison in range A and range B.
+The records that are too long for CI run the model through ``make records``: the staircase in 10 A steps in range A and 3 A steps in range B, the noise spectrum from 100 Hz to 10 MHz in both ranges, the range switch at 100 A, and the zero-current calibration of five mismatch samples.
 
 ## Use
 
@@ -188,7 +199,7 @@ make crossings  # the crossing corners, outside CI, recorded in doc/crossings.rs
 make offset     # the schematic offset run, outside CI, kept in build/records
 make rc-record  # the channel with vitsa_ota's wire resistance, outside CI, kept in build/records
 make model      # build/model/vitsa_ota.osdi from model/vitsa_ota.va
-make records    # the model records at tt, ss_cold and ff_hot, outside CI, written to doc/records.rst
+make records    # the model records at tt, ss_cold and ff_hot in both ranges, outside CI, written to doc/records.rst
 make datasheet  # the datasheet's curves in doc/ from the full run and the records
 make pictures   # doc/CELL.png of the four blocks from the built GDS
 ```
