@@ -156,7 +156,7 @@ switch_leakage is judged at the three corners at 105 C.
 The second offset line is the schematic mismatch run, which the specification names as the offset's source (Design notes, section "Offset on the extracted core").
 The worst saturation margin belongs to one finger of the NMOS cascode xm9p at the high output, which the margins check lists as xdut.xota.x2 (drain xdut.xota.d1p, gate xdut.xota.ncas, source xdut.xota.sinkp), because the extracted netlist renumbers the devices.
 The two open-loop gain rows hold the OTA's DC gain, which the model bench fits with the feedback network and the ADC load in place, for the second gain range's gain budget.
-The supply current row holds at tt only, and the channel bench gives 0.540 mA at ss_cold to 1.370 mA at ff_hot over the locked corners in range A, and the same within 2 uA in range B.
+The supply current row holds at tt only, and the channel bench gives 0.540 mA at ss_cold to 1.369 mA at ff_hot over the locked corners in range A, and the same within 2 uA in range B.
 The start-up rows find the reference branch and the start-up device by their terminal nets in the run's netlist (measure.startbench), and the margins check leaves out every device on the reference's sense net and the range devices by their nets, so no check reads a block by device name.
 
 The drawn core, the reference and the feedback network also have configurations of their own.
