@@ -702,5 +702,5 @@ The model bench now fits and closes the model in the range of the run, and the r
   It now takes (32 vrail + 0.6)/33 in range B, which is where range B's OTA works.
 
 The full run (``signoff run signoff/vitsa.toml -j 5``) gives model_bandwidth_b from -0.47 % (fs_hot, 0.75 V) to -0.30 %, against -4.22 % to -2.56 % for range A.
-This is probably because range B's crossover near 2.7 MHz lies further below the OTA's second pole and the input capacitance that the model leaves out than range A's near 9 MHz. That cause has not been measured.
+Range B's closer fit is probably because range B's crossover near 2.7 MHz lies further below the OTA's second pole and the input capacitance that the model leaves out than range A's near 9 MHz. That cause has not been measured.
 The planted fault model_pole_in_rad is caught in both ranges, at -87.38 % by model_bandwidth and at -85.01 % by model_bandwidth_b.
