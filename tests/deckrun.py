@@ -91,6 +91,14 @@ def compile_model(folder):
     return osdi
 
 
+def model_userinit(folder):
+    """FOLDER with the model compiled into it and a .spiceinit that loads it, as signoff sets one up."""
+    osdi = compile_model(folder)
+    (Path(folder) / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi '{osdi}'\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    return folder
+
+
 def run_post(folder, post, run):
     """Run a bench's post as signoff runs it, on FOLDER, and add its figures to run.figures.
 

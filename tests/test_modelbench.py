@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from deckrun import CASES, ROOT, command_environment, compile_model
+from deckrun import CASES, ROOT, command_environment, model_userinit
 from measure import MeasureError, modelbench, modelfit
 
 FREQ = np.logspace(2, 9, 281)  # 40 points a decade, as the benches sweep
@@ -149,11 +149,7 @@ def test_model_card_missing(missing):
 @pytest.fixture(scope="module")
 def userinit(tmp_path_factory):
     """A .spiceinit folder as signoff sets it up, with the model compiled into it."""
-    folder = tmp_path_factory.mktemp("userinit")
-    osdi = compile_model(folder)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi '{osdi}'\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    return folder
+    return model_userinit(tmp_path_factory.mktemp("userinit"))
 
 
 def bench_environment(folder, userinit, channel, **changes):

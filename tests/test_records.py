@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from deckrun import CASES, compile_model
+from deckrun import CASES, model_userinit
 from measure import MeasureError, modelbench, records
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -454,11 +454,7 @@ def network_terms(range_name, a0=MODEL["a0"]):
 
 @pytest.fixture(scope="module")
 def userinit(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("userinit")
-    osdi = compile_model(folder)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi '{osdi}'\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    return folder
+    return model_userinit(tmp_path_factory.mktemp("userinit"))
 
 
 def run_record_deck(folder, userinit, monkeypatch, deck, gsel, network=NETWORK, **model):
