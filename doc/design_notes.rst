@@ -704,3 +704,46 @@ The model bench now fits and closes the model in the range of the run, and the r
 The full run (``signoff run signoff/vitsa.toml -j 5``) gives model_bandwidth_b from -0.47 % (fs_hot, 0.75 V) to -0.30 %, against -4.22 % to -2.56 % for range A.
 Range B's closer fit is probably because range B's crossover near 2.7 MHz lies further below the OTA's second pole and the input capacitance that the model leaves out than range A's near 9 MHz. That cause has not been measured.
 The planted fault model_pole_in_rad is caught in both ranges, at -87.38 % by model_bandwidth and at -85.01 % by model_bandwidth_b.
+
+Noise at the stretch limit
+--------------------------
+
+The stretch row noise_density_stretch (12 nV/rtHz at 1 MHz) is missed in range A at 14.36 nV/rtHz (ss_hot, 0.75 V rail), while range B meets it with 11.08 nV/rtHz.
+To see where the noise comes from, the noise bench's deck at ss_hot and at tt (``signoff sim signoff/vitsa.toml noise --corner ss_hot --at vrail=0.75 --samples 0``, and the same at tt with both rail ends) was rerun by ngspice with its control block replaced by one noise point at 1 MHz and a summary of every device's contribution.
+The contributions were summed in squares by block and divided by the gain from the shunt to the output (9.889 at ss_hot, 9.932 at tt).
+Everything not listed is under 0.1 nV/rtHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, referred to the shunt
+     - ss_hot, 0.75 V rail
+     - tt, 0.9 V rail
+   * - rppd units of the network
+     - 10.10 nV/rtHz
+     - 8.53 nV/rtHz
+   * - OTA transistors
+     - 9.24 nV/rtHz
+     - 7.54 nV/rtHz
+   * - selected tap switches, channel noise
+     - 4.32 nV/rtHz
+     - 2.79 nV/rtHz
+   * - OTA rppd resistors
+     - 0.10 nV/rtHz
+     - 0.07 nV/rtHz
+   * - total
+     - 14.36 nV/rtHz
+     - 11.73 nV/rtHz
+
+The network alone sets a floor of 10.99 nV/rtHz at ss_hot, 0.9 nV/rtHz under the stretch limit.
+The three units of Rin give 2 (4kT Rin)(1 + Rin/Rf), and the selected switches add more than the 3.3 nV/rtHz that their on-resistance at ss_cold suggested, because they are hot and slow at ss_hot.
+The stretch row then leaves the OTA 4.8 nV/rtHz, against 9.24 today, that is 3.7 times less noise power.
+The OTA's white noise falls with the first stage's transconductance, so it would need about 3.7 times today's gm1 with fold sources and sinks that add no more.
+The pair runs near weak inversion, where gm1 grows at best in proportion to the tail current, so the tail would have to grow from 300 uA to about 1.1 mA, and the supply current at tt from 0.78 mA to about 1.6 mA against the 1.1 mA limit.
+
+Lowering the network's floor instead was weighed and dropped (Design review, S1 and S3).
+Units of half the resistance would lower the string's noise by a factor of 1.4, but each string's own current while vdd ramps under the rail would rise over powerup_input_current's 50 uA, and the lighter load would take the open-loop gain that gain_b rests on.
+Wider switches would lower their noise, but switch_capacitance (0.159 pF worst, limit 0.3 pF) would reach its limit before the switches' share fell by half.
+
+We keep the network and the OTA's current as they are, so noise_density_stretch stays listed as missed in signoff/pending with this analysis.
+The row is a stretch row and gates nothing.
