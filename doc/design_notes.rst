@@ -743,7 +743,8 @@ The pair runs near weak inversion, where gm1 grows at best in proportion to the 
 
 Lowering the network's floor instead was weighed and dropped (Design review, S1 and S3).
 Units of half the resistance would lower the string's noise by a factor of 1.4, but each string's own current while vdd ramps under the rail would rise over powerup_input_current's 50 uA, and the lighter load would take the open-loop gain that gain_b rests on.
-Wider switches would lower their noise, but switch_capacitance (0.159 pF worst, limit 0.3 pF) would reach its limit before the switches' share fell by half.
+Switches of twice the width would halve their noise power (4.32 to about 3.05 nV/rtHz) and take switch_capacitance from 0.159 pF to about its 0.3 pF limit.
+The floor would then be about 10.55 nV/rtHz, and the OTA would still need about 2.6 times today's gm1.
 
 We keep the network and the OTA's current as they are, so noise_density_stretch stays listed as missed in signoff/pending with this analysis.
 The row is a stretch row and gates nothing.
