@@ -20,7 +20,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import MeasureError, records, settle, staircase, wrdata  # noqa: E402
+from measure import MeasureError, records_csv, settle, staircase, wrdata  # noqa: E402
 from measure.modelbench import bandwidth  # noqa: E402
 
 SIZE = (6.4, 4.0)  # in, at 100 dpi
@@ -38,7 +38,7 @@ DENSITY = r"nV/$\sqrt{\mathrm{Hz}}$"
 
 def read_csv(path, columns):
     """A CSV file of the records' layout, with at least two rows and its first column rising."""
-    data = records.read_csv(path, columns)
+    data = records_csv.read_csv(path, columns)
     if data[columns[0]].size < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     if np.any(np.diff(data[columns[0]]) <= 0):

@@ -1,5 +1,5 @@
 .. This page is written by ``python3 -m measure.records report`` after the runs of ``make records``.
-.. Edit measure/records.py or the benches, not this page.
+.. Edit measure/records_page.py or the benches, not this page.
 
 Model records
 =============

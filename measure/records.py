@@ -6,7 +6,6 @@ from pathlib import Path
 from measure import MeasureError, cli, modelbench
 from measure.records_calibration import analyse_calibration
 from measure.records_collect import COMMANDS, CONFIG, FAILURES, PLACE, collect, read_commands
-from measure.records_csv import read_csv  # noqa: F401, read by doc/plot_datasheet.py
 from measure.records_noise import analyse_spectrum
 from measure.records_page import report
 from measure.records_ranges import GAINS, check_run_range

@@ -96,7 +96,7 @@ def switch_rows(done):
 def introduction():
     return [
         ".. This page is written by ``python3 -m measure.records report`` after the runs of ``make records``.",
-        ".. Edit measure/records.py or the benches, not this page.",
+        ".. Edit measure/records_page.py or the benches, not this page.",
         "",
         *title("Model records", "="),
         "The records run the fitted OTA model (model/vitsa_ota.va) in the channel, with the feedback "
