@@ -26,7 +26,7 @@ rgsel gselsource gsel 1k
 * network into the input pair, whose tail current follows its source. A break on the cmfb net alone
 * would leave the second path closed inside the measured forward gain.
 xbias vdd 0 nbias pbias obias vitsa_bias
-xota vdd 0 xp xn otap otan cmfb nbias pbias obias vitsa_ota
+xota vdd 0 xp xn otap otan cmfb nbias pbias obias gsel vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
 xfbnet vdd 0 gsel inp inn xp xn outp outn vitsa_fbnet
 xadc outp outn 0 adc_load

@@ -23,7 +23,7 @@ rgsel gselsource gsel 1k
 
 * CHANNEL WITH THE PROBE AT THE OTA INPUTS
 xbias vdd 0 nbias pbias obias vitsa_bias
-xota vdd 0 xpo xno outp outn cmfb nbias pbias obias vitsa_ota
+xota vdd 0 xpo xno outp outn cmfb nbias pbias obias gsel vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
 xfbnet vdd 0 gsel inp inn xp xn outp outn vitsa_fbnet
 xadc outp outn 0 adc_load

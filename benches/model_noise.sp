@@ -11,12 +11,14 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vvocm vocmsource 0 0.6
 rvocm vocmsource vocm 1k
+vgsel gselsource 0 {gsel*vdd}
+rgsel gselsource gsel 1k
 
 * OTA WITH ITS COMMON-MODE LOOP AND BIAS
 xbias vdd 0 nbias pbias obias vitsa_bias
-xota vdd 0 xp xn outp outn cmfb nbias pbias obias vitsa_ota
+xota vdd 0 xp xn outp outn cmfb nbias pbias obias gsel vitsa_ota
 xcmfb vdd 0 outp outn vocm nbias cmfb vitsa_cmfb
-xwires outp outn xp xn cmfb nbias pbias obias 0 0 vitsa_wires
+xwires outp outn xp xn cmfb nbias pbias obias gsel 0 vitsa_wires
 xadc outp outn 0 adc_load
 
 * DC FEEDBACK AND AC GROUND

@@ -2,7 +2,7 @@
 .subckt vitsa vdd vss inp inn vocm outp outn gsel
 
 xbias vdd vss nbias pbias obias vitsa_bias
-xota vdd vss xp xn outp outn cmfb nbias pbias obias vitsa_ota
+xota vdd vss xp xn outp outn cmfb nbias pbias obias gsel vitsa_ota
 xcmfb vdd vss outp outn vocm nbias cmfb vitsa_cmfb
 xfbnet vdd vss gsel inp inn xp xn outp outn vitsa_fbnet
 xwires outp outn xp xn cmfb nbias pbias obias gsel vss vitsa_wires

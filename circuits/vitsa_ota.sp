@@ -1,5 +1,5 @@
 * VITSA two-stage Miller OTA, folded-cascode first stage
-.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias
+.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias gsel
 
 * INPUT PAIR AND TAIL
 xm1p foldp inp tail vss sg13_lv_nmos w=72u l=0.4u ng=16   ; 150 uA at gm/Id near 18, short narrow fingers raise VGS for the drain room
@@ -38,9 +38,26 @@ xm6p outp obias vdd vdd sg13_lv_pmos w=432u l=0.5u ng=54  ; 13.5 obias units, 13
 xm6n outn obias vdd vdd sg13_lv_pmos w=432u l=0.5u ng=54  ; matched to xm6p
 
 * MILLER COMPENSATION
+* Each Miller capacitor is split into a fixed part and a part whose top plate moves to the other
+* side's nulling node in range B. There it subtracts from the differential Miller capacitance and
+* still adds to the common-mode one, so the common-mode loop is the same in both ranges.
 xrzp d1p zp vss rppd w=2u l=7u                            ; about 1/gm7, moves the zero to the left half plane
 xrzn d1n zn vss rppd w=2u l=7u                            ; matched to xrzp
-xccp zp outp cap_cmim w=51.6u l=51.6u                     ; 4 pF, GBW near 110 MHz with gm1, common-mode loop near 15 MHz
-xccn zn outn cap_cmim w=51.6u l=51.6u                     ; matched to xccp
+xccp zp outp cap_cmim w=51.6u l=41.28u                    ; 3.2 pF, with xcxp the 4 pF of range A
+xccn zn outn cap_cmim w=51.6u l=41.28u                    ; matched to xccp
+xcxp cxp outp cap_cmim w=51.6u l=10.32u                   ; 0.8 pF, 2.4 pF differential in range B
+xcxn cxn outn cap_cmim w=51.6u l=10.32u                   ; matched to xcxp
+
+* COMPENSATION SWITCHES
+xswap cxp rangea zp vss sg13_lv_nmos w=16u l=0.13u ng=4   ; range A
+xswbp cxp rangeb zn vss sg13_lv_nmos w=16u l=0.13u ng=4   ; range B, crossed
+xswan cxn rangea zn vss sg13_lv_nmos w=16u l=0.13u ng=4   ; matched to xswap
+xswbn cxn rangeb zp vss sg13_lv_nmos w=16u l=0.13u ng=4   ; matched to xswbp
+
+* RANGE SELECT
+xinvan rangea gsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gsel sees one small gate
+xinvap rangea gsel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the NMOS width for even edges
+xinvbn rangeb rangea vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinvbp rangeb rangea vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends vitsa_ota

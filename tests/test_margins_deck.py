@@ -20,7 +20,9 @@ REFERENCE = {"xbias.xm1"}
 STARTUP = {"xbias.xm9", "xbias.xm10", "xbias.xm11"}
 SWITCHES = {"xfbnet.xswap", "xfbnet.xswbp", "xfbnet.xswan", "xfbnet.xswbn"}
 DRIVERS = {"xfbnet.xinvbn", "xfbnet.xinvbp", "xfbnet.xinvan", "xfbnet.xinvap"}
-LEFT_OUT = STARTUP | SWITCHES | DRIVERS
+COMPENSATION_SWITCHES = {"xota.xswap", "xota.xswbp", "xota.xswan", "xota.xswbn"}
+COMPENSATION_DRIVERS = {"xota.xinvan", "xota.xinvap", "xota.xinvbn", "xota.xinvbp"}
+LEFT_OUT = STARTUP | SWITCHES | DRIVERS | COMPENSATION_SWITCHES | COMPENSATION_DRIVERS
 
 
 def channel_transistors(kind):
@@ -52,6 +54,7 @@ def block_lines(block, cell, names):
 NMOS = sorted(channel_transistors("nmos") - LEFT_OUT)
 PMOS = sorted(channel_transistors("pmos") - LEFT_OUT)
 RANGE_LINES = block_lines("xfbnet", "vitsa_fbnet", SWITCHES | DRIVERS)
+COMPENSATION_LINES = block_lines("xota", "vitsa_ota", COMPENSATION_SWITCHES | COMPENSATION_DRIVERS)
 START_UP_LINES = block_lines("xbias", "vitsa_bias", REFERENCE | STARTUP)
 NPROBE = [device for device in NMOS if device not in REFERENCE][len(NMOS) // 2]
 PPROBE = PMOS[len(PMOS) // 2]
@@ -60,6 +63,10 @@ PPROBE = PMOS[len(PMOS) // 2]
 NETWORK = ["rtp1 tp1 inp 1k", "rtp3 tp3 inp 3k", "rtn1 tn1 inn 1k", "rtn3 tn3 inn 3k",
            "rxp xp vss 1meg", "rxn xn vss 1meg", "rsela sela vss 1meg", "rselb selb vss 1meg"]
 
+# The nulling nodes and the crossed plates of the stand-in's OTA, each held through a resistor.
+COMPENSATION = ["rzp zp vss 1meg", "rzn zn vss 1meg", "rcxp cxp vss 1meg", "rcxn cxn vss 1meg",
+                "rrangea rangea vss 1meg", "rrangeb rangeb vss 1meg"]
+
 # The reference's nets, held so that the reference branch runs at VGS and the sense device in triode.
 REFERENCE_NETS = [f"vngate ngate vss {VGS}", f"vpgate pgate vss {1.2 - VGS:g}", "vsense sense vss 0.05"]
 
@@ -67,8 +74,9 @@ REFERENCE_NETS = [f"vngate ngate vss {VGS}", f"vpgate pgate vss {1.2 - VGS:g}", 
 def stand_in(folder, drains=(), missing=(), common="0.6", moved=()):
     """Write a channel holding every listed device at VGS and at VDS, or at drains[device] (V, an expression).
 
-    The reference branch and start-up devices are placed as in vitsa_bias and the tap switches and
-    inverters as in vitsa_fbnet, with the nets of moved[device] ({net: other net}) changed; a device
+    The reference branch and start-up devices are placed as in vitsa_bias, the tap switches and
+    inverters as in vitsa_fbnet and the compensation switches and their inverters as in vitsa_ota,
+    with the nets of moved[device] ({net: other net}) changed; a device
     in missing is left out.
     """
     drains, moved = dict(drains), dict(moved)
@@ -86,7 +94,8 @@ def stand_in(folder, drains=(), missing=(), common="0.6", moved=()):
             devices += [f"b{name} d{name} vss v = 1.2 - ({vds})",
                         f"{name} d{name} gp sp sp sg13_lv_pmos w=4u l=1u ng=1"]
 
-    for group, lines, nets in (("xfbnet", RANGE_LINES, NETWORK), ("xbias", START_UP_LINES, REFERENCE_NETS)):
+    for group, lines, nets in (("xfbnet", RANGE_LINES, NETWORK), ("xota", COMPENSATION_LINES, COMPENSATION),
+                               ("xbias", START_UP_LINES, REFERENCE_NETS)):
         block, others = groups.setdefault(group, []), set()
         for device, words in lines.items():
             if device in missing:
@@ -138,7 +147,7 @@ def test_every_transistor_but_the_start_up_is_checked(tmp_path):
     run, status, output = margins(tmp_path)
     assert status == 0, output
     assert len(NMOS) > 10 and len(PMOS) > 10
-    assert "left out 4 tap switches and 4 switch-drive devices" in output
+    assert "left out 8 tap switches and 8 switch-drive devices" in output
     assert "left out 3 start-up devices on xdut.xbias.sense, beside a reference branch of 1 pieces" in output
     assert f"checked {len(NMOS) + len(PMOS)} transistors in each of 3 operating points" in output
 
@@ -153,6 +162,12 @@ def test_range_devices_are_in_the_network():
     assert SWITCHES <= channel_transistors("pmos")
     assert DRIVERS <= channel_transistors("nmos") | channel_transistors("pmos")
     assert set(RANGE_LINES) == SWITCHES | DRIVERS
+
+
+def test_compensation_switches_are_in_the_ota():
+    assert COMPENSATION_SWITCHES <= channel_transistors("nmos")
+    assert COMPENSATION_DRIVERS <= channel_transistors("nmos") | channel_transistors("pmos")
+    assert set(COMPENSATION_LINES) == COMPENSATION_SWITCHES | COMPENSATION_DRIVERS
 
 
 def test_missing_device_is_not_counted(tmp_path):
@@ -202,16 +217,26 @@ def test_worst_over_the_devices(tmp_path, lower, higher):
 def test_moved_switch_is_checked(tmp_path, gsel, switch):
     run, status, output = margins(tmp_path, {"gsel": gsel}, moved={f"xfbnet.{switch}": {"xp": "xq"}})
     assert status == 0, output
-    assert "left out 3 tap switches and 4 switch-drive devices" in output
+    assert "left out 7 tap switches and 8 switch-drive devices" in output
     assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
     assert least(output)[0] == f"xdut.xfbnet.{switch}"
+    assert run.figures["worst_mv"] < 0
+
+
+@pytest.mark.parametrize("gsel, switch, net", [(0, "xswap", "zp"), (1, "xswbp", "zn")])
+def test_moved_compensation_switch_is_checked(tmp_path, gsel, switch, net):
+    run, status, output = margins(tmp_path, {"gsel": gsel}, moved={f"xota.{switch}": {net: "zq"}})
+    assert status == 0, output
+    assert "left out 7 tap switches and 8 switch-drive devices" in output
+    assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
+    assert least(output)[0] == f"xdut.xota.{switch}"
     assert run.figures["worst_mv"] < 0
 
 
 def test_moved_inverter_is_checked(tmp_path):
     run, status, output = margins(tmp_path, moved={"xfbnet.xinvbn": {"gsel": "other"}})
     assert status == 0, output
-    assert "left out 4 tap switches and 3 switch-drive devices" in output
+    assert "left out 8 tap switches and 7 switch-drive devices" in output
     assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
 
 
@@ -231,15 +256,22 @@ RANGE_LOST = "the range devices are not where the check looks"
 START_UP_LOST = "the start-up circuit is not where the check looks"
 
 
+# Either block's range devices are enough for the check to find some, so both blocks lose theirs.
+COMPENSATION_OFF = {"xota.xswap": {"zp": "zq"}, "xota.xswbp": {"zn": "zq"},
+                    "xota.xswan": {"zn": "zq"}, "xota.xswbn": {"zp": "zq"}}
+INVERTERS_OFF = {"xota.xinvan": {"gsel": "other"}, "xota.xinvap": {"gsel": "other"},
+                 "xota.xinvbn": {"rangea": "other"}, "xota.xinvbp": {"rangea": "other"}}
+
+
 @pytest.mark.parametrize("missing, moved, message", [
-    (SWITCHES, {}, RANGE_LOST),
+    (SWITCHES | COMPENSATION_SWITCHES, {}, RANGE_LOST),
     ((), {"xfbnet.xswap": {"xp": "xq"}, "xfbnet.xswbp": {"xp": "xq"},
-          "xfbnet.xswan": {"xn": "xr"}, "xfbnet.xswbn": {"xn": "xr"}}, RANGE_LOST),
+          "xfbnet.xswan": {"xn": "xr"}, "xfbnet.xswbn": {"xn": "xr"}, **COMPENSATION_OFF}, RANGE_LOST),
     ((), {"xfbnet.xswap": {"tp3": "pother"}, "xfbnet.xswbp": {"tp1": "pother"},
-          "xfbnet.xswan": {"tn3": "nother"}, "xfbnet.xswbn": {"tn1": "nother"}}, RANGE_LOST),
-    (DRIVERS, {}, RANGE_LOST),
+          "xfbnet.xswan": {"tn3": "nother"}, "xfbnet.xswbn": {"tn1": "nother"}, **COMPENSATION_OFF}, RANGE_LOST),
+    (DRIVERS | COMPENSATION_DRIVERS, {}, RANGE_LOST),
     ((), {"xfbnet.xinvbn": {"gsel": "other"}, "xfbnet.xinvbp": {"gsel": "other"},
-          "xfbnet.xinvan": {"selb": "other"}, "xfbnet.xinvap": {"selb": "other"}}, RANGE_LOST),
+          "xfbnet.xinvan": {"selb": "other"}, "xfbnet.xinvap": {"selb": "other"}, **INVERTERS_OFF}, RANGE_LOST),
     (REFERENCE, {}, START_UP_LOST),
     ((), {"xbias.xm1": {"vss": "other"}}, START_UP_LOST),
     (("xbias.xm11",), {}, START_UP_LOST),

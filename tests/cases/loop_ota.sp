@@ -1,5 +1,5 @@
 * OTA stand-in for the loop benches, ideal differential and common-mode stages of known poles
-.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias
+.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias gsel
 .param twopi=6.283185307179586
 
 * INPUT LOAD

@@ -1,5 +1,5 @@
 * OTA stand-in for the model bench, two poles, a zero and an input noise of known density
-.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias
+.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias gsel
 .param twopi=6.283185307179586
 
 * INPUT NOISE

@@ -1,6 +1,6 @@
 * Extracted vitsa_bias in Magic's manner, beside a cell that holds the same nets
 
-.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias
+.subckt vitsa_ota vdd vss inp inn outp outn cmfb nbias pbias obias gsel
 X1 ngate ngate vss vss sg13_lv_nmos w=4u l=8u
 X2 pgate sense vss vss sg13_lv_nmos w=0.5u l=2u
 .ends vitsa_ota
