@@ -43,16 +43,16 @@ xm6n outn obias vdd vdd sg13_lv_pmos w=432u l=0.5u ng=54  ; matched to xm6p
 * still adds to the common-mode one, so the common-mode loop is the same in both ranges.
 xrzp d1p zp vss rppd w=2u l=7u                            ; about 1/gm7, moves the zero to the left half plane
 xrzn d1n zn vss rppd w=2u l=7u                            ; matched to xrzp
-xccp zp outp cap_cmim w=51.6u l=41.28u                    ; 3.2 pF, with xcxp the 4 pF of range A
-xccn zn outn cap_cmim w=51.6u l=41.28u                    ; matched to xccp
-xcxp cxp outp cap_cmim w=51.6u l=10.32u                   ; 0.8 pF, 2.4 pF differential in range B
-xcxn cxn outn cap_cmim w=51.6u l=10.32u                   ; matched to xcxp
+xccp zp outp cap_cmim w=39.68u l=53.7u                    ; 3.2 pF, with xcxp the 4 pF of range A
+xccn zn outn cap_cmim w=39.68u l=53.7u                    ; matched to xccp
+xcxp cxp outp cap_cmim w=9.92u l=53.7u                    ; 0.8 pF, 2.4 pF differential in range B
+xcxn cxn outn cap_cmim w=9.92u l=53.7u                    ; matched to xcxp
 
 * COMPENSATION SWITCHES
-xswap cxp rangea zp vss sg13_lv_nmos w=16u l=0.13u ng=4   ; range A
-xswbp cxp rangeb zn vss sg13_lv_nmos w=16u l=0.13u ng=4   ; range B, crossed
-xswan cxn rangea zn vss sg13_lv_nmos w=16u l=0.13u ng=4   ; matched to xswap
-xswbn cxn rangeb zp vss sg13_lv_nmos w=16u l=0.13u ng=4   ; matched to xswbp
+xswap cxp rangea zp vss sg13_lv_nmos w=16u l=0.13u ng=4  ; range A
+xswbp cxp rangeb zn vss sg13_lv_nmos w=16u l=0.13u ng=4  ; range B, crossed
+xswan cxn rangea zn vss sg13_lv_nmos w=16u l=0.13u ng=4  ; matched to xswap
+xswbn cxn rangeb zp vss sg13_lv_nmos w=16u l=0.13u ng=4  ; matched to xswbp
 
 * RANGE SELECT
 xinvan rangea gsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gsel sees one small gate

@@ -1,8 +1,8 @@
 import sys
 from collections import namedtuple
 
-from drawing import (GATE_OFFSET, GATE_SPACE, METAL, NWELL, Side, Transistor, build, bus, resistor, tie,
-                     um, wire)
+from drawing import (GATE_OFFSET, GATE_SPACE, GATPOLY, METAL, NWELL, Side, Transistor, build, bus, resistor,
+                     tie, um, wire)
 
 Mos = namedtuple("Mos", "w l fingers")
 
@@ -24,7 +24,11 @@ SINK_MIRROR = Mos(16, 1, 4)  # xmnsinkp
 SINK_DIODE = Mos(12, 1, 3)  # xmnsink
 NCAS_RESISTOR = (1, 6.5)  # xrncas
 NULLING_RESISTOR = (2, 7)  # xrzp, xrzn
-MILLER = 51.6  # xccp, xccn, side of the square
+MILLER = (39.68, 53.7)  # xccp, xccn
+CROSSED = (9.92, 53.7)  # xcxp, xcxn
+SWITCH = Mos(16, 0.13, 4)  # xswap, xswbp, xswan, xswbn
+INVERTER_PMOS = Mos(2, 0.13, 1)  # xinvap, xinvbp
+INVERTER_NMOS = Mos(1, 0.13, 1)  # xinvan, xinvbn
 
 
 def finger(device):
@@ -63,8 +67,14 @@ ROW_H = RAIL_N1 + STRAP_GAP  # fixed fold sources
 ROW_I = ROW_H + finger(FIXED) + BAR_GAP  # second-stage sources
 RAIL_N2 = ROW_I + finger(SOURCE) + RAIL_GAP
 RESISTOR_Z = RAIL_N2 + 4.0  # clear of the well
-CAPACITOR = RESISTOR_Z + NULLING_RESISTOR[1] + 3.0
-CAPACITOR_X = 1.5
+PMOS_ROW = RAIL_N2 + 2.0  # inverters, in a well tongue on the top ntap strip
+NMOS_ROW = PMOS_ROW + 3.4  # inverters and compensation switches, the gate bars meet between the rows
+RANGEA_LINE, RANGEB_LINE = NMOS_ROW + 5.2, NMOS_ROW + 5.9  # Metal3
+RAIL_S = NMOS_ROW + 6.6  # ptap strip over the switches
+OTHER_Z, OWN_Z = RAIL_S + 1.8, RAIL_S + 2.6  # Metal4
+CAPACITOR = RAIL_S + 4.5
+CAPACITOR_X = 1.5  # crossed part, the fixed part outside it
+MILLER_X = CAPACITOR_X + CROSSED[0] + 2.0
 
 # Trunks of the right half; the left half mirrors them
 INPUT = 1.0  # Metal4, vss shields at 2 * INPUT
@@ -78,6 +88,14 @@ SINK_MIRROR_X = 27.0  # xmnsinkp, row F
 NCAS_MIRROR_X = 35.0  # xmncasp, row F
 PBIAS = 43.5  # row F up to row H
 PCAS_MIRROR_X, PCAS, PCAS_DIODE_X = 44.0, 46.0, 48.3  # left half: xmcasn, trunk, xmcas
+
+# Compensation switches and range select, right half; the left half mirrors them
+INVERTER = 1.0  # centre line to the inverter's diffusion
+GATE_TAP = 0.45
+INVERTER_WELL = 3.0
+CROSSED_SWITCH, OWN_SWITCH = 3.5, 7.5
+CROSSED_PLATE = 6.6  # TopMetal1 down from the crossed part
+CROSSING = (0.4, 1.2)  # the Metal4 and Metal5 crossings of the nulling nodes
 
 
 def columns(units, which):
@@ -295,10 +313,98 @@ def draw_half(drawing, sign):
     lower, upper = resistor(side, FIRST_STAGE - width / 2, RESISTOR_Z, width, length)
     side.via(FIRST_STAGE, lower, 1, 3)
     side.via(FIRST_STAGE, upper, 1, 6)
-    side.rect(METAL[6], FIRST_STAGE - 0.82, upper - 0.82, FIRST_STAGE + 0.82, CAPACITOR + 0.1)
-    side.place("cmim", CAPACITOR_X, CAPACITOR, w=um(MILLER), l=um(MILLER))
-    plate = CAPACITOR_X + MILLER + 0.6
-    side.pin("out" + suffix, 5, plate - 1.0, CAPACITOR + MILLER / 2 - 1.0, plate, CAPACITOR + MILLER / 2 + 1.0)
+    side.rect(METAL[6], FIRST_STAGE - 0.82, upper - 0.82, FIRST_STAGE + 0.82, CAPACITOR + 1.0)
+    side.via(FIRST_STAGE, OWN_Z, 4, 6)
+    side.place("cmim", MILLER_X, CAPACITOR, w=um(MILLER[0]), l=um(MILLER[1]))
+    side.place("cmim", CAPACITOR_X, CAPACITOR, w=um(CROSSED[0]), l=um(CROSSED[1]))
+    side.rect(METAL[5], CAPACITOR_X + CROSSED[0], CAPACITOR, MILLER_X, CAPACITOR + MILLER[1])  # bottom plates joined
+    plate = MILLER_X + MILLER[0] + 0.6
+    middle = CAPACITOR + MILLER[1] / 2
+    side.pin("out" + suffix, 5, plate - 1.0, middle - 1.0, plate, middle + 1.0)
+
+
+# COMPENSATION SWITCHES AND RANGE SELECT
+def short_gate(side, *args, **keys):
+    """A Transistor of 0.13 um gates, its poly bar widened round the gate contacts."""
+    device = Transistor(side, *args, **keys)
+    side.rect(GATPOLY, device.gates[0] - 0.15, device.bar - 0.18, device.gates[-1] + 0.15, device.bar + 0.18)
+    return device
+
+
+def draw_switches(drawing, sign):
+    """The two switches of the crossed part's plate on one side; returns their gate columns."""
+    side = Side(drawing, sign)
+    crossed = short_gate(side, "nmos", CROSSED_SWITCH, NMOS_ROW, *SWITCH)
+    own = short_gate(side, "nmos", OWN_SWITCH, NMOS_ROW, *SWITCH)
+    low, high = bands(NMOS_ROW, finger(SWITCH), 2)
+
+    # Plate to the sources of both, nulling nodes from the drains
+    plate = bus(side, crossed.sources + own.sources, *high, reach=[CROSSED_PLATE])
+    side.via(CROSSED_PLATE, plate, 2, 6)
+    side.rect(METAL[6], CROSSED_PLATE - 0.82, plate - 0.82, CROSSED_PLATE + 0.82, CAPACITOR + 1.0)
+    for device, line in ((crossed, OTHER_Z), (own, OWN_Z)):
+        x = device.drains[0]
+        side.via(x, bus(side, device.drains, *low), 2, 4)
+        wire(side, x, sum(low) / 2, line, level=4)
+
+    for device, line in ((crossed, RANGEB_LINE), (own, RANGEA_LINE)):
+        x = device.gates[0]
+        side.via(x, device.bar, 1, 2)
+        side.rect(METAL[2], x - 0.15, device.bar, x + 0.15, line)
+        side.via(x, line, 2, 3)
+    return sign * crossed.gates[0], sign * own.gates[0]
+
+
+def draw_range_select(drawing):
+    """gsel to rangea on the left, rangea to rangeb on the right, the switch lines and the nulling nodes."""
+    for sign, line in ((-1, RANGEA_LINE), (1, RANGEB_LINE)):
+        side = Side(drawing, sign)
+        pmos = short_gate(side, "pmos", INVERTER, PMOS_ROW, *INVERTER_PMOS, bar="top")
+        nmos = short_gate(side, "nmos", INVERTER, NMOS_ROW, *INVERTER_NMOS, bar="bottom")
+        gate = pmos.gates[0]
+        side.rect(METAL[1], gate - 0.13, pmos.bar - 0.13, gate + 0.13, nmos.bar + 0.13)
+        side.rect(METAL[1], GATE_TAP - 0.15, pmos.bar - 0.15, gate, pmos.bar + 0.15)
+        side.via(GATE_TAP, pmos.bar, 1, 3)
+        pmos.strap(pmos.sources, RAIL_N2 + TIE_TOP)
+        nmos.strap(nmos.sources, RAIL_S + TIE_BOTTOM)
+
+        drain = pmos.drains[0]
+        side.via(drain, PMOS_ROW + 1.0, 1, 2)
+        side.via(drain, NMOS_ROW + 0.5, 1, 2)
+        side.rect(METAL[2], drain - 0.15, PMOS_ROW + 1.0, drain + 0.15, line)
+        side.via(drain, line, 2, 3)
+
+    # gsel from the left edge, rangea up to its line
+    left, right = Side(drawing, -1), Side(drawing, 1)
+    left.rect(METAL[3], GATE_TAP, pmos.bar - 0.15, EDGE, pmos.bar + 0.15)
+    port(drawing, "gsel", 3, -1, pmos.bar)
+    wire(right, GATE_TAP, pmos.bar, RANGEA_LINE, width=0.3)
+
+    gates = {sign: draw_switches(drawing, sign) for sign in (-1, 1)}
+    for line, k in ((RANGEB_LINE, 0), (RANGEA_LINE, 1)):
+        drawing.rect(METAL[3], gates[-1][k] - 0.15, line - 0.15, gates[1][k] + 0.15, line + 0.15)
+
+    # Nulling nodes: each side's own runs high to its own switch and crosses the centre line low
+    # to the other side's crossed switch, zp on Metal4 and zn over Metal5.
+    crossed = CROSSED_SWITCH + 0.15 + SWITCH.l + GATE_SPACE
+    jog, bridge = CROSSING
+    right.rect(METAL[4], -FIRST_STAGE, OWN_Z - 0.2, -jog + 0.2, OWN_Z + 0.2)
+    right.rect(METAL[4], -jog - 0.2, OTHER_Z - 0.2, -jog + 0.2, OWN_Z + 0.2)
+    right.rect(METAL[4], -jog - 0.2, OTHER_Z - 0.2, crossed + 0.2, OTHER_Z + 0.2)
+    right.rect(METAL[4], bridge - 0.2, OWN_Z - 0.2, FIRST_STAGE, OWN_Z + 0.2)
+    right.via(bridge, OWN_Z, 4, 5)
+    right.rect(METAL[5], bridge - 0.2, OTHER_Z - 0.2, bridge + 0.2, OWN_Z)
+    right.rect(METAL[5], -bridge - 0.2, OTHER_Z - 0.2, bridge + 0.2, OTHER_Z + 0.2)
+    right.via(-bridge, OTHER_Z, 4, 5)
+    right.rect(METAL[4], -crossed - 0.2, OTHER_Z - 0.2, -bridge + 0.2, OTHER_Z + 0.2)
+
+    # Well tongue for the inverters, ptap strip over the switches fed from the vss strip below
+    drawing.rect(NWELL, -INVERTER_WELL, RAIL_N2 + 1.0, INVERTER_WELL, PMOS_ROW + 2.7)
+    reach = OWN_SWITCH + active_width(SWITCH) + 1.0
+    tie(drawing, "ptap1", -reach, reach, RAIL_S)
+    for y in (RAIL_T2, RAIL_S):
+        right.via(0, y + 0.5, 1, 4)
+    wire(right, 0, RAIL_T2 + 0.5, RAIL_S + 0.5, level=4)
 
 
 # BIAS LEGS
@@ -390,6 +496,7 @@ def draw_ota(drawing):
     rows = draw_matched(drawing)
     for sign in (-1, 1):
         draw_half(drawing, sign)
+    draw_range_select(drawing)
     draw_bias(drawing, rows, tail)
     draw_supplies(drawing)
 
