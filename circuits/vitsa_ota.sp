@@ -49,8 +49,8 @@ xcxp cxp outp cap_cmim w=9.92u l=53.7u                    ; 0.8 pF, 2.4 pF diffe
 xcxn cxn outn cap_cmim w=9.92u l=53.7u                    ; matched to xcxp
 
 * COMPENSATION SWITCHES
-xswap cxp rangea zp vss sg13_lv_nmos w=16u l=0.13u ng=4  ; range A
-xswbp cxp rangeb zn vss sg13_lv_nmos w=16u l=0.13u ng=4  ; range B, crossed
+xswap cxp rangea zp vss sg13_lv_nmos w=16u l=0.13u ng=4  ; range A, 1.4 kOhm at ss_cold in series with the crossed part only
+xswbp cxp rangeb zn vss sg13_lv_nmos w=16u l=0.13u ng=4  ; range B, crossed, same size so the plate sees the same load
 xswan cxn rangea zn vss sg13_lv_nmos w=16u l=0.13u ng=4  ; matched to xswap
 xswbn cxn rangeb zp vss sg13_lv_nmos w=16u l=0.13u ng=4  ; matched to xswbp
 
