@@ -16,6 +16,7 @@ The shunt is reached through its Kelvin traces. Each side of the feedback networ
 The OTA inputs therefore sit at (10 Vs + vocm)/11, between about 0.70 and 0.89 V over the rail range, the full scale and the ripple.
 
 The OTA has an NMOS input pair in a common-centroid array, a folded-cascode first stage and an NMOS common-source second stage fed by a PMOS current source, compensated by 4 pF cap_cmim Miller capacitors with rppd nulling resistors.
+In range B 0.8 pF of each Miller capacitor is switched to the other side's nulling node, so the differential Miller capacitance falls to 2.4 pF while the common-mode loop keeps 4 pF.
 A separate common-mode loop senses the outputs through rppd resistors and steers part of the first-stage loads through a five-transistor error amplifier, so the output common mode follows vocm.
 A beta-multiplier reference with its own start-up biases both amplifiers.
 

@@ -704,3 +704,235 @@ The model bench now fits and closes the model in the range of the run, and the r
 The full run (``signoff run signoff/vitsa.toml -j 5``) gives model_bandwidth_b from -0.47 % (fs_hot, 0.75 V) to -0.30 %, against -4.22 % to -2.56 % for range A.
 Range B's closer fit is probably because range B's crossover near 2.7 MHz lies further below the OTA's second pole and the input capacitance that the model leaves out than range A's near 9 MHz. That cause has not been measured.
 The planted fault model_pole_in_rad is caught in both ranges, at -87.38 % by model_bandwidth and at -85.01 % by model_bandwidth_b.
+
+Range B's gain-bandwidth
+------------------------
+
+Range B's loop crossed over at 1.888 MHz at ss_cold, three times lower than range A's, because its feedback factor is 1/33, and settling_b read 435.66 ns there with the rail at 0.75 V (``signoff sim signoff/vitsa.toml loop settle --corner ss_cold,fs_hot --at vrail=0.75,0.9 --at gsel=1 --samples 0 -j 3`` on the extracted core before this change).
+Our goal is settling_b at most 300 ns at every locked corner and both rail ends, with loop_pm and loop_pm_b at least 55 degrees, cm_pm and cm_pm_b at least 45 degrees, every other row held and at most 0.9 mA at tt.
+
+We now split each Miller capacitor into a fixed part C0 of 3.2 pF and a part Cx of 0.8 pF.
+Cx keeps its bottom plate on its own output, and its top plate is switched to its own side's nulling node in range A and to the other side's in range B.
+For a differential signal the crossed part subtracts, so range B's differential Miller capacitance is C0 - Cx = 2.4 pF and its gain-bandwidth about 1.6 times range A's per unit of feedback.
+For a common-mode signal both outputs move together, so Cx still adds, and the common-mode loop's integrator is 4 pF in both ranges.
+Range A is the 4 pF of before, with the switch's on-resistance in series with Cx alone.
+
+.. list-table:: Compensation of vitsa_ota
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Job
+   * - xccp, xccn
+     - cap_cmim 39.68 by 53.7 um, 3.2 pF
+     - fixed part, top plate on zp or zn
+   * - xcxp, xcxn
+     - cap_cmim 9.92 by 53.7 um, 0.8 pF
+     - crossed part, top plate on cxp or cxn
+   * - xswap, xswan
+     - NMOS 16 by 0.13 um, 4 fingers
+     - cxp to zp and cxn to zn, gate on rangea (high in range A)
+   * - xswbp, xswbn
+     - NMOS 16 by 0.13 um, 4 fingers
+     - cxp to zn and cxn to zp, gate on rangeb (high in range B)
+   * - xinvan, xinvap
+     - NMOS 1 um, PMOS 2 um, 0.13 um
+     - gsel to rangea, the only load on the new gsel port
+   * - xinvbn, xinvbp
+     - NMOS 1 um, PMOS 2 um, 0.13 um
+     - rangea to rangeb
+
+Weighing the two levers
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Both levers were run on the schematic with the same command, ``signoff sim signoff/vitsa.toml loop cmloop settle --corner ss_cold,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 --schematic -j 3``, on the committed OTA and on each variant.
+Each figure is the worst of both corners and both rail ends, and the supply current at tt comes from ``signoff sim signoff/vitsa.toml channel --corner tt --at vrail=0.9 --samples 0 --schematic`` (the committed OTA's 0.784 mA is the last full run's, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Range B crossover at ss_cold, 0.75 V
+     - settling_b
+     - settling
+     - loop_pm, loop_pm_b
+     - cm_pm, cm_pm_b
+     - Supply at tt
+   * - Committed OTA
+     - 1.894 MHz
+     - 439.3 ns
+     - 140.2 ns
+     - 80.4, 87.4 deg
+     - 57.5, 57.5 deg
+     - 0.784 mA
+   * - 1, more gm1
+     - 2.426 MHz
+     - 340.7 ns
+     - 105.4 ns
+     - 77.0, 86.5 deg
+     - 56.4, 56.6 deg
+     - 0.888 mA
+   * - 2, crossed Cx, 4 um switches
+     - 2.911 MHz
+     - 240.3 ns
+     - 148.5 ns
+     - 81.0, 81.2 deg
+     - 58.5, 58.6 deg
+     - not run
+   * - 3, crossed Cx, 16 um switches
+     - 2.941 MHz
+     - 255.8 ns
+     - 141.8 ns
+     - 80.6, 81.8 deg
+     - 57.7, 57.8 deg
+     - not run
+
+Every settling_b figure in the table is at ss_cold with the rail at 0.75 V, and every phase margin at fs_hot with the rail at 0.75 V except variant 2's loop_pm_b (ss_cold).
+
+#. More gm1: the tail 40 nbias units (400 uA, 160 by 1 um), the pair 96 by 0.4 um with 16 fingers and the fold sources xm3 312 by 1 um with 48 fingers (78 pbias units, 178 uA), so that xm4 keeps its 67 uA.
+   Range B crosses over 1.28 times higher and settles in 340.7 ns, short of 300 ns, while the supply grows by 104 uA to 0.888 mA at tt, under the 0.9 mA goal by 12 uA.
+   The lever stops there, because gm1 grows a little slower than the tail (1.28 times for 1.33 times the current) and more tail would break the supply goal.
+#. The crossed part with NMOS switches of 4 by 0.13 um.
+   Range B crosses over 1.54 times higher at no current and settles in 240.3 ns.
+   At ss_cold the switch reads 7.4 kOhm (gds 134 uS in the margins deck's operating point at ss_cold, the nulling nodes at 0.50 V and the gate at 1.08 V), which puts a corner near 24 MHz on Cx in range A.
+   Range A then lost 8.4 ns of settling at ss_cold and gained 2.5 degrees of loop margin and 3.7 degrees of common-mode margin, so range A was no longer what it was.
+#. The crossed part with switches of 16 by 0.13 um in four fingers.
+   The switch reads 1.37 kOhm at ss_cold (gds 0.729 mS) and 278 Ohm at fs_hot with the 0.9 V rail in range B, and range A comes within 1.6 ns and 0.5 degrees of the committed OTA.
+   Range B settles in 255.8 ns, 15 ns slower than with the narrow switches, whose larger series resistance had put a left-half-plane zero nearer the crossover.
+
+We keep attempt 3.
+Attempt 1 can not reach 300 ns inside the supply goal, and a combination would only spend current that the crossed part does not need.
+Slewing does not enter, because the first stage can drive about 150 uA into the 2.4 pF (about 60 V/us) and the step asks at most about 2 V/us (100 mV a side with a 55 ns time constant).
+
+Checks on the crossed part
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Nulling zero.
+  Above its own corner, the fixed part carries v(d1)/Rz into its output and the crossed part -v(d1)/(Rz + Ron) in range B, so the feedforward stays under gm7 v(d1) and no right-half-plane zero appears.
+  The crossed part's corner, 1/(2 pi (Rz + Ron) Cx), lies near 80 MHz at ss_cold, 27 times above range B's crossover.
+  The model bench fits range B's zero in the left half plane (fz from -103 to -245 MHz over the locked corners) and range A's in the right half plane above 450 MHz.
+- Switch resistance.
+  The nulling nodes sit at VGS7, 0.50 V at ss_cold, where an NMOS on a 1.08 V gate has its least drive.
+  A transmission gate would add a PMOS whose VSG is the same 0.5 V, under its threshold at ss_cold, so the switches are NMOS alone.
+- Parasitics.
+  The extraction (``signoff extract signoff/vitsa_core.toml vitsa_ota``) gives 21.54 fF on zp against 21.59 fF on zn and 15.52 fF on cxp against 15.48 fF on cxn, switches and plates included, under 1 % of the Miller capacitance.
+  The outputs carry 121.84 fF and 121.96 fF of wiring, the fold nodes 119.99 fF and 119.68 fF.
+- gsel edge.
+  Both sides switch together, so the charge of the switch channels (about 10 fC each, estimated from the gate area) lands as a common mode on the nulling nodes.
+  On gsel low to high the range A switches open one inverter delay before the range B switches close, and on the other edge both pairs conduct for one inverter delay, which joins zp and zn for a few ns.
+  range_switch reads 0.21 us at worst (ss_cold, 0.75 V), against 0.366 us before, because range B now settles faster.
+- Saturation margin.
+  The compensation switches have both diffusion ends on zp, zn, cxp or cxn, and the OTA's inverters are gated by gsel or rangea, so the margins bench now lists those nets in its ``--switch-nets`` and rangea in its ``--drive-nets``, and leaves the eight devices out as it leaves out the network's.
+  tests/test_margins_deck.py places the switches and inverters of vitsa_ota in its stand-in and shows that the check leaves them out, and that a switch moved off the nulling nodes is counted and sets the least margin.
+
+Drawing
+~~~~~~~
+
+The two halves stay mirrored about the centre line.
+On each side the crossed part (9.92 um wide) stands nearest the centre line and the fixed part (39.68 um) outside it, both 53.7 um tall, with their bottom plates joined on Metal5.
+The fixed part's top plate is still reached by the TopMetal1 strap from the nulling resistor, and the crossed part's by a TopMetal1 strap down to its switches.
+The switches of each side sit under the crossed part, the crossed switch inner and the own switch outer, with their sources on the plate's Metal2 bus.
+Each nulling node runs on Metal4 from its strap to its own switch and then crosses the centre line to the other side's crossed switch, zp on Metal4 and zn over a Metal5 bridge, so both sides' own and crossed lines are equal in length.
+The two inverters stand on the centre line (gsel to rangea on the left, rangea to rangeb on the right, as in vitsa_fbnet), their PMOS in a tongue of the top NWell, and gsel enters on Metal3 at the left edge.
+A ptap strip over the switches takes the inverters' sources and is fed from the vss tie strip under the load cascodes by a Metal4 strap on the centre line.
+The switch row has no dummies, because a mismatch of the switches only moves a nulling resistor by a few percent.
+
+``signoff run signoff/vitsa_core.toml --only drc,lvs,pex`` passes with vitsa_ota at 16551 um² (108 by 153 um) and 1008.0 fF of wiring.
+The first run found the Metal3 switch lines drawn 0.3 um long (M3.d and seven unmatched gate nets in LVS), because the script joined the two sides' gate columns in each side's own coordinates.
+``make rules`` measures LU.b at 12.10 um in vitsa_ota, as before, and no wide-line space under its limit.
+
+Figures on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/vitsa.toml loop cmloop settle margins --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 3``, the same with ``noise model``, ``signoff sim signoff/vitsa.toml channel rangeswitch --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --samples 0 -j 3`` and ``signoff sim signoff/vitsa.toml transfer --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 3``, each with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - settling_b
+     - 500 ns (goal 300 ns)
+     - 250.1 ns
+     - ss_cold, 0.75 V
+   * - settling
+     - 500 ns
+     - 136.5 ns
+     - ss_cold, 0.75 V
+   * - loop_pm_b
+     - 55 deg
+     - 80.2 deg
+     - ff_hot, 0.75 V
+   * - loop_pm
+     - 55 deg
+     - 78.0 deg
+     - fs_hot, 0.75 V
+   * - cm_pm_b
+     - 45 deg
+     - 57.1 deg
+     - fs_hot, 0.75 V
+   * - cm_pm
+     - 45 deg
+     - 57.0 deg
+     - fs_hot, 0.75 V
+   * - saturation_margin
+     - 50 mV
+     - 53.1 mV (range A), 54.4 mV (range B)
+     - ff_hot, 0.75 V
+   * - gain
+     - 9.9 to 10.1 V/V
+     - 9.976
+     - fs_hot, 0.9 V
+   * - gain_b
+     - 31.68 to 32.32 V/V
+     - 31.773
+     - fs_hot, 0.9 V
+   * - noise_density
+     - 20 nV/rtHz
+     - 14.36
+     - ss_hot, 0.75 V
+   * - noise_density_b
+     - 20 nV/rtHz
+     - 11.08
+     - ss_hot, 0.75 V
+   * - noise_total
+     - 60 uVrms
+     - 24.37
+     - ss_hot, 0.75 V
+   * - function
+     - 1.5 %
+     - 0.238 %
+     - fs_hot, 0.9 V
+   * - function_b
+     - 1.5 %
+     - 0.687 %
+     - fs_hot, 0.9 V
+   * - range_switch
+     - 2 us
+     - 0.21 us
+     - ss_cold, 0.75 V
+   * - supply_current at tt
+     - 1.1 mA (goal 0.9 mA)
+     - 0.784 mA (range A), 0.786 mA (range B)
+     - tt, 0.9 V
+   * - model_bandwidth
+     - 15 %
+     - -4.21 %
+     - ff_hot, 0.9 V
+   * - model_bandwidth_b
+     - 15 %
+     - -0.95 %
+     - ff_hot, 0.75 V
+   * - open_loop_gain_typical
+     - 11,000
+     - 13,580
+     - tt, 0.9 V
+   * - open_loop_gain
+     - 4,000
+     - 6,209
+     - fs_hot, 0.9 V
+
+Range B now crosses over at 2.92 MHz at ss_cold with the 0.75 V rail (1.888 MHz before) and 3.86 MHz at tt.
+The model bench passes gsel to the OTA of its open-loop noise run, which now drives the OTA's port through 1 kOhm as the other decks do.

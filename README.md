@@ -37,7 +37,7 @@ A PMOS switch joins the OTA input to the tap after three units in range A (30/3 
 | Cell | Netlist | View | Contents |
 |---|---|---|---|
 | vitsa_bias | circuits/vitsa_bias.sp | drawn | beta multiplier on an rppd resistor, 9.6 uA at tt, start-up that turns off by a current ratio, and obias, a PMOS diode at a quarter of the pbias unit's density for the output sources |
-| vitsa_ota | circuits/vitsa_ota.sp | drawn | NMOS pair and folded cascode with low-density sinks on a sink bias of their own, NMOS common-source second stage with a 130 uA PMOS source on obias, rppd nulling resistors and 4 pF cap_cmim Miller capacitors |
+| vitsa_ota | circuits/vitsa_ota.sp | drawn | NMOS pair and folded cascode with low-density sinks on a sink bias of their own, NMOS common-source second stage with a 130 uA PMOS source on obias, rppd nulling resistors and 4 pF cap_cmim Miller capacitors, each split into 3.2 pF fixed and 0.8 pF whose top plate NMOS switches move to the other side's nulling node in range B, behind an inverter on gsel |
 | vitsa_cmfb | circuits/vitsa_cmfb.sp | drawn | 200 kOhm rppd sense resistors of 14 segments each, bypassed by cap_cmim with the bottom plates on the outputs, five-transistor error amplifier with both PMOS loads diode-connected |
 | vitsa_fbnet | circuits/vitsa_fbnet.sp | drawn | one string a side of 33 rppd units of 4 by 10 um with end dummies, taps after units 1 and 3, PMOS tap switches of 32 by 0.13 um in an NWell on each side's Kelvin input, two inverters on gsel for the switch gates |
 | vitsa | circuits/vitsa.sp | schematic | the channel, with the cmfb net between vitsa_cmfb and vitsa_ota, the range pin gsel and the estimated wire loads of the nets between blocks |
@@ -48,6 +48,7 @@ In vitsa_ota the input pair is a common-centroid array (four units a side in an 
 The fold sources, the cascodes, the sinks and the output sources are each split into halves placed in ABBA order across the centre line, with a one-finger dummy at each row end.
 In each of these rows a net's bus runs low on one half and high on the other, and the two buses cross at the centre line, so the matched nets carry the same wiring (foldp 119.39 against foldn 119.12 fF in ``signoff extract signoff/vitsa_core.toml vitsa_ota``).
 The two-finger drivers xm7 are drawn whole, one beside each side of the pair, and the Miller capacitors and nulling resistors sit mirrored above the rows.
+Each Miller capacitor's two parts stand side by side, the switched part nearest the centre line, with its two switches under it and the gsel inverters on the centre line between them.
 In vitsa_cmfb the two sense resistors are interleaved segment by segment with end dummies, and the bypass capacitors sit beside the error amplifier, so neither resistor is covered.
 In vitsa_bias the NMOS mirror units (xm1 at the centre, xm6 and xm12 beside it, four units of xm2 on each side) share one row with a dummy at each end, the PMOS mirror fingers of xm3, xm4 and xm5 run ABCCBA ABCCBA in one well with xm8 and xm13 at its ends, the start-up devices sit beside the reference branch, and the rppd resistor lies outside every well along the bottom edge.
 In vitsa_fbnet the two strings are interleaved unit by unit in one row of 68 rppd units with a dummy at each end. Side p runs left to right and side n right to left, so the taps of the two sides sit at mirror places about the centre, and every unit has the same stubs, vias and link length. The tap switches sit in a well on each side's Kelvin input and the inverters in a well on vdd, along the top edge that faces the OTA's inputs.
@@ -57,11 +58,12 @@ Tie strips run along every device row and are fed from both ends.
 | Cell | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
 | vitsa_bias | 4266 um² (132 by 32 um) | 209.9 fF | no violation | match |
-| vitsa_ota | 16053 um² (108 by 148 um) | 960.2 fF | no violation | match |
+| vitsa_ota | 16551 um² (108 by 153 um) | 1008.0 fF | no violation | match |
 | vitsa_cmfb | 2972 um² (59 by 50 um) | 168.8 fF | no violation | match |
 | vitsa_fbnet | 9615 um² (320 by 30 um) | 561.6 fF | no violation | match |
 
 These figures come from the sign-off run of the core's configuration (`signoff run signoff/vitsa_core.toml`, signoff 1.6c), which lists all four cells, and the same figures come from the runs of signoff/vitsa_bias.toml and signoff/vitsa_fbnet.toml.
+The vitsa_ota line comes from `signoff run signoff/vitsa_core.toml --only drc,lvs,pex` after the Miller capacitors were split (Design notes, section "Range B's gain-bandwidth").
 The sign-off runs no antenna rules, and it judges density only on a finished tile (a cell marked density = true), which none of the cells is.
 The own rule script (``make rules``) measures the farthest N+ from a substrate tie at 4.52 um in vitsa_bias, 12.10 um in vitsa_ota, 6.10 um in vitsa_cmfb and 5.40 um in vitsa_fbnet (LU.b, 20 um), and finds no space beside a wide line under its limit on any metal.
 ``make rc-record`` runs the drawn channel once with vitsa_ota extracted with its wire resistance, outside CI: the systematic input offset stays within 3.8 uV and the two halves' fold sources within 6.9 uV of each other at tt, ss_cold and ff_hot (last run after the reference and the network were drawn, Design notes, section "Supply feed with wire resistance").
@@ -80,7 +82,7 @@ The own rule script (``make rules``) measures the farthest N+ from a substrate t
 | inp, inn | input | Kelvin taps of the shunt, rail side and load side, 0.75 to 0.9 V |
 | vocm | input | output common-mode reference, 0.6 V |
 | outp, outn | output | differential output to the ADC, 10 times the shunt voltage in range A and 32 times in range B |
-| gsel | input | range select, low for range A and high for range B, a static 1.2 V CMOS input that drives one small gate |
+| gsel | input | range select, low for range A and high for range B, a static 1.2 V CMOS input that drives one small inverter in vitsa_fbnet and one in vitsa_ota |
 
 ## Results
 
