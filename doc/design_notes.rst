@@ -936,3 +936,20 @@ The figures below come from ``signoff sim signoff/vitsa.toml loop cmloop settle 
 
 Range B now crosses over at 2.92 MHz at ss_cold with the 0.75 V rail (1.888 MHz before) and 3.86 MHz at tt.
 The model bench passes gsel to the OTA of its open-loop noise run, which now drives the OTA's port through 1 kOhm as the other decks do.
+
+The mismatch rows come from ``signoff sim signoff/vitsa.toml transfer --corner tt --at vrail=0.75,0.9 --samples 50 -j 2`` on the extracted core.
+common_mode_mismatch reads 19.30 mV at worst (sample 21, 0.75 V), gain_mismatch 9.965 V/V and gain_b_mismatch 31.756 V/V.
+The offset reads -4.18 to +4.15 mV at 3 sigma, against -3.60 to +3.23 mV in the last full run.
+The new devices carry no DC current in the signal path, and the cause of the change has not been traced.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Both Miller faults now make their slip on the split capacitors.
+miller_cap_as_load draws both parts at half their height (26.85 um) in the schematic and in the layout script, so each side carries 2 pF as before.
+On a patched copy, ``signoff sim signoff/vitsa.toml cmloop --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --samples 0 -j 1`` gives cm_pm 42.41 degrees at ff_hot with the 0.75 V rail, under 45 at five of the ten corner and rail pairs, as before, and cm_pm_b 42.54 degrees.
+miller_via_missing still leaves out the via stack from the nulling resistor to the fixed part's top plate.
+On a patched copy, ``signoff run signoff/vitsa_core.toml --only lvs`` fails vitsa_ota with zp and zn unmatched, each cut off from its resistor.
+
+The full ``signoff run signoff/vitsa.toml`` was not run in this step, so the README's results tables still hold the last full run's figures.
+``signoff run signoff/vitsa_core.toml`` ends in SIGNOFF PASS, its planted fault included.

@@ -1,8 +1,8 @@
 import sys
 from collections import namedtuple
 
-from drawing import (GATE_OFFSET, GATE_SPACE, GATPOLY, METAL, NWELL, Side, Transistor, build, bus, resistor,
-                     tie, um, wire)
+from drawing import (COLUMN_OFFSET, GATE_OFFSET, GATE_SPACE, GATPOLY, METAL, NWELL, Side, Transistor, build, bus,
+                     resistor, tie, um, wire)
 
 Mos = namedtuple("Mos", "w l fingers")
 
@@ -386,7 +386,7 @@ def draw_range_select(drawing):
 
     # Nulling nodes: each side's own runs high to its own switch and crosses the centre line low
     # to the other side's crossed switch, zp on Metal4 and zn over Metal5.
-    crossed = CROSSED_SWITCH + 0.15 + SWITCH.l + GATE_SPACE
+    crossed = CROSSED_SWITCH + COLUMN_OFFSET + SWITCH.l + GATE_SPACE  # its first drain column
     jog, bridge = CROSSING
     right.rect(METAL[4], -FIRST_STAGE, OWN_Z - 0.2, -jog + 0.2, OWN_Z + 0.2)
     right.rect(METAL[4], -jog - 0.2, OTHER_Z - 0.2, -jog + 0.2, OWN_Z + 0.2)
