@@ -941,6 +941,9 @@ The mismatch rows come from ``signoff sim signoff/vitsa.toml transfer --corner t
 common_mode_mismatch reads 19.30 mV at worst (sample 21, 0.75 V), gain_mismatch 9.965 V/V and gain_b_mismatch 31.756 V/V.
 The offset reads -4.18 to +4.15 mV at 3 sigma, against -3.60 to +3.23 mV in the last full run.
 The new devices carry no DC current in the signal path, and the cause of the change has not been traced.
+``signoff sim signoff/vitsa.toml ripple --corner tt --at vrail=0.75,0.9 --at gsel=0,1 --samples 50 -j 3`` gives ripple_rejection 63.02 dB at worst (range A, 0.75 V, sample 12), against 65.18 dB in the last full run, and ``signoff sim signoff/vitsa.toml psrr --corner tt --at vrail=0.75,0.9 --samples 30 -j 3`` gives psrr_stretch 77.36 dB (0.9 V, sample 6).
+Both moved with the offset and stay above their limits.
+``signoff sim signoff/vitsa.toml startup powerup --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 3`` gives startup 9.34 us (fs_hot), startup_off 0.080 % (ff_hot) and powerup_input_current 37.88 uA (ff_hot, 0.9 V), the figures of the last full run.
 
 Planted faults
 ~~~~~~~~~~~~~~
