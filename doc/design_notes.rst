@@ -713,7 +713,7 @@ Our goal is settling_b at most 300 ns at every locked corner and both rail ends,
 
 We now split each Miller capacitor into a fixed part C0 of 3.2 pF and a part Cx of 0.8 pF.
 Cx keeps its bottom plate on its own output, and its top plate is switched to its own side's nulling node in range A and to the other side's in range B.
-For a differential signal the crossed part subtracts, so range B's differential Miller capacitance is C0 - Cx = 2.4 pF and its gain-bandwidth about 1.6 times range A's per unit of feedback.
+For a differential signal the crossed part subtracts, so range B's differential Miller capacitance is C0 - Cx = 2.4 pF, and its crossover should rise by 4/2.4, about 1.7 times.
 For a common-mode signal both outputs move together, so Cx still adds, and the common-mode loop's integrator is 4 pF in both ranges.
 Range A is the 4 pF of before, with the switch's on-resistance in series with Cx alone.
 
@@ -794,11 +794,13 @@ Every settling_b figure in the table is at ss_cold with the rail at 0.75 V, and 
    The lever stops there, because gm1 grows a little slower than the tail (1.28 times for 1.33 times the current) and more tail would break the supply goal.
 #. The crossed part with NMOS switches of 4 by 0.13 um.
    Range B crosses over 1.54 times higher at no current and settles in 240.3 ns.
-   At ss_cold the switch reads 7.4 kOhm (gds 134 uS in the margins deck's operating point at ss_cold, the nulling nodes at 0.50 V and the gate at 1.08 V), which puts a corner near 24 MHz on Cx in range A.
+   At ss_cold the switch reads 7.4 kOhm, which puts a corner near 24 MHz on Cx in range A.
+   Each switch resistance is 1/gds of the on switch in the margins deck's operating point (``signoff sim signoff/vitsa.toml margins --corner ss_cold,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 --schematic -j 3``), here 134 uS with the nulling nodes at 0.50 V and the gate at 1.08 V.
    Range A then lost 8.4 ns of settling at ss_cold and gained 2.5 degrees of loop margin and 3.7 degrees of common-mode margin, so range A was no longer what it was.
 #. The crossed part with switches of 16 by 0.13 um in four fingers.
-   The switch reads 1.37 kOhm at ss_cold (gds 0.729 mS) and 278 Ohm at fs_hot with the 0.9 V rail in range B, and range A comes within 1.6 ns and 0.5 degrees of the committed OTA.
-   Range B settles in 255.8 ns, 15 ns slower than with the narrow switches, whose larger series resistance had put a left-half-plane zero nearer the crossover.
+   The switch reads 1.37 kOhm at ss_cold (gds 0.729 mS) and 278 Ohm at fs_hot with the 0.9 V rail in range B, and range A comes within 1.6 ns of settling and 0.9 degrees of margin of the committed OTA.
+   Range B settles in 255.8 ns, 15 ns slower than with the narrow switches.
+   The narrow switches' larger series resistance probably put a left-half-plane zero nearer range B's crossover, which was not measured.
 
 We keep attempt 3.
 Attempt 1 can not reach 300 ns inside the supply goal, and a combination would only spend current that the crossed part does not need.
@@ -809,13 +811,13 @@ Checks on the crossed part
 
 - Nulling zero.
   Above its own corner, the fixed part carries v(d1)/Rz into its output and the crossed part -v(d1)/(Rz + Ron) in range B, so the feedforward stays under gm7 v(d1) and no right-half-plane zero appears.
-  The crossed part's corner, 1/(2 pi (Rz + Ron) Cx), lies near 80 MHz at ss_cold, 27 times above range B's crossover.
+  The crossed part's corner, 1/(2 pi (Rz + Ron) Cx), lies near 80 MHz at ss_cold with Rz taken as 1 kOhm, about 27 times above range B's crossover.
   The model bench fits range B's zero in the left half plane (fz from -103 to -245 MHz over the locked corners) and range A's in the right half plane above 450 MHz.
 - Switch resistance.
   The nulling nodes sit at VGS7, 0.50 V at ss_cold, where an NMOS on a 1.08 V gate has its least drive.
-  A transmission gate would add a PMOS whose VSG is the same 0.5 V, under its threshold at ss_cold, so the switches are NMOS alone.
+  A transmission gate would add a PMOS with only the same 0.5 V of VSG, so the switches are NMOS alone and wide (a PMOS was not simulated).
 - Parasitics.
-  The extraction (``signoff extract signoff/vitsa_core.toml vitsa_ota``) gives 21.54 fF on zp against 21.59 fF on zn and 15.52 fF on cxp against 15.48 fF on cxn, switches and plates included, under 1 % of the Miller capacitance.
+  The capacitances of the extracted netlist (``signoff extract signoff/vitsa_core.toml vitsa_ota``) add up to 21.54 fF on zp against 21.59 fF on zn and 15.52 fF on cxp against 15.48 fF on cxn, switch junctions and plate wiring included, under 1 % of the Miller capacitance.
   The outputs carry 121.84 fF and 121.96 fF of wiring, the fold nodes 119.99 fF and 119.68 fF.
 - gsel edge.
   Both sides switch together, so the charge of the switch channels (about 10 fC each, estimated from the gate area) lands as a common mode on the nulling nodes.
