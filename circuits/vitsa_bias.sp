@@ -4,11 +4,11 @@
 xm1 ngate ngate vss vss sg13_lv_nmos w=4u l=8u ng=1       ; long against drain-induced shift, width sets the branch with xr1
 xm2 pgate ngate rsrc vss sg13_lv_nmos w=32u l=8u ng=8     ; eight units of xm1, the multiplier ratio
 xr1 rsrc vss vss rppd w=1u l=42u b=1                      ; about 22 kOhm, gives 9.6 uA in the branch at tt
-xm3 ngate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4      ; mirror of xm4 into xm1
-xm4 pgate pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4      ; wide so that xm2 keeps its margin at 1.08 V and 105 C
+xm3 ngate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4      ; mirror of xm4 into xm1
+xm4 pgate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4      ; wide so that xm2 keeps its margin at 1.08 V and 105 C
 
 * OUTPUT BRANCHES
-xm5 nbias pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4      ; copy of xm4
+xm5 nbias pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4      ; copy of xm4
 xm7 nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1       ; the channel's NMOS unit, so its mirrors scale by width
 xm6 pbias ngate vss vss sg13_lv_nmos w=4u l=8u ng=1       ; copy of xm1
 xm8 pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4      ; four PMOS units, so one unit carries a quarter of the branch

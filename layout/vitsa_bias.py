@@ -5,7 +5,7 @@ from drawing import (COLUMN_OFFSET, EXTBLOCK, GATE_SPACE, METAL, NWELL, PSD, SAL
 
 # DEVICES (um), as in circuits/vitsa_bias.sp
 NMOS_UNIT = (4, 8)  # xm1, xm6, xm12 and each of the eight units of xm2
-MIRROR_FINGER = (8, 2)  # xm3, xm4, xm5, four fingers each
+MIRROR_FINGER = (12, 2)  # xm3, xm4, xm5, four fingers each
 PBIAS_DIODE = (16, 1, 4)  # xm8
 OBIAS_DIODE = (32, 0.5, 8)  # xm13
 NBIAS_DIODE = (4, 1, 1)  # xm7
