@@ -21,7 +21,7 @@ xm8p sinkp nsink vss vss sg13_lv_nmos w=48u l=1u ng=12    ; four sink-bias units
 xm8n sinkn nsink vss vss sg13_lv_nmos w=48u l=1u ng=12    ; matched to xm8p
 
 * CASCODE BIAS
-xmcas pcas pcas vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1   ; 26 times the density of xm5p and no resistor, its extra VSG alone tracks VDSsat
+xmcas pcas pcas vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1   ; 28 times the density of xm5p and no resistor, its extra VSG alone tracks VDSsat
 xmcasn pcas nbias vss vss sg13_lv_nmos w=4u l=1u ng=1      ; one nbias unit, 10 uA
 xmncasp ncas pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4   ; four pbias units, 10 uA
 xmncas ncas ncas ncasbottom vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ; short L, its higher threshold lifts the sinks' VDS when cold
