@@ -3,7 +3,7 @@
 * BETA MULTIPLIER CORE
 xm1 ngate ngate vss vss sg13_lv_nmos w=4u l=8u ng=1       ; long against drain-induced shift, width sets the branch with xr1
 xm2 pgate ngate rsrc vss sg13_lv_nmos w=32u l=8u ng=8     ; eight units of xm1, the multiplier ratio
-xr1 rsrc vss vss rppd w=1u l=42u b=1                      ; about 22 kOhm, gives 9.6 uA in the branch at tt
+xr1 rsrc vss vss rppd w=1u l=42.2u b=1                    ; about 22 kOhm, gives 9.6 uA in the branch at tt
 xm3 ngate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4      ; mirror of xm4 into xm1
 xm4 pgate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4      ; wide so that xm2 keeps its margin at 1.08 V and 105 C
 

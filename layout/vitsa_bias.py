@@ -12,7 +12,7 @@ NBIAS_DIODE = (4, 1, 1)  # xm7
 SENSE = (2, 8, 1)  # xm9
 PULL_UP = (0.3, 20, 1)  # xm10
 START = (0.5, 2, 1)  # xm11
-RESISTOR = dict(w="1u", l="42u", b="1")  # xr1, bent once, both heads at one end
+RESISTOR = dict(w="1u", l="42.2u", b="1")  # xr1, bent once, both heads at one end
 
 # ROWS, xm1 at the centre of the NMOS row and each mirror pattern symmetric about it
 NMOS_PATTERN = ["dummy", "xm2", "xm2", "xm2", "xm2", "xm6", "xm1", "xm12", "xm2", "xm2", "xm2", "xm2", "dummy"]
@@ -190,7 +190,7 @@ def draw_resistor(side):
     """xr1 along x below the tie strip, both heads at its right end, rsrc on the lower leg."""
     x = RSRC - 0.7
     side.drawing.place("rppd", x, RESISTOR_Y, rotation=1, **RESISTOR)
-    length = 43.2  # both legs and the bend
+    length = 43.4  # both legs and the bend
     side.rect(PSD, x - length - 0.02, RESISTOR_Y - 0.2, x + 0.63, RESISTOR_Y + 2.38)
     side.rect(EXTBLOCK, x - length - 0.02, RESISTOR_Y - 0.2, x + 0.63, RESISTOR_Y + 2.38)
     side.rect(SALBLOCK, x - length, RESISTOR_Y - 0.2, x, RESISTOR_Y + 2.38)
