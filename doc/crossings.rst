@@ -155,3 +155,47 @@ The own row saturation_margin is met at sf_cold and fs_cold and missed at three 
 These misses are listed in signoff/pending (crossings_saturation_margin), as the specification allows for a row missed at a crossing.
 Drawing the reference and the network moved the loop's phase margin by 1 to 2 degrees and the start-up times by under 0.05 us, and left the margins within 0.1 mV.
 Before the first stage was resized, the same crossings gave 34.2 mV at ff_low (the input pair), 32.6 mV at ff_wcs (xm9p) and 36.4 mV at ss_bcs (xm2) in range A.
+
+Margins after the reference's mirror was widened
+------------------------------------------------
+
+The reference's PMOS mirror was widened so that xm2 keeps its margin at ss_bcs (Design notes, "Saturation margin at the crossing corners").
+The margins bench alone was run again at the crossings (``signoff sim crossings/vitsa_crossings.toml margins --corner ff_low,ff_wcs,ss_bcs,sf_cold,fs_cold --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 2``), and the other benches of ``make crossings`` were not.
+xm2 now keeps 72.9 mV at ss_bcs.
+The per-device files of these runs show every device under 50 mV, and not only the least one.
+
+.. list-table:: Devices under 50 mV, range A / range B, 0.75 V / 0.9 V rail
+   :header-rows: 1
+
+   * - Corner
+     - Device
+     - Range A
+     - Range B
+   * - ff_low
+     - sink cascode xm9p, full scale
+     - 44.8 / 48.6 mV
+     - 46.3 / 50.1 mV
+   * - ff_wcs
+     - sink cascode xm9p, full scale
+     - 32.4 / 36.2 mV
+     - 33.9 / 37.7 mV
+   * - ff_wcs
+     - sinks xm8p and xm8n
+     - 44.1 / 44.3 mV
+     - 44.2 / 44.3 mV
+   * - ff_wcs
+     - sink-bias diode xmnsink
+     - 46.8 / 46.8 mV
+     - 46.8 / 46.8 mV
+   * - ss_bcs
+     - error amplifier's tail in vitsa_cmfb, full scale
+     - 38.7 / 44.8 mV
+     - 40.6 / 46.8 mV
+   * - ss_bcs
+     - load cascode xm5n, full scale
+     - 45.7 / 42.8 mV
+     - 46.1 / 43.2 mV
+
+sf_cold and fs_cold meet the row (62.7 and 52.5 mV).
+At ff_low and ff_wcs the sum of the sink's and the cascode's margins is fixed by d1 and their two VDSsat, so no bias of ncas gives both devices 50 mV there.
+The three devices left at ss_bcs and at ff_wcs lie in the sinks, the sink bias, the load cascodes and the error amplifier, which this change did not touch.

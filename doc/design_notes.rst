@@ -704,3 +704,180 @@ The model bench now fits and closes the model in the range of the run, and the r
 The full run (``signoff run signoff/vitsa.toml -j 5``) gives model_bandwidth_b from -0.47 % (fs_hot, 0.75 V) to -0.30 %, against -4.22 % to -2.56 % for range A.
 Range B's closer fit is probably because range B's crossover near 2.7 MHz lies further below the OTA's second pole and the input capacitance that the model leaves out than range A's near 9 MHz. That cause has not been measured.
 The planted fault model_pole_in_rad is caught in both ranges, at -87.38 % by model_bandwidth and at -85.01 % by model_bandwidth_b.
+
+Saturation margin at the crossing corners
+-----------------------------------------
+
+``make crossings`` left the own row saturation_margin short at ff_low, ff_wcs and ss_bcs (Crossing corners).
+The check prints only the least device, so we read every device's margin from the per-device files of the margins bench (devices_-0.1.txt, devices_0.txt and devices_1.txt of each run) before changing anything.
+The runs were ``signoff sim crossings/vitsa_crossings.toml margins --corner ff_low,ff_wcs,ss_bcs,sf_cold,fs_cold --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 2`` and ``signoff sim signoff/vitsa.toml margins --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 2``, on the extracted blocks as committed before this step.
+More devices are short than the crossings record names.
+
+.. list-table:: Devices under 50 mV before this step (worst of both ranges and rail ends)
+   :header-rows: 1
+
+   * - Corner
+     - Device
+     - Margin
+   * - ff_wcs
+     - sink cascode xm9p, full scale
+     - 32.4 mV
+   * - ff_wcs
+     - sinks xm8p and xm8n
+     - 44.1 mV
+   * - ff_wcs
+     - sink-bias diode xmnsink
+     - 46.8 mV
+   * - ff_low
+     - sink cascode xm9p, full scale
+     - 44.7 mV
+   * - ss_bcs
+     - xm2 of vitsa_bias
+     - 36.2 mV
+   * - ss_bcs
+     - tail of the error amplifier in vitsa_cmfb (on nbias), full scale
+     - 39.0 mV
+   * - ss_bcs
+     - load cascode xm5n, full scale
+     - 43.4 mV
+
+Every locked corner met the row, at 53.1 mV worst (xm9p at ff_hot, range A, 0.75 V rail, 500 A).
+
+Sink cascode bias
+~~~~~~~~~~~~~~~~~
+
+The sink xm8 and the cascode xm9 share the first-stage output d1, which is the driver's VGS7.
+Whatever ncas is, the two margins add up to d1 - VDSsat8 - VDSsat9, so the best that any ncas can give both is half of that.
+The figures below are from the runs above, range A with the 0.75 V rail, at the fraction of full scale where d1 is least.
+
+.. list-table:: The sink stack's window
+   :header-rows: 1
+
+   * - Corner
+     - d1
+     - VDSsat8
+     - VDSsat9
+     - xm8 / xm9
+     - Best for both
+   * - ff_hot
+     - 442.6 mV
+     - 171.6 mV
+     - 162.8 mV
+     - 54.3 / 53.1 mV
+     - 54.1 mV
+   * - fs_hot
+     - 449.9 mV
+     - 168.8 mV
+     - 160.4 mV
+     - 55.9 / 64.0 mV
+     - 60.3 mV
+   * - ff_low
+     - 426.8 mV
+     - 169.6 mV
+     - 161.2 mV
+     - 50.5 / 44.7 mV
+     - 48.0 mV
+   * - ff_wcs
+     - 396.9 mV
+     - 163.4 mV
+     - 156.3 mV
+     - 44.1 / 32.4 mV
+     - 38.6 mV
+   * - fs_cold
+     - 407.7 mV
+     - 114.8 mV
+     - 109.3 mV
+     - 52.5 / 130.8 mV
+     - 91.8 mV
+
+So no bias of the cascodes can give both devices 50 mV at ff_wcs or ff_low.
+ncas already follows d1 closely: it sits 2.2 mV under d1 at ff_wcs, 2.9 mV under at ff_low and 7.7 mV under at ff_hot, and within 10 mV of it at every other corner.
+The ideal split would lower ncas by 5.6 mV at ff_wcs and 2.5 mV at ff_low, and at ff_hot the window for ncas that keeps both devices at 50 mV is only 8 mV wide.
+At fs_cold the sinks are the short side (52.5 mV), so the same ncas cannot simply move down everywhere.
+
+We tried three replicas of the driver in place of xmncas and xrncas, each fed by one obias unit (32 by 0.5 um in four fingers, the density of xm6p, about 9.6 uA), on the schematic with ``signoff sim crossings/vitsa_crossings.toml margins --schematic --corner ff_hot,ff_low,ff_wcs,fs_cold,tt,fs_hot,ss_cold,ss_hot,sf_cold,ss_bcs --at vrail=0.75 --at gsel=0 --samples 0 -j 2``.
+The second and third runs also carried the wider PMOS mirror of the reference (below), which leaves the OTA's stack as it was.
+
+#. A diode of 0.7 by 0.35 um, xm7's density.
+   ncas sat 43 to 58 mV above d1 at every corner, because the narrow device has the higher threshold, so xm9p fell to 9.4 mV at ff_hot, 1.6 mV at ff_low and -7.4 mV at ff_wcs.
+#. A diode of 1.2 by 0.35 um, 0.58 of xm7's density.
+   ncas fell 11 to 28 mV under d1 at the hot corners, and the sinks took the loss, 38.5 mV at ff_hot, 36.2 mV at ff_low and 32.1 mV at ff_wcs.
+#. A diode of 1.0 by 0.35 um.
+   xm9p kept 51.0 mV at ff_hot, 41.8 mV at ff_low and 28.6 mV at ff_wcs (xm8 48.5 mV there), each below the present bias.
+
+Against d1, the replica's ncas stood 1.4 mV (first), 10.5 mV (second) and 7.4 mV (third) higher at ff_wcs than at ff_hot, where the present bias gives 5.5 mV and the ideal split about 0.
+Only the narrow replica tracks better than the present bias, and it stands about 50 mV too high, which a diode can only lose by a lower density, and the lower density tracks worse.
+We kept the present bias (xmncas with the rppd xrncas).
+The rppd part stays, because no run showed that removing it helps at every corner.
+
+A wider load-cascode diode xmcas (1.8 against 1.7 um) raised xm5n at ss_bcs from 43.4 to 49.0 mV with the 0.9 V rail, but took the fold sources at ss_cold, a locked corner, from 56.0 to 51.2 mV (the two margins runs above on the extracted blocks with xmcas at 1.8 um).
+ss_bcs stays short through the error amplifier's tail in any case, so xmcas went back to 1.7 um.
+
+Reference at ss_bcs
+~~~~~~~~~~~~~~~~~~~
+
+xm2's drain sits at pgate, VDD - VSG4, and its source at rsrc, the branch current times xr1.
+At ss_bcs the low resistor raises the current to 15.7 uA and the slow PMOS needs 0.506 V of VSG4, so xm2 kept 36.2 mV.
+The PMOS mirror fingers of xm3, xm4 and xm5 are now 12 by 2 um (48 um a device, four fingers), which lowers VSG4 by about 34 mV at ss_bcs.
+The mirror ratios stay as they were.
+The lower VSG4 also lowers xm4's drain against xm3's, so through the devices' output conductance xm3 copies a little more into xm1, and the reference current rose by 0.7 to 1.0 % at every corner (9.614 against 9.548 uA at tt), which took 0.4 mV from xm9p at ff_hot and 2.6 mV from xm5n at ss_bcs.
+xr1 is now 42.2 um a leg (from 42 um), which brings the current back to 9.542 uA at tt (``signoff sim crossings/vitsa_crossings.toml margins --corner tt,ss_bcs --at vrail=0.75 --at gsel=0 --samples 0 -j 2``).
+At ss_bcs it stays 0.2 % above its earlier value (15.70 against 15.67 uA), and the error amplifier's tail and xm5n there keep 0.3 to 0.6 mV less than before.
+The PMOS row is 4 um taller, and the cell is now 132 by 36 um.
+
+The faults check of ``signoff run signoff/vitsa_bias.toml -j 2`` still catches startup_drain_open, which applies unchanged, by bias_startup (1000 us at ss_cold), and the run ends in SIGNOFF PASS with bias_startup at 9.25 us worst.
+On a patched copy, ``signoff sim signoff/vitsa.toml startup --corner ss_cold,tt --at vrail=0.75 --samples 0 -j 2`` gives 1000 us at ss_cold (the reference stays at zero current) and 27.45 us at tt, so startup still catches it in the channel.
+
+Results
+~~~~~~~
+
+The figures below are from the extracted blocks as committed.
+The two margins runs are the commands at the top of this section, the other rows come from ``signoff sim signoff/vitsa.toml loop cmloop model --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 2`` and ``signoff sim signoff/vitsa.toml startup --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --at vrail=0.75,0.9 --samples 0 -j 2``.
+
+.. list-table:: Least saturation margin of each corner, both ranges and rail ends
+   :header-rows: 1
+
+   * - Corner
+     - Margin
+     - Device
+   * - tt
+     - 59.95 mV
+     - sink xm8p, full scale
+   * - ss_cold
+     - 55.94 mV
+     - fold source xm3n
+   * - ss_hot
+     - 67.37 mV
+     - sink xm8p, full scale
+   * - ff_hot
+     - 53.09 mV
+     - sink cascode xm9p, full scale
+   * - fs_hot
+     - 55.99 mV
+     - sink xm8p, full scale
+   * - ff_low
+     - 44.77 mV
+     - sink cascode xm9p, full scale
+   * - ff_wcs
+     - 32.37 mV
+     - sink cascode xm9p, full scale
+   * - ss_bcs
+     - 38.75 mV
+     - tail of the error amplifier in vitsa_cmfb, full scale
+   * - sf_cold
+     - 62.68 mV
+     - fold source xm3n
+   * - fs_cold
+     - 52.45 mV
+     - sink xm8p, full scale
+
+The other rows hold as before.
+
+- loop_pm 77.87 degrees worst (fs_hot, 0.75 V) and loop_pm_b 86.53 degrees (ff_hot, 0.75 V).
+- cm_pm 56.69 degrees and cm_pm_b 56.80 degrees (fs_hot, 0.75 V).
+- a0 13,584 at tt with the 0.9 V rail (13,835 in range B) and 6,202.5 worst (fs_hot, 0.9 V, 6,248.4 in range B), against 13,582 and 6,210 before.
+- model_bandwidth -4.22 % worst (ff_hot, 0.9 V) and model_bandwidth_b -0.47 % (fs_hot, 0.75 V).
+- startup 9.28 us worst (fs_hot, 0.75 V) and startup_off 0.081 % (ff_hot).
+
+The rest of make crossings, the full run of signoff/vitsa.toml and mismatch samples were not run.
+The misses at ff_low, ff_wcs and ss_bcs need a change outside the bias of the cascodes and the reference, for example sinks and cascodes at a lower VDSsat, a driver at a higher VGS, or a lower VDSsat for the error amplifier's tail and the load cascodes at ss_bcs.

@@ -56,7 +56,7 @@ Tie strips run along every device row and are fed from both ends.
 
 | Cell | Area | Extracted wiring | DRC | LVS |
 |---|---|---|---|---|
-| vitsa_bias | 4266 um² (132 by 32 um) | 209.9 fF | no violation | match |
+| vitsa_bias | 4794 um² (132 by 36 um) | 232.0 fF | no violation | match |
 | vitsa_ota | 16053 um² (108 by 148 um) | 960.2 fF | no violation | match |
 | vitsa_cmfb | 2972 um² (59 by 50 um) | 168.8 fF | no violation | match |
 | vitsa_fbnet | 9615 um² (320 by 30 um) | 561.6 fF | no violation | match |
