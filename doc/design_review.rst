@@ -9,6 +9,7 @@ Where the covering part is not built yet, the row says so.
 
 A "full run" is ``signoff run signoff/vitsa.toml``. Since the reference and the feedback network were drawn, every block in it is extracted from its layout. Figures quoted from earlier full runs had vitsa_ota and vitsa_cmfb extracted and vitsa_bias and vitsa_fbnet schematic, and the rows say which.
 The figures below come from the full run of signoff 1.6c unless the row names another run.
+The sections up to "Reworked core" quote the full run made before the Miller capacitors were split for range B, and the section "Steps beyond the specification" quotes the full run made after the split and the reference's wider mirror.
 
 First review
 ------------
@@ -312,3 +313,51 @@ One probe run of the loop bench put the feedback network at range B's ratio arou
      - note
      - The gain-bandwidth of P5 and the A0 floors of P4.
      - loop_pm_b, settling_b, gain_b and the open-loop gain rows, as in P4 and P5.
+
+Steps beyond the specification
+------------------------------
+
+The steps that go beyond the specification (range B's bandwidth, the crossings' margins, noise at the stretch limit, a power-down pin and the channel drawn as one cell) were given, with the specification and the built channel, to a reviewer who had no part in them.
+It was worked by reading and arithmetic on the kit's model cards, with no simulation.
+The ids below are that review's own, so this S1 is not the S1 of the second review above.
+S4 and S5 belong to the power-down pin and the drawn channel, which are not built yet, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Units of half the resistance, planned to lower the network's noise floor, would halve each string to 11 kOhm, and the string's own current into an output resting near 0.14 to 0.24 V while vdd ramps under a 0.9 V rail would rise from 30 uA (tt) and 37.9 uA (ff_hot) to about 58 and 73 uA, over powerup_input_current's 50 uA.
+     - serious
+     - The units stay at 4 by 10 um. The stretch row stays listed as missed, with the noise split by block (Design notes, section "Noise at the stretch limit").
+     - powerup_input_current (37.88 uA worst, ff_hot with the rail at 0.9 V), and the noise split of the noise bench's deck at ss_hot and tt, which puts the network's floor at 10.99 nV/rtHz against the stretch row's 12.
+   * - S2
+     - Removing the rppd part of the sink cascode's bias, the plan's remedy for the crossings, would shift ncas down at every corner, because that part is only 17 to 25 mV, and the cause of xm9p's 32.4 mV at ff_wcs is the low reference current that pulls d1 down.
+     - serious
+     - ncas from a replica of the driver was tried three times and kept none, because ncas already follows d1 within 2 to 8 mV at the ff corners, and the sink's and the cascode's margins add up to d1 less both VDSsat whatever ncas is (38.6 mV each at best at ff_wcs, 48.0 mV at ff_low). The present bias stays, rppd part included. xm2 of vitsa_bias now keeps 72.9 mV at ss_bcs (36.2 mV before), from a wider PMOS mirror (Design notes, section "Saturation margin at the crossing corners").
+     - saturation_margin at the locked corners (53.09 mV worst, xm9p at ff_hot in range A with the rail at 0.75 V), and ``make crossings`` (Crossing corners). The misses left at ff_low, ff_wcs and ss_bcs stand in signoff/pending as crossings_saturation_margin.
+   * - S3
+     - With 11 kOhm strings beside the output stage's own 5 to 7 kOhm, the open-loop gain would fall to about 5,150 at fs_hot, and gain_b would read about -0.98 %, at its limit.
+     - serious
+     - The units stay (S1). A change that loads the outputs re-derives the open-loop gain floors.
+     - open_loop_gain and open_loop_gain_typical (13,582 at tt, 6,202 worst at fs_hot with the rail at 0.9 V), gain_b (31.773 V/V worst, fs_hot with the rail at 0.9 V).
+   * - S4
+     - Once the channel has its layout key, signoff extracts it flat. The start-up bench's reader and probes, the margins check's nets inside the blocks and the held-zero-state .ic lines would find nothing, and a dropped .ic would start the held run from the operating point, so the row could not fail.
+     - serious
+     - Open. Each check is to find its devices and nets by terminal nets in the flat extraction, fail on a missing .ic or .nodeset node, and assert a reference current of about zero at the start of the held run, before the channel gets its layout key.
+     - Not built yet (vitsa_channel in signoff/pending).
+   * - S5
+     - An inverter of en with its output low has its NMOS at VDS = 0, a margin of -VDSsat, so saturation_margin would fail at every corner once en's inverters exist.
+     - serious
+     - Open. en and its complement are to join the margins check's drive nets as gsel's do, while the power-down hold switches stay counted.
+     - Not built yet (the power-down pin).
+   * - minor
+     - More tail current without larger fold sources would move 15 to 20 uA a side onto the controlled part xm4 and unbalance the error amplifier. In power-down, the start-up's pull-up xm10 would conduct through the switch that holds sense low, and the outputs would rest at the rail's level with a difference of -Vs. Wider tap switches would take switch_capacitance to its limit. A network of 8 by 10 um units in one row would be about 580 um long.
+     - minor
+     - Range B's bandwidth comes from the Miller capacitance crossed in range B, at no extra current, after a larger tail with fold sources grown with it reached only 340.7 ns (Design notes, section "Range B's gain-bandwidth"). The power-down points are open. The tap switches and the units keep their sizes.
+     - settling_b (250.2 ns worst, ss_cold with the rail at 0.75 V), cm_pm_b (57.1 degrees worst), common_mode_mismatch (20.55 mV worst) and switch_capacitance (0.159 pF worst).

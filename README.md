@@ -42,51 +42,55 @@ The rows of the first table are range A's (gsel low), except saturation_margin, 
 | Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | gain | 9.9 to 10.1 V/V | 9.987 | 9.976 | fs_hot, 0.9 V | extracted | met |
-| gain_mismatch | 9.9 to 10.1 V/V | | 9.963 | tt, 0.75 V, sample 49 | extracted | met |
-| offset, 3 sigma | -6 to 6 mV | | -3.60 to +3.23 | tt, 50 samples | extracted | met |
+| gain_mismatch | 9.9 to 10.1 V/V | | 9.965 | tt, 0.9 V, sample 15 | extracted | met |
+| offset, 3 sigma | -6 to 6 mV | | -4.18 to +4.15 | tt, 50 samples | extracted | met |
 | offset, 3 sigma | -6 to 6 mV | | -3.91 to +4.11 | tt, 50 samples | schematic, make offset | met |
 | noise_density at 1 MHz | at most 20 nV/rtHz | 11.73 | 14.36 | ss_hot, 0.75 V | extracted | met |
 | noise_density_stretch | at most 12 nV/rtHz | 11.73 | 14.36 | ss_hot, 0.75 V | extracted | missed, gates nothing |
 | noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 19.93 | 24.37 | ss_hot, 0.75 V | extracted | met |
-| loop_pm | at least 55 deg | 79.5 (7.5 MHz, T0 62 dB) | 77.9 | fs_hot, 0.75 V | extracted | met |
-| cm_pm | at least 45 deg | 59.9 (14 MHz) | 56.7 | fs_hot, 0.75 V | extracted | met |
-| settling, 200 mV to 0.5% | at most 500 ns | 102 | 135 | ss_cold, 0.75 V | extracted | met |
-| supply_current | at most 1.1 mA | 0.784 | 0.784 | tt | extracted | met |
+| loop_pm | at least 55 deg | 79.6 (7.5 MHz, T0 62 dB) | 78.0 | fs_hot, 0.75 V | extracted | met |
+| cm_pm | at least 45 deg | 60.1 (14 MHz) | 57.0 | fs_hot, 0.75 V | extracted | met |
+| settling, 200 mV to 0.5% | at most 500 ns | 103 | 137 | ss_cold, 0.75 V | extracted | met |
+| supply_current | at most 1.1 mA | 0.783 | 0.783 | tt | extracted | met |
 | function_typical | at most 1.5 % | 0.133 | 0.133 | tt | extracted | met |
 | function | at most 1.5 % | 0.133 | 0.238 | fs_hot, 0.9 V | extracted | met |
-| startup | at most 20 us | 9.15 | 9.34 | fs_hot | extracted | met |
-| startup_off | at most 1 % | 0.0018 | 0.080 | ff_hot | extracted | met |
-| psrr_stretch at 100 kHz | at least 40 dB | | 77.9 | tt, 0.9 V, sample 26 | extracted | met |
-| model_bandwidth | within 15 % | -3.22 (9.07 against 9.37 MHz) | -4.22 | ff_hot, 0.9 V | model against extracted | met |
-| common_mode_mismatch (own row) | at most 30 mV | | 21.07 | tt, 0.9 V, sample 4 | extracted | met |
+| startup | at most 20 us | 9.14 | 9.27 | fs_hot | extracted | met |
+| startup_off | at most 1 % | 0.0018 | 0.081 | ff_hot | extracted | met |
+| psrr_stretch at 100 kHz | at least 40 dB | | 77.4 | tt, 0.9 V, sample 6 | extracted | met |
+| model_bandwidth | within 15 % | -3.19 (9.02 against 9.31 MHz) | -4.21 | ff_hot, 0.9 V | model against extracted | met |
+| common_mode_mismatch (own row) | at most 30 mV | | 20.55 | tt, 0.75 V, sample 21 | extracted | met |
 | saturation_margin (own row, both ranges) | at least 50 mV | 60.1 | 53.1 | ff_hot, range A, 0.75 V, 500 A | extracted | met |
 | open_loop_gain_typical (own row) | at least 11,000 | 13,582 | 13,582 | tt, 0.9 V | model fit to the extracted channel | met |
-| open_loop_gain (own row) | at least 4,000 | 13,582 | 6,210 | fs_hot, 0.9 V | model fit to the extracted channel | met |
+| open_loop_gain (own row) | at least 4,000 | 13,582 | 6,202 | fs_hot, 0.9 V | model fit to the extracted channel | met |
 
 Range B has rows of its own in signoff/vitsa.toml, at the specification's limits, each run with gsel high.
 
 | Row | Limit | tt, 0.9 V rail | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | gain_b | 31.68 to 32.32 V/V | 31.875 | 31.773 | fs_hot, 0.9 V | extracted | met |
-| gain_b_mismatch | 31.68 to 32.32 V/V | | 31.757 | tt, 0.9 V, sample 27 | extracted | met |
+| gain_b_mismatch | 31.68 to 32.32 V/V | | 31.756 | tt, 0.9 V, sample 2 | extracted | met |
 | noise_density_b at 1 MHz | at most 20 nV/rtHz | 8.91 | 11.08 | ss_hot, 0.75 V | extracted | met |
-| loop_pm_b | at least 55 deg | 86.9 (2.5 MHz, T0 53 dB) | 86.5 | ff_hot, 0.75 V | extracted | met |
-| cm_pm_b | at least 45 deg | 60.1 (14 MHz) | 56.8 | fs_hot, 0.75 V | extracted | met |
-| settling_b, 200 mV to 0.5% | at most 500 ns | 328 | 436 | ss_cold, 0.75 V | extracted | met |
-| function_b, -15 to 150 A | at most 1.5 % | 0.380 | 0.686 | fs_hot, 0.9 V | extracted | met |
-| range_switch, both edges at 100 A | at most 2 us | 0.273 | 0.366 | ss_cold, 0.75 V | extracted | met |
-| model_bandwidth_b | within 15 % | -0.35 (2.67 against 2.68 MHz) | -0.47 | fs_hot, 0.75 V | model against extracted | met |
+| loop_pm_b | at least 55 deg | 81.1 (3.9 MHz, T0 53 dB) | 80.2 | ff_hot, 0.75 V | extracted | met |
+| cm_pm_b | at least 45 deg | 60.3 (14 MHz) | 57.1 | fs_hot, 0.75 V | extracted | met |
+| settling_b, 200 mV to 0.5% | at most 500 ns | 190 | 250 | ss_cold, 0.75 V | extracted | met |
+| function_b, -15 to 150 A | at most 1.5 % | 0.380 | 0.687 | fs_hot, 0.9 V | extracted | met |
+| range_switch, both edges at 100 A | at most 2 us | 0.158 | 0.210 | ss_cold, 0.75 V | extracted | met |
+| model_bandwidth_b | within 15 % | -0.74 (4.66 against 4.69 MHz) | -0.95 | ff_hot, 0.75 V | model against extracted | met |
 
 The transfer bench takes range B's gain from 0 to 150 A, the settling step is 50 to 112.5 A (200 mV at gain 32), and the staircase steps through -15, 0, 30, 75, 120 and 150 A with the rail's ripple.
 The range switch bench holds the rail at 100 A and drives gsel through 1 kOhm with 10 ns edges, and the slower edge is always the one into range B.
 The input pair keeps 83.7 mV of drain margin in range B at fs_hot with the rail at 0.9 V, and 98.9 mV in range A (loop bench at 0 A), where the OTA before this release kept 50.0 and 65.6 mV (Design review, B1).
+Range B has a faster loop than its feedback factor alone would give.
+Each 4 pF Miller capacitor is split into 3.2 pF and 0.8 pF, and in range B NMOS switches move the smaller part's top plate to the other side's nulling node.
+A differential signal then sees 2.4 pF and a common-mode signal still 4 pF, so range B's loop crosses over at 2.9 MHz at ss_cold with the rail at 0.75 V (1.9 MHz before), while range A and the common-mode loop keep their compensation.
+settling_b reads 250 ns at worst, against a design goal of 300 ns and the row's 500 ns, at no extra supply current (Design notes, section "Range B's gain-bandwidth").
 
 The rejection of the rail's ripple has an own row in both ranges.
 The ripple bench drives the ripple in the rail, so that it reaches both Kelvin inputs as a common mode, and then the same amplitude differentially, and takes the differential gain over the common-mode gain at the output at 10 kHz, 100 kHz and 1 MHz.
 
 | Row | Limit | Range A, worst | Range B, worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| ripple_rejection, worst of 10 kHz, 100 kHz and 1 MHz | at least 60 dB | 65.18 | 66.40 | tt, 0.75 V, sample 43 | extracted | met |
+| ripple_rejection, worst of 10 kHz, 100 kHz and 1 MHz | at least 60 dB | 63.02 | 66.39 | tt, 0.75 V, samples 12 (A) and 15 (B) | extracted | met |
 
 Without mismatch the channel rejects the ripple by 105 dB in range A and 114 dB in range B at 1 MHz, 20 dB more a decade lower (`signoff sim signoff/vitsa.toml ripple --corner tt --at vrail=0.75,0.9 --at gsel=0,1 --samples 0`, Design notes, section "Rail ripple rejection"), so the row is judged over 50 fixed-seed samples at tt, where the worst samples are flat over frequency and the feedback network's ratio mismatch sets the figure.
 
@@ -106,7 +110,7 @@ switch_leakage is judged at the three corners at 105 C.
 The second offset line is the schematic mismatch run, which the specification names as the offset's source (Design notes, section "Offset on the extracted core").
 The worst saturation margin belongs to one finger of the NMOS cascode xm9p at the high output, which the margins check lists as xdut.xota.x2 (drain xdut.xota.d1p, gate xdut.xota.ncas, source xdut.xota.sinkp), because the extracted netlist renumbers the devices.
 The two open-loop gain rows hold the OTA's DC gain, which the model bench fits with the feedback network and the ADC load in place, for the second gain range's gain budget.
-The supply current row holds at tt only, and the channel bench gives 0.540 mA at ss_cold to 1.369 mA at ff_hot over the locked corners in range A, and the same within 2 uA in range B.
+The supply current row holds at tt only, and the channel bench gives 0.539 mA at ss_cold to 1.370 mA at ff_hot over the locked corners in range A, and the same within 2 uA in range B.
 The start-up rows find the reference branch and the start-up device by their terminal nets in the run's netlist (measure.startbench), and the margins check leaves out every device on the reference's sense net and the range devices by their nets, so no check reads a block by device name.
 
 The drawn core, the reference and the feedback network also have configurations of their own.
@@ -123,7 +127,7 @@ fbnet_ratio loads xp and xn with the OTA's input pair devices.
 The runs of signoff/vitsa_core.toml, signoff/vitsa_bias.toml and signoff/vitsa_fbnet.toml pass DRC, LVS and pex of their cells (signoff/vitsa.toml, of kind models, runs none), and all four runs end in SIGNOFF PASS.
 
 The core's run catches the planted layout fault miller_via_missing (the Miller capacitor's via stack left out) by LVS.
-The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s) in both ranges, by model_bandwidth at -87.38 % and by model_bandwidth_b at -85.01 % (the entry model_pole_in_rad_b plants the same patch), and the three planted circuit faults, each made in the schematic and in the layout script: startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup, 1000 us at ss_cold), miller_cap_as_load (the Miller capacitors given the 2 pF ADC load's size, which doubles the model's fitted first pole and is caught by cm_pm) and tap_copied_across (the range B switch of one side joined to the range A tap, caught by gain_b at 14.51 V/V).
+The full run catches the planted model fault model_pole_in_rad (the model's first pole computed as if it were given in rad/s) in both ranges, by model_bandwidth at -87.33 % and by model_bandwidth_b at -86.50 % (the entry model_pole_in_rad_b plants the same patch), and the three planted circuit faults, each made in the schematic and in the layout script: startup_drain_open (the drain of the reference's start-up device mistyped, caught by startup, 1000 us at ss_cold), miller_cap_as_load (both parts of each Miller capacitor drawn at half height, 2 pF a side like the ADC load, which doubles the model's fitted first pole and is caught by cm_pm at 42.42 degrees) and tap_copied_across (the range B switch of one side joined to the range A tap, caught by gain_b at 14.51 V/V).
 The configurations of the reference and the network plant startup_drain_open and tap_copied_across too, caught by bias_startup and fbnet_ratio_b.
 The crossings of the corners are recorded in doc/crossings.rst.
 
