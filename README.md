@@ -117,8 +117,8 @@ The drawn core, the reference and the feedback network also have configurations 
 
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| signoff/vitsa_core.toml | core_loop_pm | at least 55 deg | 77.87 | fs_hot, 0.75 V | met |
-| signoff/vitsa_bias.toml | bias_startup, the reference alone with the gates that it feeds | at most 20 us | 9.30 | fs_hot | met |
+| signoff/vitsa_core.toml | core_loop_pm | at least 55 deg | 78.02 | fs_hot, 0.75 V | met |
+| signoff/vitsa_bias.toml | bias_startup, the reference alone with the gates that it feeds | at most 20 us | 9.25 | fs_hot | met |
 | signoff/vitsa_fbnet.toml | fbnet_ratio, range A's tap ratio | 9.9 to 10.1 V/V | 9.9997 | ff_hot, 0.9 V | met |
 | signoff/vitsa_fbnet.toml | fbnet_ratio_b (own row), range B's tap ratio of the worse side | 31.68 to 32.32 V/V | 32.011 | ff_hot, 0.75 V | met |
 
