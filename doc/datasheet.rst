@@ -165,7 +165,7 @@ Closed-loop response
 --------------------
 
 The closed-loop gain of the transistor channel and of the fitted model in both ranges, at tt with the rail at 0.9 V, from the model bench of the full run.
-Range B's feedback factor of 1/33 puts its bandwidth at 2.68 MHz, against 9.37 MHz in range A.
+Range B's feedback factor of 1/33 and its smaller differential Miller capacitance put its bandwidth at 4.69 MHz, against 9.31 MHz in range A.
 
 .. image:: datasheet_gain.png
 
@@ -210,7 +210,7 @@ The model bench (``signoff sim signoff/vitsa.toml model``) fits a0, the poles an
 It then closes the model in the channel with the kit's feedback network and the 2 pF loads and compares the closed-loop -3 dB bandwidth with the transistors'.
 The model is linear, with no slew or swing limit.
 The second pole and the zero are effective values, fitted up to four times the closed-loop bandwidth.
-Its bandwidth comes out 2.6 to 4.2 % below the transistors' in range A and 0.3 to 0.5 % below in range B (model rows of the table above).
+Its bandwidth comes out 2.5 to 4.2 % below the transistors' in range A and 0.7 to 1.0 % below in range B (model rows of the table above).
 The gap is probably the OTA's input capacitance, which the model leaves out and which matters more near range A's higher crossover.
 That cause has not been measured.
 The model is fitted in the range of the run, and its parameters move by a few percent between the ranges (fitted model parameters above).
@@ -223,6 +223,7 @@ The input pair is a common-centroid array of four units a side with dummies, and
 The sense resistors of vitsa_cmfb are interleaved segment by segment, and its bypass capacitors sit beside the error amplifier with their bottom plates on the outputs.
 vitsa_bias holds its NMOS mirror units in one row with xm1 at the centre and dummies at the ends, the PMOS mirror fingers in ABCCBA order in one well, the start-up devices beside the reference branch, and the rppd resistor outside the wells along the bottom edge.
 vitsa_fbnet interleaves the two strings unit by unit in one row of 68 rppd units with a dummy at each end, side n the mirror image of side p, with every unit wired alike and the switches and inverters along the edge that faces the OTA's inputs.
+Each Miller capacitor of vitsa_ota is drawn as its fixed and its switched part side by side, mirrored about the centre line, with the compensation switches under the switched part and the gsel inverters on the centre line.
 Every port of every cell is a pin at the cell's edge.
 All four cells pass DRC and LVS in the sign-off runs of the core's configuration (``signoff run signoff/vitsa_core.toml``) and of their own configurations.
 Those runs check no antenna rules, and they judge density only on a finished tile (a cell marked density = true), which none of the cells is.

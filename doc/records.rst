@@ -33,23 +33,23 @@ The model has no nonlinearity and no output limit of its own, so this record doe
    * - tt
      - 0.75 V
      - 0.99872
-     - 9.06e-08
-     - 4.2e-06
+     - -2.4e-07
+     - 5e-06
    * - tt
      - 0.9 V
      - 0.99869
-     - 7.09e-06
-     - 4.4e-06
+     - 5.64e-06
+     - 6.3e-06
    * - ss_cold
      - 0.75 V
      - 0.99878
-     - -1.57e-06
-     - 3.5e-06
+     - -1.7e-06
+     - 3.3e-06
    * - ss_cold
      - 0.9 V
      - 0.99875
-     - 5.65e-06
-     - 3.4e-06
+     - 4.13e-06
+     - 3e-06
    * - ff_hot
      - 0.75 V
      - 0.99840
@@ -57,9 +57,9 @@ The model has no nonlinearity and no output limit of its own, so this record doe
      - 1.4e-05
    * - ff_hot
      - 0.9 V
-     - 0.99837
-     - -1.28e-06
-     - 8.3e-06
+     - 0.99836
+     - -1.29e-06
+     - 8.2e-06
 
 Command::
 
@@ -88,7 +88,7 @@ Model channel:
      - Total, uVrms
    * - tt
      - 0.75 V
-     - 143.28
+     - 143.27
      - 46.49
      - 18.01
      - 11.87
@@ -104,15 +104,15 @@ Model channel:
      - 19.94
    * - ss_cold
      - 0.75 V
-     - 135.12
-     - 44.03
+     - 135.11
+     - 44.02
      - 17.51
-     - 11.97
+     - 11.98
      - 11.28
      - 19.70
    * - ss_cold
      - 0.9 V
-     - 141.33
+     - 141.32
      - 45.86
      - 17.79
      - 11.74
@@ -120,7 +120,7 @@ Model channel:
      - 19.66
    * - ff_hot
      - 0.75 V
-     - 172.19
+     - 172.20
      - 55.55
      - 20.72
      - 12.79
@@ -128,7 +128,7 @@ Model channel:
      - 22.19
    * - ff_hot
      - 0.9 V
-     - 175.25
+     - 175.26
      - 56.47
      - 20.88
      - 12.68
@@ -154,35 +154,35 @@ Transistor channel:
      - 46.48
      - 18.01
      - 11.87
-     - 11.17
+     - 11.18
      - 19.90
    * - tt
      - 0.9 V
-     - 148.44
-     - 48.04
+     - 148.43
+     - 48.03
      - 18.30
      - 11.73
-     - 10.95
+     - 10.96
      - 19.94
    * - ss_cold
      - 0.75 V
-     - 135.10
+     - 135.08
      - 44.02
      - 17.51
      - 11.98
-     - 11.45
+     - 11.46
      - 19.71
    * - ss_cold
      - 0.9 V
-     - 141.37
+     - 141.36
      - 45.87
      - 17.79
      - 11.74
-     - 11.11
+     - 11.12
      - 19.67
    * - ff_hot
      - 0.75 V
-     - 172.18
+     - 172.19
      - 55.55
      - 20.72
      - 12.79
@@ -190,8 +190,8 @@ Transistor channel:
      - 22.19
    * - ff_hot
      - 0.9 V
-     - 175.27
-     - 56.47
+     - 175.28
+     - 56.48
      - 20.88
      - 12.68
      - 11.61
@@ -227,82 +227,82 @@ Note that the feedback network of the model channel takes its mismatch from the 
      - 0.75 V
      - 1
      - 1
-     - -73.9
-     - -0.995
-     - 0.314
-     - 0.115
+     - -1652.3
+     - -18.339
+     - 3.767
+     - 0.099
    * - tt
      - 0.75 V
      - 2
      - 2
-     - -1531.0
-     - -16.828
-     - 3.579
-     - 0.213
+     - 257.9
+     - 2.811
+     - 0.584
+     - 0.223
    * - tt
      - 0.75 V
      - 3
      - 3
-     - 854.5
-     - 9.623
-     - 1.934
-     - 0.092
+     - -309.0
+     - -3.167
+     - 0.704
+     - 0.071
    * - tt
      - 0.75 V
      - 4
      - 4
-     - -1454.9
-     - -15.748
-     - 3.241
-     - 0.091
+     - 1641.3
+     - 18.284
+     - 3.666
+     - 0.090
    * - tt
      - 0.75 V
      - 5
      - 5
-     - -593.7
-     - -6.389
-     - 1.288
-     - 0.102
-   * - tt
-     - 0.9 V
-     - 1
-     - 1
-     - -85.3
-     - -1.304
-     - 0.379
-     - 0.118
-   * - tt
-     - 0.9 V
-     - 2
-     - 2
-     - -1544.2
-     - -16.992
-     - 3.612
-     - 0.214
-   * - tt
-     - 0.9 V
-     - 3
-     - 3
-     - 826.7
-     - 9.549
-     - 1.919
-     - 0.092
-   * - tt
-     - 0.9 V
-     - 4
-     - 4
-     - -1449.5
-     - -15.445
-     - 3.186
+     - 1129.1
+     - 12.579
+     - 2.613
      - 0.097
    * - tt
      - 0.9 V
+     - 1
+     - 1
+     - -1624.9
+     - -18.220
+     - 3.749
+     - 0.105
+   * - tt
+     - 0.9 V
+     - 2
+     - 2
+     - 222.0
+     - 2.396
+     - 0.502
+     - 0.223
+   * - tt
+     - 0.9 V
+     - 3
+     - 3
+     - -285.4
+     - -2.675
+     - 0.612
+     - 0.077
+   * - tt
+     - 0.9 V
+     - 4
+     - 4
+     - 1645.4
+     - 18.571
+     - 3.724
+     - 0.095
+   * - tt
+     - 0.9 V
      - 5
      - 5
-     - -597.1
-     - -6.278
-     - 1.266
-     - 0.099
+     - 1109.3
+     - 12.509
+     - 2.599
+     - 0.097
 
 Command::
 
@@ -327,33 +327,33 @@ A run whose gain is not within 10 % of that fails, because it ran in the wrong r
    * - tt
      - 0.75 V
      - 3.18787
-     - 1.76e-05
-     - 2.8e-06
+     - 2.15e-05
+     - 3.1e-06
    * - tt
      - 0.9 V
      - 3.18760
-     - 4.22e-05
-     - 2.9e-06
+     - 4.39e-05
+     - 3.6e-06
    * - ss_cold
      - 0.75 V
      - 3.18851
-     - 7.64e-06
-     - 3.4e-06
+     - 1.79e-05
+     - 1.3e-06
    * - ss_cold
      - 0.9 V
      - 3.18818
-     - 2.93e-05
-     - 2.9e-06
+     - 3.83e-05
+     - 1.2e-06
    * - ff_hot
      - 0.75 V
-     - 3.18481
+     - 3.18480
      - 1.71e-05
-     - 2.9e-06
+     - 3e-06
    * - ff_hot
      - 0.9 V
-     - 3.18448
+     - 3.18447
      - 4.15e-05
-     - 2.6e-06
+     - 2.7e-06
 
 Command::
 
@@ -381,23 +381,23 @@ Model channel:
      - Total, uVrms
    * - tt
      - 0.75 V
-     - 134.50
-     - 43.21
+     - 134.49
+     - 43.20
      - 15.63
      - 9.06
      - 8.12
      - 16.29
    * - tt
      - 0.9 V
-     - 139.58
-     - 44.75
+     - 139.57
+     - 44.74
      - 15.94
      - 8.91
      - 7.86
      - 16.35
    * - ss_cold
      - 0.75 V
-     - 126.90
+     - 126.89
      - 40.89
      - 15.12
      - 9.18
@@ -405,7 +405,7 @@ Model channel:
      - 16.08
    * - ss_cold
      - 0.9 V
-     - 133.08
+     - 133.07
      - 42.74
      - 15.44
      - 8.92
@@ -413,7 +413,7 @@ Model channel:
      - 16.06
    * - ff_hot
      - 0.75 V
-     - 161.49
+     - 161.50
      - 51.68
      - 18.17
      - 9.80
@@ -421,7 +421,7 @@ Model channel:
      - 18.37
    * - ff_hot
      - 0.9 V
-     - 164.49
+     - 164.50
      - 52.59
      - 18.34
      - 9.67
@@ -443,39 +443,39 @@ Transistor channel:
      - Total, uVrms
    * - tt
      - 0.75 V
-     - 134.50
-     - 43.21
+     - 134.49
+     - 43.20
      - 15.63
      - 9.07
-     - 8.24
+     - 8.25
      - 16.29
    * - tt
      - 0.9 V
-     - 139.60
+     - 139.59
      - 44.75
      - 15.94
      - 8.91
-     - 7.98
+     - 7.99
      - 16.35
    * - ss_cold
      - 0.75 V
-     - 126.90
+     - 126.89
      - 40.89
      - 15.12
      - 9.19
-     - 8.56
+     - 8.57
      - 16.08
    * - ss_cold
      - 0.9 V
-     - 133.10
+     - 133.09
      - 42.75
      - 15.44
      - 8.92
-     - 8.18
+     - 8.19
      - 16.07
    * - ff_hot
      - 0.75 V
-     - 161.49
+     - 161.50
      - 51.68
      - 18.17
      - 9.80
@@ -483,7 +483,7 @@ Transistor channel:
      - 18.38
    * - ff_hot
      - 0.9 V
-     - 164.50
+     - 164.51
      - 52.59
      - 18.34
      - 9.67
@@ -524,36 +524,36 @@ Steps are in mV and times in us.
      - 220.00
      - 218.90
      - -218.90
-     - 0.279
+     - 0.280
      - 0.085
-     - 0.279
+     - 0.280
      - met
    * - tt
      - 0.9 V
      - 220.00
      - 218.88
      - -218.88
-     - 0.276
-     - 0.084
-     - 0.276
+     - 0.277
+     - 0.085
+     - 0.277
      - met
    * - ss_cold
      - 0.75 V
      - 220.00
      - 218.96
      - -218.96
-     - 0.368
-     - 0.114
-     - 0.368
+     - 0.371
+     - 0.116
+     - 0.371
      - met
    * - ss_cold
      - 0.9 V
      - 220.00
      - 218.93
      - -218.93
-     - 0.363
-     - 0.113
-     - 0.363
+     - 0.366
+     - 0.115
+     - 0.366
      - met
    * - ff_hot
      - 0.75 V
@@ -569,9 +569,9 @@ Steps are in mV and times in us.
      - 220.00
      - 218.59
      - -218.59
-     - 0.205
+     - 0.206
      - 0.061
-     - 0.205
+     - 0.206
      - met
 
 Command::
