@@ -41,13 +41,14 @@ All runs use the drawn channel, with every block extracted from its layout, at b
 
 The corners are defined in crossings/vitsa_crossings.toml, which includes signoff/vitsa.toml, so the benches, the netlists and the locked rows are the sign-off's own.
 The file lies outside signoff/ so that CI does not run it.
-Each figure below was made by ``make crossings``, which runs ``signoff sim crossings/vitsa_crossings.toml BENCH --corner CORNER --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 4`` for the benches startup (vitsa_bias), loop (vitsa_ota), cmloop (vitsa_cmfb), transfer (vitsa_fbnet) and margins (every transistor), in both gain ranges.
-The run was made on the OTA whose first stage was resized for range B (300 uA tail, a 72 by 0.4 um pair and the cascode bias with no resistor), after the reference and the feedback network were drawn.
+Each figure below was made by one run of ``make crossings``, which runs ``signoff sim crossings/vitsa_crossings.toml BENCH --corner CORNER --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 4`` for the benches startup (vitsa_bias), loop (vitsa_ota), cmloop (vitsa_cmfb), transfer (vitsa_fbnet) and margins (every transistor), in both gain ranges.
+The margins bench takes every device at -10, 0 and 100 % of the range's full scale (-50, 0 and 500 A in range A, -15.6, 0 and 156 A in range B).
+The run was made on the channel with the Miller capacitors split for range B and the reference's wider PMOS mirror, every block extracted from its layout (Design notes, sections "Range B's gain-bandwidth" and "Saturation margin at the crossing corners").
 
 Results
 -------
 
-Figures are the worse of the two rail ends, except where both are given, as range A / range B.
+Figures are the worse of the two rail ends, except where both are given, and are given as range A / range B.
 The start-up rows do not depend on the range and gave the same figures in both.
 
 .. list-table::
@@ -62,107 +63,81 @@ The start-up rows do not depend on the range and gave the same figures in both.
      - ff_wcs
    * - startup, us
      - at most 20
-     - 9.28
-     - 9.25
-     - 9.25
-     - 9.48
-     - 9.02
+     - 9.24
+     - 9.21
+     - 9.21
+     - 9.39
+     - 8.97
    * - startup_off, %
      - at most 1
-     - 0.065
+     - 0.066
      - 0.0002
      - 0.0011
      - 0.0043
-     - 0.124
+     - 0.125
    * - loop_pm, deg
      - at least 55
-     - 77.9 / 86.6
-     - 79.2 / 86.8
-     - 79.0 / 86.7
-     - 78.0 / 86.6
-     - 80.2 / 87.2
+     - 78.0 / 80.3
+     - 79.5 / 80.8
+     - 79.0 / 80.7
+     - 78.8 / 80.1
+     - 80.2 / 81.3
    * - loop crossover at 0.75 V, MHz
      -
-     - 9.37 / 3.15
-     - 7.01 / 2.35
-     - 7.09 / 2.38
-     - 8.84 / 2.97
-     - 6.65 / 2.23
-   * - loop T0, dB
+     - 9.34 / 4.84
+     - 6.98 / 3.64
+     - 7.06 / 3.68
+     - 8.82 / 4.54
+     - 6.62 / 3.45
+   * - loop T0 at 0.9 V, dB
      -
      - 55.8 / 46.1
      - 61.8 / 52.2
      - 62.2 / 52.6
-     - 53.2 / 43.5
+     - 53.1 / 43.5
      - 60.5 / 50.9
    * - cm_pm, deg
      - at least 45
-     - 56.8 / 57.0
-     - 58.2 / 58.4
-     - 58.7 / 58.8
-     - 56.2 / 56.3
-     - 61.1 / 61.2
-   * - vocm step followed, mV of 10
-     - within 6 %
-     - 9.60 / 9.55
-     - 9.59 / 9.52
-     - 9.58 / 9.51
-     - 9.51 / 9.45
-     - 9.62 / 9.56
+     - 57.1 / 57.2
+     - 58.8 / 58.9
+     - 58.8 / 59.0
+     - 57.7 / 57.8
+     - 61.2 / 61.3
    * - gain, V/V
      - 9.9 to 10.1 / 31.68 to 32.32
-     - 9.978 / 31.782
+     - 9.977 / 31.781
      - 9.986 / 31.871
      - 9.987 / 31.874
-     - 9.971 / 31.721
-     - 9.986 / 31.863
+     - 9.971 / 31.720
+     - 9.985 / 31.863
    * - output common-mode error, mV
      -
-     - 9.28 / 9.89
-     - 12.75 / 8.99
-     - 15.71 / 17.42
-     - 21.86 / 16.79
-     - 9.72 / 11.28
+     - 9.31 / 9.86
+     - 12.74 / 9.00
+     - 15.71 / 17.43
+     - 21.93 / 16.85
+     - 9.73 / 11.28
    * - saturation margin, mV, range A (0.75 / 0.9 V rail)
      - at least 50 (own row)
-     - 44.7 / 48.5
+     - 44.8 / 48.6
      - 62.7 / 62.7
      - 52.5 / 52.6
-     - 36.2 / 36.3
-     - 32.4 / 36.3
+     - 38.7 / 42.7
+     - 32.4 / 36.2
    * - saturation margin, mV, range B (0.75 / 0.9 V rail)
      - at least 50 (own row)
-     - 46.2 / 50.0
+     - 46.3 / 50.1
      - 62.7 / 62.7
      - 52.5 / 52.6
-     - 36.3 / 36.3
+     - 40.6 / 43.2
      - 33.9 / 37.7
 
 Every block works at every crossing in both ranges, and every figure of a locked row or of range B's rows that these benches measure is met.
-The loop and cmloop benches now give figures at ff_low with the rail at 0.9 V, where they refused the point before, because the input pair keeps 79.9 mV (range A) and 64.6 mV (range B) at 0 A, against 38.2 mV in range A before the first stage was resized.
-In the margins bench the pair keeps 75.9 and 63.3 mV there at -10 % of full scale.
-The crossing with the lowest loop gain is ss_bcs, 53.2 dB in range A and 43.5 dB in range B, where range B's loop-gain error is about -0.67 % and its gain 31.721 V/V.
+Range B's loop now crosses over at 3.4 to 4.8 MHz at the crossings, against 2.2 to 3.2 MHz before the Miller capacitors were split, with 80 to 81 degrees of margin.
+The crossing with the lowest loop gain is ss_bcs, 53.1 dB in range A and 43.5 dB in range B, where range B's gain is 31.720 V/V.
 
 The own row saturation_margin is met at sf_cold and fs_cold and missed at three crossings.
-
-- At ff_low the sink cascode xm9p keeps 44.7 mV at full scale with the rail at 0.75 V (46.2 mV in range B) and 48.5 mV with the rail at 0.9 V (49.99 mV in range B).
-  The pair is no longer the least device there. The d1 window over the sink stack is what the output stage left, as at ff_wcs.
-- At ff_wcs, xm9p keeps 32.4 mV at full scale with the rail at 0.75 V (33.9 mV in range B).
-  The high-resistance passives lower the reference current, so the driver's VGS and with it d1 sit lower over the sink stack.
-- At ss_bcs, xm2 of the reference (xdut.xbias.x2 in the extracted netlist, between pgate and rsrc) keeps 36.2 to 36.3 mV at both rail ends and in both ranges.
-  The low-resistance passives raise the reference current against slow transistors, and the reference was not changed.
-
-These misses are listed in signoff/pending (crossings_saturation_margin), as the specification allows for a row missed at a crossing.
-Drawing the reference and the network moved the loop's phase margin by 1 to 2 degrees and the start-up times by under 0.05 us, and left the margins within 0.1 mV.
-Before the first stage was resized, the same crossings gave 34.2 mV at ff_low (the input pair), 32.6 mV at ff_wcs (xm9p) and 36.4 mV at ss_bcs (xm2) in range A.
-
-Margins after the reference's mirror was widened
-------------------------------------------------
-
-The reference's PMOS mirror was widened so that xm2 keeps its margin at ss_bcs (Design notes, "Saturation margin at the crossing corners").
-The margins bench alone was run again at the crossings (``signoff sim crossings/vitsa_crossings.toml margins --corner ff_low,ff_wcs,ss_bcs,sf_cold,fs_cold --at vrail=0.75,0.9 --at gsel=0,1 --samples 0 -j 2``), and the other benches of ``make crossings`` were not.
-xm2 now keeps 72.9 mV at ss_bcs.
-The per-device files of these runs show every device under 50 mV, and not only the least one.
+The margins check names only the least device, so every device under 50 mV was read from the per-device files of the margins bench (Design notes, section "Saturation margin at the crossing corners").
 
 .. list-table:: Devices under 50 mV, range A / range B, 0.75 V / 0.9 V rail
    :header-rows: 1
@@ -196,6 +171,11 @@ The per-device files of these runs show every device under 50 mV, and not only t
      - 45.7 / 42.8 mV
      - 46.1 / 43.2 mV
 
-sf_cold and fs_cold meet the row (62.7 and 52.5 mV).
-At ff_low and ff_wcs the sum of the sink's and the cascode's margins is fixed by d1 and their two VDSsat, so no bias of ncas gives both devices 50 mV there.
-The three devices left at ss_bcs and at ff_wcs lie in the sinks, the sink bias, the load cascodes and the error amplifier, which this change did not touch.
+- At ff_low and ff_wcs the sink xm8 and the cascode xm9 share the first-stage output d1, the driver's VGS, so their two margins add up to d1 less both VDSsat whatever the cascode's gate ncas is.
+  That sum leaves each device 48.0 mV at best at ff_low and 38.6 mV at ff_wcs, where the high-resistance passives lower the reference current and with it the driver's VGS.
+  ncas already sits within 2 to 8 mV of d1 at the ff corners, and three replicas of the driver in its place each did worse.
+- At ss_bcs xm2 of the reference, the least device before, now keeps 72.9 mV after its PMOS mirror was widened, and the error amplifier's tail and the load cascode xm5n are left short.
+  Both were short before by about the same figures (39.0 and 43.4 mV), hidden behind xm2.
+
+These misses are listed in signoff/pending (crossings_saturation_margin), as the specification allows for a row missed at a crossing, after the three recorded attempts on the cascode's bias.
+Before this step the same crossings gave 44.7 mV at ff_low and 32.4 mV at ff_wcs (xm9p) and 36.2 mV at ss_bcs (xm2) in range A.
