@@ -956,7 +956,8 @@ On a patched copy, ``signoff sim signoff/vitsa.toml cmloop --corner tt,ss_cold,s
 miller_via_missing still leaves out the via stack from the nulling resistor to the fixed part's top plate.
 On a patched copy, ``signoff run signoff/vitsa_core.toml --only lvs`` fails vitsa_ota with zp and zn unmatched, each cut off from its resistor.
 
-The full ``signoff run signoff/vitsa.toml`` was not run in this step, so the README's results tables still hold the last full run's figures.
+The full run (``signoff run signoff/vitsa.toml -j 6``), made once the reference's wider mirror was in as well, ends in SIGNOFF PASS with spec 32 of 32 and faults 5 of 5.
+It gives settling_b 250.2 ns, loop_pm_b 80.2 degrees, cm_pm_b 57.1 degrees and 0.783 mA at tt, the figures of the table above within 0.2 ns, 0.1 degree and 1 uA, and miller_cap_as_load fails cm_pm at 42.42 degrees.
 ``signoff run signoff/vitsa_core.toml`` ends in SIGNOFF PASS, its planted fault included.
 
 Saturation margin at the crossing corners
