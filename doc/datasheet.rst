@@ -150,7 +150,7 @@ The typical value is tt with the rail at 0.9 V.
 Range A's columns come from the runs with gsel low and range B's from the runs of the same full run with gsel high (the rows gain_b, noise_density_b, model_bandwidth_b and the others of range B).
 A row with no range B figures is run in range A alone, as the specification's offset, PSRR and start-up rows and the output common-mode row are.
 Rows whose conditions name samples come from fixed-seed mismatch samples at tt and give the extremes over the samples, or the 3-sigma band for the offset.
-The specification sets the offset from a schematic run, which gives -3.91 to +4.11 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
+The specification sets the offset from a schematic run, which gives -3.87 to +4.07 mV over 50 fixed-seed samples at tt (``make offset``, Design notes, section "Offset on the extracted core").
 The supply current is given over every locked corner in both ranges, while its limit of 1.1 mA applies at tt.
 The rail ripple rejection is the differential gain over the gain from the rail's ripple to the differential output, with the ripple driven in the rail so that it reaches both Kelvin inputs as a common mode (benches/ripple.sp).
 Without mismatch the channel rejects it by over 100 dB (Design notes, section "Rail ripple rejection"), so the figure is set by mismatch and is given over 50 fixed-seed samples at tt, where the row ripple_rejection holds the worst of the three frequencies at 60 dB or more.

@@ -44,7 +44,7 @@ The rows of the first table are range A's (gsel low), except saturation_margin, 
 | gain | 9.9 to 10.1 V/V | 9.987 | 9.976 | fs_hot, 0.9 V | extracted | met |
 | gain_mismatch | 9.9 to 10.1 V/V | | 9.965 | tt, 0.9 V, sample 15 | extracted | met |
 | offset, 3 sigma | -6 to 6 mV | | -4.18 to +4.15 | tt, 50 samples | extracted | met |
-| offset, 3 sigma | -6 to 6 mV | | -3.91 to +4.11 | tt, 50 samples | schematic, make offset | met |
+| offset, 3 sigma | -6 to 6 mV | | -3.87 to +4.07 | tt, 50 samples | schematic, make offset | met |
 | noise_density at 1 MHz | at most 20 nV/rtHz | 11.73 | 14.36 | ss_hot, 0.75 V | extracted | met |
 | noise_density_stretch | at most 12 nV/rtHz | 11.73 | 14.36 | ss_hot, 0.75 V | extracted | missed, gates nothing |
 | noise_total, 1 kHz to 2 MHz | at most 60 uVrms | 19.93 | 24.37 | ss_hot, 0.75 V | extracted | met |
