@@ -195,6 +195,13 @@ class Transistor:
         self.bar_metal(self.columns[0] + 0.05, self.columns[-1] - 0.05)
 
 
+def short_gate(side, *args, **keys):
+    """A Transistor of 0.13 um gates, its poly bar widened round the gate contacts."""
+    device = Transistor(side, *args, **keys)
+    side.rect(GATPOLY, device.gates[0] - 0.15, device.bar - 0.18, device.gates[-1] + 0.15, device.bar + 0.18)
+    return device
+
+
 # WIRING
 def bus(side, columns, y0, y1, reach=()):
     """Metal2 over the diffusion, with a via column on each given contact column."""

@@ -1,7 +1,6 @@
 import sys
 
-from drawing import (EXTBLOCK, GATPOLY, METAL, NWELL, PSD, SALBLOCK, Side, Transistor, bus, build, rail, tie, um,
-                     wire)
+from drawing import (EXTBLOCK, METAL, NWELL, PSD, SALBLOCK, Side, bus, build, rail, short_gate, tie, um, wire)
 
 # RESISTOR ARRAY (um, centre line at x = 0)
 # Side p (inp to outn) runs left to right on the odd places and side n (inn to outp) right to left
@@ -42,13 +41,6 @@ INVERTER_PMOS, INVERTER_NMOS = 16.2, 19.6  # the gate bars meet between the rows
 INVERTER_WELL = 3.8
 GSEL_PIN, VDD_PIN = -0.45, 3.0
 GATE_TAP = 0.45
-
-
-def short_gate(side, *args, **keys):
-    """A Transistor of 0.13 um gates, its poly bar widened round the gate contacts."""
-    device = Transistor(side, *args, **keys)
-    side.rect(GATPOLY, device.gates[0] - 0.15, device.bar - 0.18, device.gates[-1] + 0.15, device.bar + 0.18)
-    return device
 
 
 def unit_centre(k):

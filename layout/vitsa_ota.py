@@ -1,8 +1,8 @@
 import sys
 from collections import namedtuple
 
-from drawing import (COLUMN_OFFSET, GATE_OFFSET, GATE_SPACE, GATPOLY, METAL, NWELL, Side, Transistor, build, bus,
-                     resistor, tie, um, wire)
+from drawing import (COLUMN_OFFSET, GATE_OFFSET, GATE_SPACE, METAL, NWELL, Side, Transistor, build, bus, resistor,
+                     short_gate, tie, um, wire)
 
 Mos = namedtuple("Mos", "w l fingers")
 
@@ -324,13 +324,6 @@ def draw_half(drawing, sign):
 
 
 # COMPENSATION SWITCHES AND RANGE SELECT
-def short_gate(side, *args, **keys):
-    """A Transistor of 0.13 um gates, its poly bar widened round the gate contacts."""
-    device = Transistor(side, *args, **keys)
-    side.rect(GATPOLY, device.gates[0] - 0.15, device.bar - 0.18, device.gates[-1] + 0.15, device.bar + 0.18)
-    return device
-
-
 def draw_switches(drawing, sign):
     """The two switches of the crossed part's plate on one side; returns their gate columns."""
     side = Side(drawing, sign)
