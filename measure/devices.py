@@ -215,7 +215,7 @@ def measure_margins(args):
         if args.switch_nets or args.drive_nets:
             switches, drivers = range_devices(devices, args.switch_nets, args.drive_nets)
             if not switches or not drivers:
-                raise MeasureError(f"{len(switches)} tap switches on {', '.join(args.switch_nets)} and "
+                raise MeasureError(f"{len(switches)} range switches on {', '.join(args.switch_nets)} and "
                                    f"{len(drivers)} drive devices on {', '.join(args.drive_nets)}, "
                                    "the range devices are not where the check looks")
             devices = [device for device in devices if device not in switches + drivers]
@@ -230,7 +230,7 @@ def measure_margins(args):
         if least is None or device.margin() < least.margin():
             least, at = device, show
     if args.switch_nets or args.drive_nets:
-        print(f"left out {len(switches)} tap switches and {len(drivers)} switch-drive devices")
+        print(f"left out {len(switches)} range switches and {len(drivers)} switch-drive devices")
     if args.start_up:
         print(f"left out {len(watching)} start-up devices on {args.start_up[2]}, beside a reference "
               f"branch of {len(reference)} pieces")

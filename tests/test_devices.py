@@ -336,7 +336,7 @@ def range_margins(folder, listing=RANGE_LISTING, values=RANGE_VALUES):
 def test_margins_leave_the_range_devices_out(tmp_path, capsys):
     assert range_margins(tmp_path) == 0
     out = capsys.readouterr().out
-    assert "left out 2 tap switches and 4 switch-drive devices" in out
+    assert "left out 2 range switches and 4 switch-drive devices" in out
     assert "checked 1 transistors" in out  # xsense alone, the dummy being shorted
     assert figure(out) == pytest.approx(250.0, abs=0.01)
 
@@ -356,8 +356,8 @@ def without(listing, *names):
 
 @pytest.mark.parametrize("listing, message", [
     (RANGE_LISTING.replace("xswa tp3 sela xp", "xswa tp3 sela xq").replace("xswb xp selb", "xswb xq selb"),
-     "0 tap switches"),
-    (without(RANGE_LISTING, "xswa", "xswb"), "0 tap switches"),
+     "0 range switches"),
+    (without(RANGE_LISTING, "xswa", "xswb"), "0 range switches"),
     (RANGE_LISTING.replace("selb gsel", "selb other").replace("sela selb", "sela other"), "0 drive devices"),
     (without(RANGE_LISTING, "xinvbn", "xinvbp", "xinvan", "xinvap"), "0 drive devices"),
 ])

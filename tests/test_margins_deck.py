@@ -147,7 +147,7 @@ def test_every_transistor_but_the_start_up_is_checked(tmp_path):
     run, status, output = margins(tmp_path)
     assert status == 0, output
     assert len(NMOS) > 10 and len(PMOS) > 10
-    assert "left out 8 tap switches and 8 switch-drive devices" in output
+    assert "left out 8 range switches and 8 switch-drive devices" in output
     assert "left out 3 start-up devices on xdut.xbias.sense, beside a reference branch of 1 pieces" in output
     assert f"checked {len(NMOS) + len(PMOS)} transistors in each of 3 operating points" in output
 
@@ -217,7 +217,7 @@ def test_worst_over_the_devices(tmp_path, lower, higher):
 def test_moved_switch_is_checked(tmp_path, gsel, switch):
     run, status, output = margins(tmp_path, {"gsel": gsel}, moved={f"xfbnet.{switch}": {"xp": "xq"}})
     assert status == 0, output
-    assert "left out 7 tap switches and 8 switch-drive devices" in output
+    assert "left out 7 range switches and 8 switch-drive devices" in output
     assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
     assert least(output)[0] == f"xdut.xfbnet.{switch}"
     assert run.figures["worst_mv"] < 0
@@ -227,7 +227,7 @@ def test_moved_switch_is_checked(tmp_path, gsel, switch):
 def test_moved_compensation_switch_is_checked(tmp_path, gsel, switch, net):
     run, status, output = margins(tmp_path, {"gsel": gsel}, moved={f"xota.{switch}": {net: "zq"}})
     assert status == 0, output
-    assert "left out 7 tap switches and 8 switch-drive devices" in output
+    assert "left out 7 range switches and 8 switch-drive devices" in output
     assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
     assert least(output)[0] == f"xdut.xota.{switch}"
     assert run.figures["worst_mv"] < 0
@@ -236,7 +236,7 @@ def test_moved_compensation_switch_is_checked(tmp_path, gsel, switch, net):
 def test_moved_inverter_is_checked(tmp_path):
     run, status, output = margins(tmp_path, moved={"xfbnet.xinvbn": {"gsel": "other"}})
     assert status == 0, output
-    assert "left out 8 tap switches and 7 switch-drive devices" in output
+    assert "left out 8 range switches and 7 switch-drive devices" in output
     assert f"checked {len(NMOS) + len(PMOS) + 1} transistors" in output
 
 
