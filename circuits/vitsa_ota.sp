@@ -57,7 +57,7 @@ xswbn cxn rangeb zp vss sg13_lv_nmos w=16u l=0.13u ng=4  ; matched to xswbp
 * RANGE SELECT
 xinvan rangea gsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; gsel sees one small gate
 xinvap rangea gsel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the NMOS width for even edges
-xinvbn rangeb rangea vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xinvbp rangeb rangea vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xinvbn rangeb rangea vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the two crossed switches
+xinvbp rangeb rangea vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; same ratio
 
 .ends vitsa_ota
